@@ -1,0 +1,37 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+WORKERS ?= 8
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test signoff check optimize clean
+
+all: $(VENV)/done
+	$(PYTHON) -m compileall -q lna benches
+	mkdir -p build
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lna.toml
+
+# every configuration, then the open items
+check: test
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+optimize: all
+	$(PYTHON) -m lna.optimize --workers $(WORKERS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,9 @@
+* next stage: passive-mixer switch pair held on by its gate bias
+.subckt mixer_load out vdd vss
+xsw1 out vdd drain1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=12.9 ps=12.9
+xsw2 out vdd drain2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=12.9 ps=12.9
+rif1 drain1 vss 20k
+cif1 drain1 vss 50f
+rif2 drain2 vss 20k
+cif2 drain2 vss 50f
+.ends mixer_load

@@ -1,0 +1,13 @@
+* the lna with its coils, 50 ohm source, mixer load, reference and code drivers
+.param tone_amp=6.325m
+xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd 0 cumin_lna
+
+xlg port rfin coil l={lg} q=15
+xls source_sense 0 coil l={ls} q=15
+xld vdd tank coil l={ld} q=10
+vsense source source_sense 0
+xmixer out vdd 0 mixer_load
+
+* source: open-circuit ac 2, so v(out) reads gain against the available voltage
+rsource src port 50 noisy=0
+vsource src 0 dc 0 ac 2 sin(0 {tone_amp} 2.44g 0 0 0)

@@ -1,0 +1,4 @@
+.subckt coil a b l=1n q=10
+lcoil a mid {l}
+rloss mid b {2*3.14159265*2.44e9*l/q}
+.ends coil
