@@ -16,6 +16,9 @@ CENTRE = 2.44e9
 TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
+# reading at tt and code 8 on the schematic, the gain that the bias trim holds
+TARGET_DB = 19.5
+
 # a tester trims every part once, at room temperature and the nominal supply
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -107,7 +110,7 @@ class Bench:
         path = self.folder / f"sp_{name}.s2p"
         control = "\n".join([
             code_alters(cap, bias),
-            "sp dec 40 0.1g 10g",
+            "sp lin 496 0.1g 10g",
             f"wrs2p {path.name}",
         ])
         self.simulate(self.header, self.sp_body, control, f"sp_{name}")
@@ -145,7 +148,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = Bench(folder, Path(os.environ["SIGNOFF_HEADER"]).read_text())
 
-    result = trim.trim(bench.measure)
+    result = trim.trim(bench.measure, TARGET_DB)
     print(f"cap_code = {result.cap}")
     print(f"bias_code = {result.bias}")
     print(f"trim_points = {bench.points}")
@@ -159,14 +162,14 @@ def main():
     at_centre = np.argmin(abs(freq - CENTRE))
     print(f"gain_db = {20 * np.log10(abs(out[at_centre] / port[at_centre])):.3f}")
     print(f"peak_ghz = {rf.peak_frequency(freq, abs(out)) / 1e9:.4f}")
-    print(f"s11_db = {rf.worst_s11_db_from_port(freq, port, BAND)[0]:.3f}")
+    print(f"s11_db = {rf.worst_port_s11(freq, port, 2.0, BAND).value:.3f}")
     print(f"nf_db = {rf.noise_figure_db(vn_input ** 2):.3f}")
 
     network = bench.sp(result.cap, result.bias, "trimmed")
-    least_load = rf.least_mu(network, "load", (0.1e9, 10e9))
-    least_source = rf.least_mu(network, "source", (0.1e9, 10e9))
-    print(f"mu_load = {least_load[0]:.4f}")
-    print(f"mu_source = {least_source[0]:.4f}")
+    least_load = rf.least_mu(network, "load")
+    least_source = rf.least_mu(network, "source")
+    print(f"mu_load = {least_load.value:.4f}")
+    print(f"mu_source = {least_source.value:.4f}")
     for freq_ghz in (0.1, 1, 10):
         tag = str(freq_ghz).replace(".", "p")
         print(f"mu_load_{tag}ghz = {rf.mu_at(network, 'load', freq_ghz * 1e9):.4f}")
@@ -175,8 +178,8 @@ def main():
     extremes = []
     for cap, bias in ((0, 0), (0, 15), (7, 0), (7, 15)):
         corner = bench.sp(cap, bias, f"c{cap}_b{bias}")
-        extremes.append((rf.least_mu(corner, "load", (0.1e9, 10e9))[0],
-                         rf.least_mu(corner, "source", (0.1e9, 10e9))[0]))
+        extremes.append((rf.least_mu(corner, "load").value,
+                         rf.least_mu(corner, "source").value))
     print(f"mu_load_extreme_codes = {min(load for load, _ in extremes):.4f}")
     print(f"mu_source_extreme_codes = {min(src for _, src in extremes):.4f}")
 

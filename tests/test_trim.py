@@ -1,0 +1,270 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+from lna import trim
+
+CENTRE = 2.44e9
+FIT_POINTS = np.array(trim.FIT_FREQUENCIES)
+
+
+class TankPart:
+    """Gain of a parallel tank times a series input resonance, tuned by a binary MIM bank."""
+
+    def __init__(self, tank_shift=0.0, input_shift=0.0, tank_q=3.5, input_q=1.6, unit=0.057,
+                 gain_db=20.0, bias_span_db=1.0):
+        self.tank_shift = tank_shift
+        self.input_shift = input_shift
+        self.tank_q = tank_q
+        self.input_q = input_q
+        self.unit = unit
+        self.gain_db = gain_db
+        self.bias_span_db = bias_span_db
+        self.calls = []
+
+    def tank_hz(self, cap):
+        return CENTRE * (1 + self.tank_shift) / math.sqrt(1 + (cap - 3) * self.unit)
+
+    def response(self, cap, bias, freqs):
+        freqs = np.asarray(freqs, dtype=float)
+        tank = freqs / self.tank_hz(cap)
+        source = freqs / (CENTRE * (1 + self.input_shift))
+        shape = 1 / np.abs(1 + 1j * self.tank_q * (tank - 1 / tank))
+        shape = shape / np.abs(1 + 1j * self.input_q * (source - 1 / source))
+        level_db = self.gain_db + self.bias_span_db * (bias - 8) / 15
+        return 10 ** (level_db / 20) * shape
+
+    def measure(self, cap, bias, freqs):
+        assert 0 <= cap <= 7 and 0 <= bias <= 15
+        self.calls.append((cap, bias, tuple(freqs)))
+        return self.response(cap, bias, freqs)
+
+    def peak_hz(self, cap):
+        grid = np.arange(1.2e9, 4.0e9, 1e6)
+        start = grid[np.argmax(self.response(cap, 8, grid))]
+        found = minimize_scalar(lambda freq: -self.response(cap, 8, freq), method="bounded",
+                                bounds=(start - 2e6, start + 2e6), options={"xatol": 1.0})
+        return found.x
+
+    def nearest_cap(self):
+        errors = [abs(self.peak_hz(cap) - CENTRE) for cap in range(8)]
+        return int(np.argmin(errors)), errors
+
+    def reading_db(self, cap, bias):
+        return 20 * math.log10(self.response(cap, bias, [CENTRE])[0])
+
+
+def assert_centred(part, result):
+    nearest, errors = part.nearest_cap()
+    assert result.cap == nearest or errors[result.cap] <= 25e6, (
+        f"chose cap {result.cap} at {part.peak_hz(result.cap) / 1e9:.4f} GHz, "
+        f"cap {nearest} peaks at {part.peak_hz(nearest) / 1e9:.4f} GHz")
+
+
+def db_parabola(part, cap):
+    gain_db = 20 * np.log10(part.response(cap, 8, FIT_POINTS))
+    curvature, slope, _ = np.polyfit((FIT_POINTS - CENTRE) / 1e9, gain_db, 2)
+    return curvature, CENTRE - 1e9 * slope / (2 * curvature)
+
+
+# tank sweep
+
+NEAR_TIES = {
+    (-0.02, 0.0725): "caps 5 and 6 peak 24.0 and 26.4 MHz from 2.44 GHz, both fits read 1.2 to 1.3 MHz high, so cap 6 is kept",
+    (0.0, -0.015): "caps 2 and 3 peak 28.9 and 30.3 MHz from 2.44 GHz, both fits read 1.5 MHz high, so cap 3 is kept",
+}
+
+
+def sweep_cases():
+    cases = []
+    for input_shift in (-0.02, 0.0, 0.02):
+        for step in range(59):
+            tank_shift = round(-0.065 + 0.0025 * step, 4)
+            reason = NEAR_TIES.get((input_shift, tank_shift))
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+            cases.append(pytest.param(input_shift, tank_shift, marks=marks,
+                                      id=f"input{input_shift:+.2f}-tank{tank_shift:+.4f}"))
+    return cases
+
+
+@pytest.mark.parametrize("input_shift, tank_shift", sweep_cases())
+def test_sweep_centres_peak(input_shift, tank_shift):
+    part = TankPart(tank_shift, input_shift)
+    result = trim.trim(part.measure, target_db=20.0)
+    assert_centred(part, result)
+    assert result.ok, result.reason
+    assert len(result.fits) <= 4
+    assert result.points <= 12
+    assert result.points == len({(cap, bias, freq) for cap, bias, freqs in part.calls for freq in freqs})
+
+
+def test_sweep_ends_put_peak_outside_measured_points():
+    assert TankPart(-0.065).peak_hz(3) < FIT_POINTS[0]
+    assert TankPart(0.08).peak_hz(3) > FIT_POINTS[-1]
+
+
+def test_step_direction_follows_code():
+    part = TankPart()
+    peaks = [part.peak_hz(cap) for cap in range(8)]
+    assert all(np.diff(peaks) < 0)
+    assert 55e6 < peaks[2] - peaks[3] < 75e6
+
+
+# design-review cases
+
+def test_ss_hot_case_that_a_db_fit_misreads():
+    # the tank before its de-Q resistor, loaded Q set so the dB fit reads 2.214 GHz
+    part = TankPart(tank_shift=-0.0425, tank_q=9.076)
+    assert part.peak_hz(3) == pytest.approx(2.339e9, abs=0.5e6)
+    curvature, vertex = db_parabola(part, 3)
+    assert curvature < 0
+    assert vertex == pytest.approx(2.214e9, abs=1e6)
+
+    peak_hz, reason = trim.fit_peak(FIT_POINTS, part.response(3, 8, FIT_POINTS))
+    assert not reason
+    assert abs(peak_hz - part.peak_hz(3)) < 5e6
+
+    result = trim.trim(part.measure, target_db=20.0)
+    assert result.cap == part.nearest_cap()[0]
+    assert result.ok, result.reason
+
+
+def test_q10_case_where_the_db_curvature_flips():
+    part = TankPart(tank_shift=-0.06001, tank_q=10.0)
+    assert part.peak_hz(3) == pytest.approx(CENTRE - 143e6, abs=0.5e6)
+    assert db_parabola(part, 3)[0] >= 0
+
+    result = trim.trim(part.measure, target_db=20.0)
+    assert result.cap == part.nearest_cap()[0]
+    assert result.ok, result.reason
+
+
+def test_boundary_case_keeps_the_nearer_code():
+    # tank 2.2 % low and input 2 % high, with Q and unit set so cap 3 and cap 2 peak where found
+    part = TankPart(tank_shift=-0.022, input_shift=0.02, tank_q=4.064, unit=0.04758)
+    assert part.peak_hz(3) == pytest.approx(2.3997e9, abs=0.2e6)
+    assert part.peak_hz(2) == pytest.approx(2.451e9, abs=0.2e6)
+
+    result = trim.trim(part.measure, target_db=20.0)
+    assert result.cap == 2
+    assert trim.BAND[0] <= result.peak_hz <= trim.BAND[1]
+    assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("offset, neighbour", [(-32e6, 2), (32e6, 4)])
+def test_offset_that_rounds_to_no_step_measures_the_neighbour(offset, neighbour):
+    def fitted_offset(shift):
+        part = TankPart(tank_shift=shift)
+        return trim.fit_peak(FIT_POINTS, part.response(3, 8, FIT_POINTS))[0] - CENTRE - offset
+
+    part = TankPart(tank_shift=brentq(fitted_offset, -0.05, 0.05))
+    assert abs(part.peak_hz(3) - CENTRE) > 25e6
+    result = trim.trim(part.measure, target_db=20.0)
+    assert sorted(result.fits) == sorted([3, neighbour])
+    assert result.cap == part.nearest_cap()[0] == neighbour
+
+
+# failing parts
+
+@pytest.mark.parametrize("tank_shift", [-0.25, 0.25])
+def test_unreachable_peak_fails(tank_shift):
+    part = TankPart(tank_shift=tank_shift)
+    result = trim.trim(part.measure, target_db=20.0)
+    assert not result.ok
+    assert "no cap code puts the fitted peak within 2.40 to 2.48 GHz" in result.reason
+    assert result.cap == (7 if tank_shift > 0 else 0)
+    assert result.points <= 12
+
+
+def test_low_gain_fails():
+    part = TankPart(gain_db=12.0)
+    result = trim.trim(part.measure, target_db=12.0)
+    assert not result.ok
+    assert result.bias == 8
+    assert result.gain_db == pytest.approx(part.reading_db(result.cap, 8), abs=1e-9)
+    assert "under 13.50 dB" in result.reason
+
+
+def test_low_gain_fails_at_full_bias():
+    part = TankPart(gain_db=12.0)
+    result = trim.trim(part.measure, target_db=20.0)
+    assert not result.ok
+    assert result.bias == 15
+    assert "bias 15" in result.reason
+
+
+@pytest.mark.parametrize("correction_db, passes", [(0.0, False), (0.5, True)])
+def test_gain_limit_uses_the_corrected_reading(correction_db, passes):
+    part = TankPart(gain_db=13.3)
+    result = trim.trim(part.measure, target_db=13.3 + correction_db, correction_db=correction_db)
+    assert result.bias == 8
+    assert result.gain_db == pytest.approx(part.reading_db(result.cap, 8) + correction_db, abs=1e-9)
+    assert result.ok is passes
+
+
+def test_flat_response_is_refused():
+    def flat(cap, bias, freqs):
+        return np.full(len(freqs), 10.0)
+
+    result = trim.trim(flat, target_db=20.0)
+    assert not result.ok
+    assert "curvature" in result.reason and "not positive" in result.reason
+    assert math.isnan(result.peak_hz)
+    assert result.points == 3
+
+
+@pytest.mark.parametrize("reply", [[10.0, 10.0], [10.0, -1.0, 10.0], [10.0, math.nan, 10.0]])
+def test_bad_measure_reply_raises(reply):
+    with pytest.raises(trim.TrimError, match="cap 3, bias 8"):
+        trim.trim(lambda cap, bias, freqs: reply, target_db=20.0)
+
+
+# bias
+
+@pytest.mark.parametrize("difference_db", [0.3, -0.3])
+def test_reading_within_tolerance_keeps_code_8(difference_db):
+    part = TankPart()
+    target_db = part.reading_db(3, 8) + difference_db
+    result = trim.trim(part.measure, target_db=target_db)
+    assert result.cap == 3 and result.bias == 8
+    assert result.points == 3
+    assert result.ok
+
+
+@pytest.mark.parametrize("difference_db", [0.3, -0.3, 0.35, -0.55])
+def test_bias_search_finds_the_lowest_code_that_reaches_target(difference_db):
+    part = TankPart()
+    target_db = part.reading_db(3, 8) + difference_db
+    result = trim.trim(part.measure, target_db=target_db, tolerance_db=0.1)
+    reaching = [bias for bias in range(16) if part.reading_db(3, bias) >= target_db]
+    assert result.bias == reaching[0]
+    assert result.bias != 8
+    assert result.gain_db == pytest.approx(part.reading_db(3, result.bias), abs=1e-9)
+    assert result.points <= 3 + 4
+
+
+def test_bias_goes_to_15_when_no_code_reaches_target():
+    part = TankPart()
+    target_db = part.reading_db(3, 15) + 0.2
+    result = trim.trim(part.measure, target_db=target_db, tolerance_db=0.1)
+    assert result.bias == 15
+    assert result.points == 4
+
+
+# fit
+
+@pytest.mark.parametrize("peak_hz", [2.38e9, 2.47e9])
+def test_fit_peak_finds_vertex_of_exact_parabola(peak_hz):
+    inverse = 0.01 + 0.3 * ((FIT_POINTS - peak_hz) / 1e9) ** 2
+    found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
+    assert not reason
+    assert found == pytest.approx(peak_hz, abs=1.0)
+
+
+def test_fit_peak_refuses_a_dip():
+    inverse = 0.01 - 0.3 * ((FIT_POINTS - 2.44e9) / 1e9) ** 2
+    found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
+    assert math.isnan(found)
+    assert "not positive" in reason
