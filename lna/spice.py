@@ -90,6 +90,9 @@ def run(deck, folder, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+
+    # hsa picks the kit's model bins by finger width, as the sign-off runs do
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(
         ["ngspice", "-b", path.name],
         cwd=folder,
