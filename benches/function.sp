@@ -9,9 +9,9 @@ cumin-lna power-up transient at the default codes
 set num_threads=1
 save v(out) v(port) i(vdd) i(vsense)
 
-* the bias settles through rb and its decoupling in about 100 ns, so measure from 150 ns
+* the dac current alone charges the bias decoupling and cdc, about 300 ns at code 0, so measure from 400 ns
 * 100 ns holds exactly 244 periods of the tone, so the dft needs no window
-tran 5p 250n 150n 5p
+tran 5p 500n 400n 5p
 linearize v(out) v(port) i(vdd) i(vsense)
 
 let phase = 2*pi*2.44e9*time
@@ -22,14 +22,21 @@ let port_im = 2*mean(v(port)*sin(phase))
 let gain_db = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))
 let power_mw = -1e3*mean(i(vdd))*@vdd[dc]
 let id_m1_ma = 1e3*mean(i(vsense))
-* mirror ratio n of lna_bias times the dac current at code 8
+* mirror ratio n of lna_bias times the dac's nominal current at code 8, since no probe reaches idac's current
 let n_idac_ma = 50*0.1
 let mirror_error_pct = 100*(id_m1_ma/n_idac_ma - 1)
+
+* drift of m1's current between the two halves of the window, to show that the bias has settled
+let half = floor(length(time)/2)
+let early = mean(i(vsense)[0,half-1])
+let late = mean(i(vsense)[half,length(time)-1])
+let settle_pct = 100*(late - early)/early
 
 print gain_db
 print power_mw
 print id_m1_ma
 print n_idac_ma
 print mirror_error_pct
+print settle_pct
 .endc
 .end

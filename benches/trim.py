@@ -16,8 +16,8 @@ CENTRE = 2.44e9
 TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
-# reading at tt and code 8 on the schematic, the gain that the bias trim holds
-TARGET_DB = 19.5
+# reading at tt, cap 3 and bias 8 on the schematic, the gain that the bias trim holds
+TARGET_DB = 21.3
 
 # a tester trims every part once, at room temperature and the nominal supply
 TRIM_TEMP = 27
@@ -120,7 +120,7 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "save v(out) v(port) i(vdd)",
-            "tran 5p 250n 150n 5p",
+            "tran 5p 500n 400n 5p",
             "linearize v(out) v(port) i(vdd)",
             "let phase = 2*pi*2.44e9*time",
             "let out_re = 2*mean(v(out)*cos(phase))",

@@ -5,6 +5,8 @@ xdac iref idac bias3 bias2 bias1 bias0 vdd vss lna_dac
 xbank tank cap2 cap1 cap0 vdd vss lna_bank
 
 * gate and input wiring resistance, kept after extraction because extraction is capacitance only
+* 150 fingers of 17.6 squares at 48 ohm/sq, contacted at one end, give 1.9 ohm, poly contacts about 1 ohm
+* the rest is input wiring and margin until the core is drawn; 5 ohm costs 0.4 dB of nf at ss_hot
 rgate rfin gate_in 5
 
 * wire loads, lna_core

@@ -1,0 +1,36 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and
+the fix that went in.
+
+Bias too slow after power-up
+----------------------------
+
+The first ``function`` run at tt read 2.3 mA in M1 against 5.0 mA expected,
+and 15.8 dB of gain. The 20 pF decoupling on MB's gate and the 5 pF of Cdc
+are charged by the DAC current alone, about 100 uA, so the bias needs some
+200 ns at code 8 and 300 ns at code 0, where 100 ns had been planned. Cutting
+the decoupling to 5 pF settled the bias in 150 ns but left mu_source at
+1.047 at 0.1 GHz (next entry), so the 20 pF stayed and the transients now
+measure from 400 to 500 ns. The ``function`` bench prints ``settle_pct``,
+the drift of M1's current between the two halves of that window.
+
+mu_source under 1.05 at 0.1 GHz
+-------------------------------
+
+The first ``trim`` run at tt gave mu_source of 1.047 at 0.1 GHz against the
+specification's 1.05. At that frequency the gate is held only by Rb, and
+1.5 kOhm leaves |S11| at ``rfin`` near 0.95, so mu_source, which is bounded
+by 1/|S11|, has no room for the resistor corner. Rb went to 1.0 kOhm, which
+gives 1.069 at tt for 0.01 dB more NF.
+
+M1 carries more than N times the DAC current
+--------------------------------------------
+
+MB's gate is tied to the drain of the replica of M2, so the replica runs in
+triode and MB's drain sits near 0.75 V against 0.91 V on M1's drain at tt.
+M1's current then runs 3 to 19 % above N times the DAC current, most at
+ff_cold. The bias trim absorbs the error, and the ``function`` bench prints
+it as ``mirror_error_pct``. Matching the drains would need a level shift
+with its own stability check, which is not built.
