@@ -17,7 +17,7 @@ TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
 # reading at tt, cap 3 and bias 8 on the schematic, the gain that the bias trim holds
-TARGET_DB = 21.3
+TARGET_DB = 21.1
 
 # a tester trims every part once, at room temperature and the nominal supply
 TRIM_TEMP = 27

@@ -33,8 +33,9 @@ covers the case in this project.
        were near 0.99 at 0.1 GHz and |S11| near 1 at 10 GHz with Lg ahead of
        port 1.
      - mu_load, mu_source
-     - Ports at the ``rfin`` and ``out`` pins, Rb of 1.5 kOhm, Rout of
-       1 kOhm and Ro of 30 ohm.
+     - Ports at the ``rfin`` and ``out`` pins, Rout of 1 kOhm and Ro of
+       30 ohm. Rb went from the planned 1.5 kOhm to 0.75 kOhm, because
+       1.5 kOhm left mu_source at 1.047 at 0.1 GHz.
      - ``mu_load`` and ``mu_source`` rows at every corner, with mu printed at
        0.1, 1 and 10 GHz and at the extreme codes.
    * - A parabola fitted in dB extrapolated beyond its points. At ss_hot the

@@ -20,10 +20,11 @@ mu_source under 1.05 at 0.1 GHz
 -------------------------------
 
 The first ``trim`` run at tt gave mu_source of 1.047 at 0.1 GHz against the
-specification's 1.05. At that frequency the gate is held only by Rb, and
+specification's limit of 1.05. At that frequency the gate is held only by Rb, and
 1.5 kOhm leaves |S11| at ``rfin`` near 0.95, so mu_source, which is bounded
-by 1/|S11|, has no room for the resistor corner. Rb went to 1.0 kOhm, which
-gives 1.069 at tt for 0.01 dB more NF.
+by 1/|S11|, has no room for the resistor corner. Rb went to 1.0 kOhm (1.069
+at tt, 1.064 at ss_hot) and then to 0.75 kOhm, which gives 1.077 at ss_hot
+for 0.16 dB more NF there.
 
 M1 carries more than N times the DAC current
 --------------------------------------------
@@ -34,3 +35,20 @@ M1's current then runs 3 to 19 % above N times the DAC current, most at
 ff_cold. The bias trim absorbs the error, and the ``function`` bench prints
 it as ``mirror_error_pct``. Matching the drains would need a level shift
 with its own stability check, which is not built.
+
+Bank sized for the wrong tank
+-----------------------------
+
+The bank was first sized for a 2.13 pF tank with Ld of 2.0 nH, before the
+sizing chose Ld of 2.2 nH. With the core in place, code 3 peaked at
+2.325 GHz at tt. The unit went from 7.5 to 7.15 um and the fixed part from
+12.5 to 11.6 um on a side, which puts code 3 at 2.440 GHz.
+
+Model bins picked by total width in own runs
+--------------------------------------------
+
+Own ngspice runs without ``set ngbehavior=hsa`` picked the kit's model bins by
+the total width of a multi-finger device rather than by its finger width. A
+3-finger copy of M1 then carried 0.18 uA/um against 24 uA/um in M1. Every run
+that ``lna/spice.py`` starts now writes a ``.spiceinit`` with that setting,
+as the sign-off runs have it.

@@ -22,23 +22,23 @@ Every figure below comes from `signoff run signoff/lna.toml` on the schematic wi
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz, v(out)/v(port) (dB) | 13 min | 20.35 | 20.40 | 20.95 | 20.78 |
-| NF at 2.44 GHz (dB) | 4.5 max | 2.44 | 2.92 | 1.96 | 1.87 |
-| NF at typical, stretch (dB) | 3.0 max | 2.44 | | | |
-| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.90 | -12.26 | -12.78 | -12.71 |
+| gain at 2.44 GHz, v(out)/v(port) (dB) | 13 min | 20.11 | 20.18 | 20.73 | 20.54 |
+| NF at 2.44 GHz (dB) | 4.5 max | 2.60 | 3.08 | 2.09 | 2.02 |
+| NF at typical, stretch (dB) | 3.0 max | 2.60 | | | |
+| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -13.51 | -12.87 | -13.35 | -13.17 |
 | least mu_load, 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
-| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.069 | 1.064 | 1.067 | 1.074 |
+| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.082 | 1.077 | 1.080 | 1.085 |
 | gain peak (GHz) | 2.40 to 2.48 | 2.440 | 2.449 | 2.447 | 2.446 |
-| widest bank step (MHz) | 80 max | 66.1 | 67.5 | 67.4 | 63.2 |
+| widest bank step (MHz) | 80 max | 66.2 | 67.6 | 67.5 | 63.4 |
 | narrowest bank step, 30 mismatch samples (MHz) | 0 min | 44.2 | | | |
-| supply power (mW) | 16 max | 10.14 | | | |
-| transient gain, default codes (dB) | 13 min | 20.35 | | | |
-| transient gain after trim (dB) | 13 min | 20.35 | 20.39 | 20.95 | 20.78 |
+| supply power (mW) | 16 max at tt | 10.14 | 8.55 | 8.10 | 15.47 |
+| transient gain, default codes (dB) | 13 min | 20.11 | | | |
+| transient gain after trim (dB) | 13 min | 20.11 | 20.17 | 20.73 | 20.54 |
 | trim codes (cap, bias) | | 3, 8 | 1, 8 | 1, 8 | 5, 15 |
 | IIP3 from the model (dBm) | -14 min | not built | | | |
 | model gain error (dB) | 1.0 max | not built | | | |
 
-The least mu_source sits at 0.1 GHz at every corner. Open items, with their reasons, are listed in `signoff/pending`.
+The least mu_source sits at 0.1 GHz at every corner. The ff_cold part reads 1 dB under the design gain at trim, because its resistor corner lowers Rq, so it takes bias code 15 and its power rises to 15.5 mW at 1.98 V. In the `function` run at tt, M1 carries 5.31 mA against 5.00 mA for N times the DAC's nominal current. Open items, with their reasons, are listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -71,7 +71,7 @@ Other targets are `make optimize`, which reruns the sizing and rewrites `runs/fr
 | Block | File | Contents |
 |---|---|---|
 | `lna_core` | `spice/lna_core.spice` | Cdc 5 pF, M1 and M2 at 396 um in 150 fingers of 2.64 um, Rq 260 ohm, Cc 1.5 pF, Ro 30 ohm, Rout 1 kOhm |
-| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror, MB of 3 fingers under a replica of M2 (N = 50), Rb 1.0 kOhm, 20 pF decoupling |
+| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror, MB of 3 fingers under a replica of M2 (N = 50), Rb 0.75 kOhm, 20 pF decoupling |
 | `lna_dac` | `spice/lna_dac.spice` | diode of 24 units, fixed 16 units, binary cells of 1, 2, 4 and 8 units at Iref/24 |
 | `lna_bank` | `spice/lna_bank.spice` | fixed 1.08 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches and 150 kOhm pull-ups |
 | top level | `spice/cumin_lna.spice` | the four blocks, the estimated gate resistance and the estimated wire loads of each block |
@@ -88,7 +88,7 @@ The coils are Lg = 6.2 nH and Ls = 0.51 nH at Q 15 and Ld = 2.2 nH at Q 10 (`ben
 
 1. At cap 3 and bias 8, gain is read at 2.34, 2.44 and 2.54 GHz and a parabola is fitted to 1/|G|^2. A fit whose curvature is not positive is refused.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. Where the offset is still over 25 MHz, the neighbouring code is read too and the code whose peak is nearest 2.44 GHz is kept.
-3. The reading at 2.44 GHz carries the mixer and baseband correction with a tolerance of 0.5 dB. Bias code 8 is kept when the reading is within the tolerance of the design gain of 21.3 dB (the reading at tt and code 8 on the schematic). Otherwise the lowest code that reaches it is set, or code 15.
+3. The reading at 2.44 GHz carries the mixer and baseband correction with a tolerance of 0.5 dB. Bias code 8 is kept when the reading is within the tolerance of the design gain of 21.1 dB (the reading at tt and code 8 on the schematic). Otherwise the lowest code that reaches it is set, or code 15.
 4. The part fails, with its reason, when no cap code puts the peak within 2.40 to 2.48 GHz or when the reading stays under 13 dB plus the tolerance.
 
 ## Benches
