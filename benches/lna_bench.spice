@@ -1,4 +1,3 @@
-* the lna with its coils, 50 ohm source, mixer load, reference and code drivers
 .param tone_amp=6.325m
 xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd 0 cumin_lna
 
