@@ -35,7 +35,8 @@ covers the case in this project.
      - mu_load, mu_source
      - Ports at the ``rfin`` and ``out`` pins, Rout of 1 kOhm and Ro of
        30 ohm. Rb went from the planned 1.5 kOhm to 0.75 kOhm, because
-       1.5 kOhm left mu_source at 1.047 at 0.1 GHz.
+       1.5 kOhm left mu_source at 1.047 at 0.1 GHz in the ``trim`` bench at tt
+       on the schematic.
      - ``mu_load`` and ``mu_source`` rows at every corner, with mu printed at
        0.1, 1 and 10 GHz and at the extreme codes.
    * - A parabola fitted in dB extrapolated beyond its points. At ss_hot the

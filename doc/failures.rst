@@ -7,7 +7,7 @@ the fix that went in.
 Bias too slow after power-up
 ----------------------------
 
-The first ``function`` run at tt read 2.3 mA in M1 against 5.0 mA expected,
+The first ``function`` run at tt, on the schematic, read 2.3 mA in M1 against 5.0 mA expected,
 and 15.8 dB of gain. The 20 pF decoupling on MB's gate and the 5 pF of Cdc
 are charged by the DAC current alone, about 100 uA, so the bias needs some
 200 ns at code 8 and 300 ns at code 0, where 100 ns had been planned. Cutting
@@ -19,7 +19,7 @@ the drift of M1's current between the two halves of that window.
 mu_source under 1.05 at 0.1 GHz
 -------------------------------
 
-The first ``trim`` run at tt gave mu_source of 1.047 at 0.1 GHz against the
+The first ``trim`` run at tt, on the schematic, gave mu_source of 1.047 at 0.1 GHz against the
 specification's limit of 1.05. At that frequency the gate is held only by Rb, and
 1.5 kOhm leaves |S11| at ``rfin`` near 0.95, so mu_source, which is bounded
 by 1/|S11|, has no room for the resistor corner. Rb went to 1.0 kOhm (1.069
@@ -31,7 +31,7 @@ M1 carries more than N times the DAC current
 
 MB's gate is tied to the drain of the replica of M2, so the replica runs in
 triode and MB's drain sits near 0.75 V against 0.91 V on M1's drain at tt.
-M1's current then runs 3 to 19 % above N times the DAC current, most at
+In schematic runs at tt, ss_hot and ff_cold, M1's current then runs 0 to 19 % above N times the DAC current, most at
 ff_cold. The bias trim absorbs the error, and the ``function`` bench prints
 it as ``mirror_error_pct``. Matching the drains would need a level shift
 with its own stability check, which is not built.
@@ -40,9 +40,9 @@ Bank sized for the wrong tank
 -----------------------------
 
 The bank was first sized for a 2.13 pF tank with Ld of 2.0 nH, before the
-sizing chose Ld of 2.2 nH. With the core in place, code 3 peaked at
-2.325 GHz at tt. The unit went from 7.5 to 7.15 um and the fixed part from
-12.5 to 11.6 um on a side, which puts code 3 at 2.440 GHz.
+sizing chose Ld of 2.2 nH. With the core in place, a schematic run of the
+bank bench at tt put code 3 at 2.325 GHz. The unit went from 7.5 to 7.15 um and the fixed part from
+12.5 to 11.6 um on a side, which puts code 3 at 2.440 GHz in the ``bank`` bench at tt.
 
 Model bins picked by total width in own runs
 --------------------------------------------

@@ -97,21 +97,7 @@ xrb mirror gate 0 sky130_fd_pr__res_high_po w=1.41 l=5.3
 """
 
 POINT = """\
-alterparam width={width:.6g}
-alterparam fingers={fingers:d}
-alterparam adrain={adrain:.6g}
-alterparam asource={asource:.6g}
-alterparam pdrain={pdrain:.6g}
-alterparam psource={psource:.6g}
-alterparam mbwidth={mbwidth:.6g}
-alterparam mbadrain={mbadrain:.6g}
-alterparam mbasource={mbasource:.6g}
-alterparam mbpdrain={mbpdrain:.6g}
-alterparam mbpsource={mbpsource:.6g}
-alterparam lgate={lgate:.6g}
-alterparam lsource={lsource:.6g}
-alterparam ldrain={ldrain:.6g}
-alterparam bias={bias:.6g}
+{alterparams}
 reset
 alter rq = 1e9
 alter cbank = 1e-15
@@ -155,6 +141,10 @@ destroy all
 """
 
 
+PARAMETERS = ("width", "fingers", "adrain", "asource", "pdrain", "psource", "mbwidth", "mbadrain", "mbasource",
+              "mbpdrain", "mbpsource", "lgate", "lsource", "ldrain", "bias")
+
+
 def fingers(width):
     """Even finger count for fingers near 2.5 um, so that the drain sits inside."""
     return max(2, 2 * round(width / (2 * FINGER)))
@@ -191,7 +181,11 @@ def deck(points, corner="tt"):
     library = (spice.ROOT / "spice" / "coil.spice").read_text()
     fixtures = (spice.ROOT / "benches" / "fixtures.spice").read_text()
     mixer = fixtures[fixtures.index(".subckt mixer_load"):fixtures.index(".ends mixer_load") + len(".ends mixer_load")]
-    body = "".join(POINT.format(index=index, **point_values(x)) for index, x in points)
+    body = ""
+    for index, x in points:
+        values = point_values(x)
+        alterparams = "\n".join(f"alterparam {name}={values[name]:.6g}" for name in PARAMETERS)
+        body += POINT.format(index=index, alterparams=alterparams, **values)
     return (f"* cumin-lna sizing evaluator\n{spice.header(corner)}{library}{mixer}\n{CIRCUIT}\n"
             f".control\nset num_threads=1\n{body}.endc\n.end\n")
 

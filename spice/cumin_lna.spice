@@ -6,7 +6,7 @@ xbank tank cap2 cap1 cap0 vdd vss lna_bank
 
 * gate and input wiring resistance, kept after extraction because extraction is capacitance only
 * 150 fingers of 17.6 squares at 48 ohm/sq, contacted at one end, give 1.9 ohm, poly contacts about 1 ohm
-* the rest is input wiring and margin until the core is drawn; 5 ohm costs 0.4 dB of nf at ss_hot
+* the rest is input wiring and margin until the core is drawn; 5 ohm costs 0.4 dB of nf in a schematic .noise run at ss_hot and the default codes
 rgate rfin gate_in 5
 
 * wire loads, lna_core

@@ -80,7 +80,7 @@ The coils are Lg = 6.2 nH and Ls = 0.51 nH at Q 15 and Ld = 2.2 nH at Q 10 (`ben
 
 ## Sizing
 
-`lna/optimize.py` runs NSGA-II (`lna/nsga2.py`) from a first population spread around the inductive-degeneration design of `lna/analytic.py`. It searches W1, Ls, Lg, Ld and the core current, minimises NF and power and maximises gain, under Lg + Ls of 15 nH or less, S11 of -10 dB or better across the band and gain from 13 to 22 dB. The front is in `runs/front.csv` and `runs/front.png`, and the core takes row 18, the point nearest 20 dB with the least NF. These figures come from the sizing circuit at tt, which has an ideal bias and a tank recentred for every point.
+`lna/optimize.py` runs NSGA-II (`lna/nsga2.py`) from a first population spread around the inductive-degeneration design of `lna/analytic.py`. It searches W1, Ls, Lg, Ld and the core current, minimises NF and power and maximises gain, under Lg + Ls of 15 nH or less, S11 of -10 dB or better across the band and gain from 13 to 22 dB. The front is in `runs/front.csv` and `runs/front.png`, and the core takes row 18, the point nearest 20 dB with the least NF. The front's figures come from the sizing circuit at tt, which has an ideal bias, the planned 1.5 kOhm Rb and a tank recentred for every point, so they differ from the signed-off results above (Rb is now 0.75 kOhm).
 
 ## Trim
 
