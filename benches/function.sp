@@ -7,12 +7,12 @@ cumin-lna power-up transient at the default codes
 
 .control
 set num_threads=1
-save v(out) v(port) i(vdd) i(vsense)
+save v(out) v(port) i(vsupply) i(vsense)
 
 * the dac current alone charges the bias decoupling and cdc, about 300 ns at code 0, so measure from 400 ns
 * 100 ns holds exactly 244 periods of the tone, so the dft needs no window
 tran 5p 500n 400n 5p
-linearize v(out) v(port) i(vdd) i(vsense)
+linearize v(out) v(port) i(vsupply) i(vsense)
 
 let phase = 2*pi*2.44e9*time
 let out_re = 2*mean(v(out)*cos(phase))
@@ -20,7 +20,7 @@ let out_im = 2*mean(v(out)*sin(phase))
 let port_re = 2*mean(v(port)*cos(phase))
 let port_im = 2*mean(v(port)*sin(phase))
 let gain_db = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))
-let power_mw = -1e3*mean(i(vdd))*@vdd[dc]
+let power_mw = -1e3*mean(i(vsupply))*@vsupply[dc]
 let id_m1_ma = 1e3*mean(i(vsense))
 * mirror ratio n of lna_bias times the dac's nominal current at code 8, since no probe reaches idac's current
 let n_idac_ma = 50*0.1

@@ -1,11 +1,11 @@
 .param tone_amp=6.325m
-xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd 0 cumin_lna
+xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss cumin_lna
 
 xlg port rfin coil l={lg} q=15
 xls source_sense 0 coil l={ls} q=15
 xld vdd tank coil l={ld} q=10
 vsense source source_sense 0
-xmixer out vdd 0 mixer_load
+xmixer out vdd vss mixer_load
 
 * source: open-circuit ac 2, so v(out) reads gain against the available voltage
 rsource src port 50 noisy=0

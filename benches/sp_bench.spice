@@ -1,5 +1,5 @@
-* two-port at the rfin and out pins, with ls and ld in place and the bias running
-xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd 0 cumin_lna
+* two-port at the rfin and out pins, with ls, ld and the package in place and the bias running
+xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss cumin_lna
 
 xls source 0 coil l={ls} q=15
 xld vdd tank coil l={ld} q=10

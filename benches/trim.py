@@ -119,16 +119,16 @@ class Bench:
     def transient(self, cap, bias):
         control = "\n".join([
             code_alters(cap, bias),
-            "save v(out) v(port) i(vdd)",
+            "save v(out) v(port) i(vsupply)",
             "tran 5p 500n 400n 5p",
-            "linearize v(out) v(port) i(vdd)",
+            "linearize v(out) v(port) i(vsupply)",
             "let phase = 2*pi*2.44e9*time",
             "let out_re = 2*mean(v(out)*cos(phase))",
             "let out_im = 2*mean(v(out)*sin(phase))",
             "let port_re = 2*mean(v(port)*cos(phase))",
             "let port_im = 2*mean(v(port)*sin(phase))",
             "let tran_gain = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))",
-            "let supply = -mean(i(vdd))*@vdd[dc]",
+            "let supply = -mean(i(vsupply))*@vsupply[dc]",
             'echo "tran_gain_db = $&tran_gain"',
             'echo "supply_w = $&supply"',
         ])

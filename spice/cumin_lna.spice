@@ -1,6 +1,6 @@
 .subckt cumin_lna rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss
-xcore gate_in gate source tank out vdd vss lna_core
-xbias idac gate vdd vss lna_bias
+xcore gate_in gate source tank out cascode vdd vss lna_core
+xbias idac gate cascode vdd vss lna_bias
 xdac iref idac bias3 bias2 bias1 bias0 vdd vss lna_dac
 xbank tank cap2 cap1 cap0 vdd vss lna_bank
 
@@ -18,6 +18,7 @@ cw_out out vss 15f
 
 * wire loads, lna_bias
 cw_idac idac vss 10f
+cw_cascode cascode vss 10f
 
 * wire loads, lna_dac
 cw_iref iref vss 10f

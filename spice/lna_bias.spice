@@ -1,22 +1,34 @@
-.subckt lna_bias idac gate vdd vss
-* pmos diode and mirror, l 0.5 um for a small vds error
-xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-xp2 mirror idac vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+.subckt lna_bias idac gate cascode vdd vss
+* pmos mirror, l 1 um, because its output sits 0.45 V above the diode's drain at ss_cold
+xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
 
-* replica of m2 at W1/50
-* It runs in triode because mb's gate is tied to its drain. So mb's drain sits near mb's gate voltage, not at m1's drain.
-xm2r mirror vdd master vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 nf=3 ad=1.531 as=1.531 pd=11.72 ps=11.72
+* stack leg, twice the dac current, into the replica of m2 over mb
+xp2_1 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
+xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
 
-* mb, W1/50 in fingers of m1 (N = 50)
-xmb master mirror vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 nf=3 ad=1.531 as=1.531 pd=11.72 ps=11.72
+* cascode leg, once the dac current
+xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
 
-* decoupling, 20 pF, so that rb ends on a low impedance down to 0.1 GHz, where mu_source is tightest
-* only the dac current charges this node and cdc after power-up, so the bias takes about 300 ns at code 0
-xcdec1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec3 mirror vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec4 mirror vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* replica of m2 at W1/25, gate on the cascode node, so that mb's drain sits where m1's does
+* It must stay saturated with its drain at mb's vgs, which caps the cascode node at about vgs + vth.
+xm2r stack cascode master vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.297 as=3.062 pd=17.58 ps=23.44
 
-* rb, 0.75 kohm, so that |s11| at rfin, and with it mu_source, keeps room at 0.1 GHz with the resistor corner high
-xrb mirror gate vss sky130_fd_pr__res_high_po w=1.41 l=2.6
+* mb, W1/25 in fingers of m1 (N = 25), 6 fingers to halve the mirror's mismatch
+xmb master stack vss vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.297 as=3.062 pd=17.58 ps=23.44
+
+* cascode node: a diode at mb's density lifted by the dac current through rc
+* rc of 3.9 kohm gives 0.39 V at code 8, so m1 keeps about 0.3 V of vds and m2r stays saturated
+xmc low low vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 nf=3 ad=1.531 as=1.531 pd=11.72 ps=11.72
+xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=15.7
+
+* decoupling on mb's gate, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
+* bottom plates on vss, where their substrate capacitance does no harm
+xcdec1 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec2 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec3 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec4 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* rb, 1.2 kohm: its noise current enters the gate beside the source's, so it is as large as
+* |s11| at rfin allows at 0.1 GHz with the resistor corner high, where rb alone gives the port its loss
+xrb stack gate vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 .ends lna_bias

@@ -1,0 +1,68 @@
+cumin-lna bias mirror and dac against code
+.include spice/coil.spice
+.include benches/fixtures.spice
+.include spice/cumin_lna.spice
+.include benches/lna_bench.spice
+.include benches/drivers.spice
+
+.control
+set num_threads=1
+set least_step = 1e9
+set worst_error = 0
+
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  let up3 = 1e3 + (1 - bit3)*1e9
+  let dn3 = 1e3 + bit3*1e9
+  let up2 = 1e3 + (1 - bit2)*1e9
+  let dn2 = 1e3 + bit2*1e9
+  let up1 = 1e3 + (1 - bit1)*1e9
+  let dn1 = 1e3 + bit1*1e9
+  let up0 = 1e3 + (1 - bit0)*1e9
+  let dn0 = 1e3 + bit0*1e9
+  alter rbias3_up = $&up3
+  alter rbias3_dn = $&dn3
+  alter rbias2_up = $&up2
+  alter rbias2_dn = $&dn2
+  alter rbias1_up = $&up1
+  alter rbias1_dn = $&dn1
+  alter rbias0_up = $&up0
+  alter rbias0_dn = $&dn0
+  op
+
+  * m1 against 50 times the current in the pmos diode, which carries the dac output alone
+  let id_m1 = i(vsense)
+  let idac = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]
+  let error_pct = 100*(id_m1/(50*idac) - 1)
+  let id_m1_ma = 1e3*id_m1
+  let vds_m1 = v(xdut.xcore.drain) - v(source)
+  echo "id_m1_ma_$code = $&id_m1_ma"
+  echo "mirror_error_pct_$code = $&error_pct"
+  echo "vds_m1_$code = $&vds_m1"
+  if ($code eq 0) | ($code eq 8) | ($code eq 15)
+    let size = abs(error_pct)
+    if size gt $worst_error
+      set worst_error = "$&size"
+    end
+  end
+  if $code eq 8
+    let id_m1_code8_ma = id_m1_ma
+  end
+  if $code gt 0
+    let step_pct = 100*(id_m1/$previous - 1)
+    if step_pct lt $least_step
+      set least_step = "$&step_pct"
+    end
+  end
+  set previous = "$&id_m1"
+  destroy all
+end
+
+let mirror_error_pct = $worst_error
+let least_code_step_pct = $least_step
+print mirror_error_pct least_code_step_pct
+.endc
+.end
