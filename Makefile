@@ -2,8 +2,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 WORKERS ?= 8
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 
-.PHONY: all test signoff check optimize clean
+.PHONY: all test signoff check optimize crossings layout clean
 
 all: $(VENV)/done
 	$(PYTHON) -m compileall -q lna benches
@@ -13,6 +15,13 @@ $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
+
+# klayout.db scripts, one a block, each importing the cells it places
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +41,10 @@ check: test
 
 optimize: all
 	$(PYTHON) -m lna.optimize --workers $(WORKERS)
+
+# shortest benches at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) benches/crossings.py --workers $(WORKERS)
 
 clean:
 	rm -rf build

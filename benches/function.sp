@@ -22,9 +22,6 @@ let port_im = 2*mean(v(port)*sin(phase))
 let gain_db = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))
 let power_mw = -1e3*mean(i(vsupply))*@vsupply[dc]
 let id_m1_ma = 1e3*mean(i(vsense))
-* mirror ratio n of lna_bias times the dac's nominal current at code 8, since no probe reaches idac's current
-let n_idac_ma = 50*0.1
-let mirror_error_pct = 100*(id_m1_ma/n_idac_ma - 1)
 
 * drift of m1's current between the two halves of the window, to show that the bias has settled
 let half = floor(length(time)/2)
@@ -35,8 +32,6 @@ let settle_pct = 100*(late - early)/early
 print gain_db
 print power_mw
 print id_m1_ma
-print n_idac_ma
-print mirror_error_pct
 print settle_pct
 .endc
 .end

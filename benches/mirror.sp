@@ -38,10 +38,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let idac = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]
   let error_pct = 100*(id_m1/(50*idac) - 1)
   let id_m1_ma = 1e3*id_m1
-  let vds_m1 = v(xdut.xcore.drain) - v(source)
   echo "id_m1_ma_$code = $&id_m1_ma"
   echo "mirror_error_pct_$code = $&error_pct"
-  echo "vds_m1_$code = $&vds_m1"
   if ($code eq 0) | ($code eq 8) | ($code eq 15)
     let size = abs(error_pct)
     if size gt $worst_error
@@ -49,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
   if $code eq 8
-    let id_m1_code8_ma = id_m1_ma
+    set code8 = "$&id_m1_ma"
   end
   if $code gt 0
     let step_pct = 100*(id_m1/$previous - 1)
@@ -63,6 +61,7 @@ end
 
 let mirror_error_pct = $worst_error
 let least_code_step_pct = $least_step
-print mirror_error_pct least_code_step_pct
+let id_m1_code8_ma = $code8
+print mirror_error_pct least_code_step_pct id_m1_code8_ma
 .endc
 .end

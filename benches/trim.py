@@ -16,8 +16,16 @@ CENTRE = 2.44e9
 TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
-# reading at tt, cap 3 and bias 8 on the schematic, the gain that the bias trim holds
-TARGET_DB = 21.1
+# bias deadband on the room-temperature reading
+# The floor is 13 dB plus the reading's fall to the hot, low-supply corner and to the extracted
+# layout, so that a part trimmed at room keeps 13 dB everywhere. Over the ceiling the part has gain
+# to spare and the bias steps down to save power.
+FLOOR_DB = 16.0
+CEILING_DB = 24.0
+
+# noise contributions printed at every corner
+RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
+M1_NOISE = r"onoise\.m\.xdut\.xcore\.xm1\.msky130_fd_pr__nfet_01v8"
 
 # a tester trims every part once, at room temperature and the nominal supply
 TRIM_TEMP = 27
@@ -98,13 +106,18 @@ class Bench:
             code_alters(cap, bias),
             "ac lin 901 2.0g 2.9g",
             "wrdata ac_out.txt v(out) v(port)",
-            f"noise v(out) vsource lin 1 {CENTRE:.6e} {CENTRE:.6e}",
+            f"noise v(out) vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
+            "setplot noise1",
             "let vn = inoise_spectrum",
             'echo "vn_input = $&vn"',
+            "print all > noise_parts.txt",
         ])
         found = self.simulate(self.header, self.body, control, "ac_noise")
         table = np.loadtxt(self.folder / "ac_out.txt")
-        return table, found["vn_input"]
+        parts = (self.folder / "noise_parts.txt").read_text()
+        shares = {name: rf.noise_share(parts, pattern, "noise_parts.txt")
+                  for name, pattern in (("rb", RB_NOISE), ("m1", M1_NOISE))}
+        return table, found["vn_input"], shares
 
     def sp(self, cap, bias, name):
         path = self.folder / f"sp_{name}.s2p"
@@ -119,9 +132,9 @@ class Bench:
     def transient(self, cap, bias):
         control = "\n".join([
             code_alters(cap, bias),
-            "save v(out) v(port) i(vsupply)",
+            "save v(out) v(port) i(vsupply) i(vsense)",
             "tran 5p 500n 400n 5p",
-            "linearize v(out) v(port) i(vsupply)",
+            "linearize v(out) v(port) i(vsupply) i(vsense)",
             "let phase = 2*pi*2.44e9*time",
             "let out_re = 2*mean(v(out)*cos(phase))",
             "let out_im = 2*mean(v(out)*sin(phase))",
@@ -129,11 +142,16 @@ class Bench:
             "let port_im = 2*mean(v(port)*sin(phase))",
             "let tran_gain = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))",
             "let supply = -mean(i(vsupply))*@vsupply[dc]",
+            "let half = floor(length(time)/2)",
+            "let early = mean(i(vsense)[0,half-1])",
+            "let late = mean(i(vsense)[half,length(time)-1])",
+            "let drift = 100*abs(late - early)/abs(early)",
             'echo "tran_gain_db = $&tran_gain"',
             'echo "supply_w = $&supply"',
+            'echo "settle_pct = $&drift"',
         ])
         found = self.simulate(self.header, self.body, control, "tran")
-        return found["tran_gain_db"], 1e3 * found["supply_w"]
+        return found["tran_gain_db"], 1e3 * found["supply_w"], found["settle_pct"]
 
 
 def complex_columns(table):
@@ -148,22 +166,26 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = Bench(folder, Path(os.environ["SIGNOFF_HEADER"]).read_text())
 
-    result = trim.trim(bench.measure, TARGET_DB)
+    result = trim.trim(bench.measure, FLOOR_DB, CEILING_DB)
     print(f"cap_code = {result.cap}")
     print(f"bias_code = {result.bias}")
     print(f"trim_points = {bench.points}")
     print(f"trim_peak_ghz = {result.peak_hz / 1e9:.4f}")
+    print(f"trim_reading_db = {result.gain_db:.3f}")
     print(f"trim_pass = {1 if result.ok else 0}")
     if not result.ok:
         print(f"trim: {result.reason}", file=sys.stderr)
 
-    table, vn_input = bench.ac(result.cap, result.bias)
+    table, vn_input, shares = bench.ac(result.cap, result.bias)
     freq, out, port = complex_columns(table)
     at_centre = np.argmin(abs(freq - CENTRE))
     print(f"gain_db = {20 * np.log10(abs(out[at_centre] / port[at_centre])):.3f}")
     print(f"peak_ghz = {rf.peak_frequency(freq, abs(out)) / 1e9:.4f}")
     print(f"s11_db = {rf.worst_port_s11(freq, port, 2.0, BAND).value:.3f}")
     print(f"nf_db = {rf.noise_figure_db(vn_input ** 2):.3f}")
+    print(f"rb_noise_pct = {100 * shares['rb']:.2f}")
+    print(f"m1_noise_pct = {100 * shares['m1']:.2f}")
+    print(f"rb_under_m1_pct = {100 * (shares['m1'] - shares['rb']):.2f}")
 
     network = bench.sp(result.cap, result.bias, "trimmed")
     least_load = rf.least_mu(network, "load")
@@ -183,15 +205,16 @@ def main():
     print(f"mu_load_extreme_codes = {min(load for load, _ in extremes):.4f}")
     print(f"mu_source_extreme_codes = {min(src for _, src in extremes):.4f}")
 
-    tran_gain_db, power_mw = bench.transient(result.cap, result.bias)
+    tran_gain_db, power_mw, settle_pct = bench.transient(result.cap, result.bias)
     print(f"tran_gain_db = {tran_gain_db:.3f}")
     print(f"power_mw = {power_mw:.3f}")
+    print(f"settle_pct = {settle_pct:.4f}")
     print(f"ngspice_runs = {bench.runs}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, rf.RFError, trim.TrimError) as error:
+    except (SimulationError, rf.RFError, trim.TrimError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

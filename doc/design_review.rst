@@ -17,10 +17,10 @@ covers the case in this project.
    * - M1's gate had a DC path to ground through Lg and the 50 ohm source, so
        the bias resistor could not lift it and M1 stayed off.
      - every row
-     - 5 pF MIM block Cdc from ``rfin`` to M1's gate inside ``lna_core``,
-       bias resistor on the gate side.
-     - ``function`` bench at tt, which prints M1's drain current beside N
-       times the DAC current.
+     - MIM block Cdc from ``rfin`` to M1's gate inside ``lna_core`` (now
+       10 pF), bias resistor on the gate side.
+     - ``mirror`` bench, which prints M1's current against 50 times the
+       DAC current read in the PMOS diode.
    * - The gain budget was 6 to 15 dB low. A matched input at 5 mA gives
        fT/f near 8, so an unloaded tank gave 28 to 36 dB and IIP3 fell to
        -15 to -22 dBm.
@@ -36,7 +36,7 @@ covers the case in this project.
      - Ports at the ``rfin`` and ``out`` pins, Rout of 1 kOhm and Ro of
        30 ohm. Rb went from the planned 1.5 kOhm to 0.75 kOhm, because
        1.5 kOhm left mu_source at 1.047 at 0.1 GHz in the ``trim`` bench at tt
-       on the schematic.
+       on the schematic. With Cdc at 10 pF it is now 1.2 kOhm.
      - ``mu_load`` and ``mu_source`` rows at every corner, with mu printed at
        0.1, 1 and 10 GHz and at the extreme codes.
    * - A parabola fitted in dB extrapolated beyond its points. At ss_hot the
@@ -67,7 +67,7 @@ covers the case in this project.
        1.1 V drifted the mirror ratio.
      - power
      - Core capped at 6 mA at code 8, MB under a replica of M2.
-     - ``power`` row at tt, mirror error in the ``function`` bench.
+     - ``power`` row at tt, ``mirror_error`` row.
    * - Negative figures under a lone max were refused (S11, supply current, a
        signed gain error).
      - CI
@@ -98,9 +98,8 @@ covers the case in this project.
    * - The trim compared an absolute LNA gain that the tester cannot read
        through its mixer and baseband.
      - trim
-     - The reading carries a correction with a tolerance. The test limit is
-       13 dB plus the tolerance, and bias code 8 is kept when the reading is
-       within tolerance of the target.
+     - The reading carries a correction, and bias code 8 is kept while the
+       corrected reading lies between a floor and a ceiling.
      - ``tests/test_trim.py``.
    * - No simulated netlist held M1's gate or input wiring resistance, which
        costs about 0.2 dB of NF near the limit.
@@ -108,3 +107,80 @@ covers the case in this project.
      - An estimated series resistor at ``rfin`` in the top netlist, kept
        after extraction because extraction is capacitance only.
      - ``nf`` row; the value is recalculated from the drawn core.
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed from its netlists and the logs of a complete
+sign-off run. Each case below was fixed at its cause, and no limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica of M2 had its gate at vdd and sat in triode, so MB's drain
+       did not follow M1's and M1's current moved with the supply after trim
+       (4.70 mA at ss_cold and code 8, 7.42 mA at ff_cold and code 15).
+     - power, gain
+     - One decoupled node, ``cascode``, drives the gates of M2 and of its
+       replica, set by a diode at MB's density lifted by the DAC current
+       through 3.9 kOhm. The PMOS mirror went to L = 1 um for its output
+       resistance at ss_cold. No loop is added, so there is no loop margin
+       to show.
+     - ``mirror`` bench and ``mirror_error`` row at every corner: M1's
+       current against 50 times the current read in the PMOS diode, at codes
+       0, 8 and 15.
+   * - No on-chip decoupling, M2's gate on the vdd pin, and ideal supplies in
+       every bench. With bond wires in the supply, mu_load fell to 0.25 in
+       band.
+     - mu_load, mu_source
+     - 20 pF between vdd and vss and 40 pF through 10.8 ohm in the core, M2's
+       gate on ``cascode`` with 5 pF, and a package of 1 nH and 0.3 ohm in
+       series with each of vdd and vss in every bench.
+     - ``mu_load`` and ``mu_source`` rows, judged with the package in
+       ``benches/drivers.spice``.
+   * - Rb was the largest noise source (31 % of the output noise against
+       28 % for M1).
+     - nf
+     - Cdc went from 5 to 10 pF, so Rb rose from 0.75 to 1.2 kOhm for the
+       same loss at 0.1 GHz.
+     - ``rb_noise`` row (M1's share less Rb's) at every corner, with both
+       shares printed by the ``trim`` bench.
+   * - Cdc's bottom plate sat on M1's gate.
+     - nf, s11
+     - Cdc's top plate is on the gate. Every MIM carries a comment on where
+       its bottom plate sits and why.
+     - LVS of the drawn core, which compares MIM terminals in order.
+   * - The bias trim went to code 15 or to code 1 on a 0.6 dB difference
+       from a schematic target, trading power for a resistor corner that
+       current cannot mend.
+     - power
+     - Code 8 is kept while the room-temperature reading lies between a
+       floor and a ceiling. Under the floor the bias steps up, and over the
+       ceiling down, by the slope measured between code 8 and the end code.
+     - ``tests/test_trim.py`` on both edges of both deadbands, power printed
+       by the ``trim`` bench at every corner.
+   * - The sizing ran its own copy of the core with an ideal bias.
+     - nf
+     - ``lna/optimize.py`` types each candidate into the product's netlists
+       and reads NF and S11 with ``lna/rf.py``.
+     - ``runs/front.csv`` and ``tests/test_optimize.py``.
+   * - Mismatch was sampled on the bank alone.
+     - gain
+     - Fixed-seed samples on the DAC, the mirror and M1.
+     - ``dac_monotonic`` and ``bias_spread`` rows over 30 samples.
+   * - Bank switches and the cascode were never checked against the device
+       rating with the tank swinging.
+     - reliability
+     - The open bank plate is held at vdd/2 by a pull-down beside the
+       pull-up. The datasheet limits the in-band input to -20 dBm.
+     - ``device_voltage`` row at 1.98 V on every corner.
+   * - Only tt printed ``settle_pct``, and a two-tone run at ss_hot was still
+       settling.
+     - iip3
+     - The ``trim`` bench's transient prints ``settle_pct`` at every corner.
+     - ``settle`` row at every corner.

@@ -29,12 +29,51 @@ for 0.16 dB more NF there.
 M1 carries more than N times the DAC current
 --------------------------------------------
 
-MB's gate is tied to the drain of the replica of M2, so the replica runs in
-triode and MB's drain sits near 0.75 V against 0.91 V on M1's drain at tt.
-In schematic runs at tt, ss_hot and ff_cold, M1's current then runs 0 to 19 % above N times the DAC current, most at
-ff_cold. The bias trim absorbs the error, and the ``function`` bench prints
-it as ``mirror_error_pct``. Matching the drains would need a level shift
-with its own stability check, which is not built.
+MB's gate was tied to the drain of the replica of M2, whose gate sat at vdd,
+so the replica ran in triode and MB's drain sat near 0.75 V against 0.91 V on
+M1's drain at tt. In schematic runs at tt, ss_hot and ff_cold, M1's current
+ran 0 to 19 % above N times the DAC current, most at ff_cold, and the error
+moved with the supply after trim. The replica's gate and M2's gate now share
+the decoupled ``cascode`` node, so both drains sit at the same voltage. The
+``mirror`` bench reads 1.7 % at tt, 1.7 % at ss_hot, 2.6 % at ss_cold and
+2.5 % at ff_cold, the worst of codes 0, 8 and 15, on the schematic.
+
+PMOS mirror short of output resistance at ss_cold
+-------------------------------------------------
+
+With the new cascode node the PMOS legs sat 0.45 V apart in drain voltage at
+ss_cold, and at L = 0.5 um the mirror's ratio error reached 4.5 % there. The
+legs went to L = 1 um, which brought the ``mirror`` bench under 3 % at every
+corner on the schematic.
+
+Mirror error from the ground bond wire
+--------------------------------------
+
+Once the package model was in the benches, the ``mirror`` bench at ff_cold
+read 2.5 % at code 0, although the mirror itself matched better than at tt.
+M1's source returns to the board through Ls while MB's returns through the
+vss bond wire, which carries the rest of the die's current, so the two
+sources sit a few millivolts apart. The error stays under the 3 % row, and
+the DAC and mirror are kept on the quiet side of the vss pad in the layout.
+
+Decoupling that rang with the bond wires
+----------------------------------------
+
+The first on-chip decoupling, 20 pF from vdd to vss, resonated with the two
+1 nH bond wires near 0.76 GHz, and the ``trim`` bench at tt read mu_load of
+-1.1 there. A further 40 pF in series with 10.8 ohm, near the
+characteristic impedance of the bond wires and the decoupling, damps the
+resonance. mu_load is then 1.108 at tt, least at 0.1 GHz, in a schematic
+``trim`` run.
+
+Cascode overstress at a -10 dBm input
+-------------------------------------
+
+A ``stress`` run at ff_cold and 1.98 V, on the schematic, with a -10 dBm tone
+gave 2.27 V from drain to source on M2, with the tank swinging 0.78 V. At
+-20 dBm the same run gave 1.87 V with 0.31 V of swing, and at -30 dBm 1.72 V.
+The datasheet limits the in-band input to -20 dBm, and the ``device_voltage``
+row holds every corner at 1.98 V to that input.
 
 Bank sized for the wrong tank
 -----------------------------

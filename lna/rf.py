@@ -265,3 +265,33 @@ def read_printout(path, names):
     except OSError as error:
         raise PrintoutError(f"{path}: unreadable ({error.strerror or error})") from None
     return parse_printout(text, names, str(path))
+
+
+# noise contributions
+
+def noise_share(text, patterns, origin="noise printout"):
+    """Share of the output noise power from the devices whose onoise entries match any of patterns.
+
+    text is ngspice's 'print all' of a one-point noise1 plot. Only a device's total entry counts, never its
+    parts (.id, _thermal and the like), and every pattern must match at least one device.
+    """
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise PrintoutError(f"{origin}: {match.group(1)} = {match.group(2)!r} is not a number") from None
+    total = values.get("onoise_spectrum")
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise PrintoutError(f"{origin}: no finite onoise_spectrum")
+    power = 0.0
+    for pattern in [patterns] if isinstance(patterns, str) else patterns:
+        matched = [value for name, value in values.items() if re.fullmatch(pattern, name)]
+        if not matched:
+            raise PrintoutError(f"{origin}: no device matches {pattern!r}")
+        power += sum(value * value for value in matched)
+    if power > total * total * (1 + 1e-9):
+        raise PrintoutError(f"{origin}: the matched devices give more than the total output noise")
+    return power / (total * total)

@@ -13,7 +13,6 @@ START_CAP = 3
 START_BIAS = 8
 CAP_CODES = (0, 7)
 BIAS_CODES = (0, 15)
-GAIN_LIMIT_DB = 13.0
 
 # a flat response fits with a curvature at rounding level, which must not pass as a peak
 CURVATURE_FLOOR = 1e-9
@@ -125,32 +124,50 @@ def _tune(tester):
     return fits
 
 
-def _bias(tester, cap, target_db, tolerance_db):
-    if abs(tester.reading_db(cap, START_BIAS) - target_db) <= tolerance_db:
-        return START_BIAS
-
-    # lowest code that reaches the target, gain rising with the code
-    if tester.reading_db(cap, START_BIAS) > target_db:
-        failing, reaching = BIAS_CODES[0] - 1, START_BIAS
+def _step(tester, cap, reading_db, edge_db, end_code):
+    """Code predicted to read edge_db by the slope between code 8 and end_code, then checked one code at a time."""
+    far_db = tester.reading_db(cap, end_code)
+    slope = (far_db - reading_db) / (end_code - START_BIAS)
+    if not slope > 0:
+        raise TrimError(f"gain reading at cap {cap} does not rise with the bias code: {reading_db:.2f} dB at "
+                        f"code {START_BIAS}, {far_db:.2f} dB at code {end_code}")
+    direction = 1 if end_code > START_BIAS else -1
+    if direction > 0:
+        code = START_BIAS + math.ceil((edge_db - reading_db) / slope)
     else:
-        if tester.reading_db(cap, BIAS_CODES[1]) < target_db:
-            return BIAS_CODES[1]
-        failing, reaching = START_BIAS, BIAS_CODES[1]
-    while reaching - failing > 1:
-        middle = (failing + reaching) // 2
-        if tester.reading_db(cap, middle) >= target_db:
-            reaching = middle
+        code = START_BIAS - math.floor((reading_db - edge_db) / slope)
+    code = _clamp(code, BIAS_CODES)
+
+    # the prediction is linear, so at most a few codes of correction
+    for _ in range(abs(end_code - START_BIAS)):
+        if direction > 0 and code < end_code and tester.reading_db(cap, code) < edge_db:
+            code += 1
+        elif direction < 0 and code < START_BIAS and tester.reading_db(cap, code) < edge_db:
+            code += 1
         else:
-            failing = middle
-    return reaching
+            break
+    return code
 
 
-def trim(measure, target_db, correction_db=0.0, tolerance_db=0.5):
+def _bias(tester, cap, floor_db, ceiling_db):
+    reading_db = tester.reading_db(cap, START_BIAS)
+    if reading_db < floor_db:
+        return _step(tester, cap, reading_db, floor_db, BIAS_CODES[1])
+    if reading_db > ceiling_db:
+        return _step(tester, cap, reading_db, ceiling_db, BIAS_CODES[0])
+    return START_BIAS
+
+
+def trim(measure, floor_db, ceiling_db, correction_db=0.0):
     """Cap and bias codes for one part from gain readings at a few frequencies.
 
-    measure(cap, bias, frequencies) returns linear voltage-gain magnitudes. target_db is
-    the typical design gain at bias code 8, and correction_db is added to every reading.
+    measure(cap, bias, frequencies) returns linear voltage-gain magnitudes, and correction_db is
+    added to every reading. Bias code 8 is kept while the reading lies from floor_db to ceiling_db.
+    Under the floor the bias rises to the lowest code that reads the floor, and over the ceiling
+    it falls to the lowest code that still reads the ceiling.
     """
+    if not floor_db < ceiling_db:
+        raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
     tester = _Tester(measure, correction_db)
     fits = _tune(tester)
     peaks = {cap: fit.peak_hz for cap, fit in fits.items()}
@@ -163,7 +180,7 @@ def trim(measure, target_db, correction_db=0.0, tolerance_db=0.5):
                           "; ".join(refused), peaks)
 
     best = min(usable, key=lambda fit: abs(fit.peak_hz - CENTRE))
-    bias = _bias(tester, best.cap, target_db, tolerance_db)
+    bias = _bias(tester, best.cap, floor_db, ceiling_db)
     gain_db = tester.reading_db(best.cap, bias)
 
     # verdict
@@ -173,9 +190,8 @@ def trim(measure, target_db, correction_db=0.0, tolerance_db=0.5):
                        f"{BAND[1] / 1e9:.2f} GHz, nearest is cap {best.cap} at "
                        f"{best.peak_hz / 1e9:.4f} GHz")
         reasons += refused
-    floor_db = GAIN_LIMIT_DB + tolerance_db
     if gain_db < floor_db:
         reasons.append(f"gain reading of {gain_db:.2f} dB at cap {best.cap}, bias {bias} is under "
-                       f"{floor_db:.2f} dB ({GAIN_LIMIT_DB:g} dB plus the {tolerance_db:g} dB tolerance)")
+                       f"the {floor_db:.2f} dB floor")
     return TrimResult(best.cap, bias, best.peak_hz, gain_db, tester.points, not reasons,
                       "; ".join(reasons), peaks)

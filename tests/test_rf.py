@@ -377,3 +377,37 @@ def test_port_reflection_refuses_garbage():
         rf.port_reflection([1.0], 0.0)
     with pytest.raises(rf.RFError):
         rf.worst_port_s11(np.linspace(2.41e9, 2.47e9, 7), np.ones(7), 2.0)
+
+
+# noise shares from a one-point noise1 printout
+
+NOISE_PRINTOUT = """frequency = 2.44e+09
+inoise_spectrum = 8.0e-10
+onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 = 2.0e-09
+onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id = 1.9e-09
+onoise_r.xdut.xbias.xrb.rbody = 1.2e-09
+onoise_r.xdut.xbias.xrb.rbody_thermal = 1.2e-09
+onoise_r.xdut.xbias.xrb.rhead = 0.9e-09
+onoise_spectrum = 4.0e-09
+"""
+
+RB = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
+M1 = r"onoise\.m\.xdut\.xcore\.xm1\.msky130_fd_pr__nfet_01v8"
+
+
+def test_noise_share_known_answers():
+    assert rf.noise_share(NOISE_PRINTOUT, M1) == pytest.approx(0.25)
+    assert rf.noise_share(NOISE_PRINTOUT, RB) == pytest.approx((1.44 + 0.81) / 16)
+    assert rf.noise_share(NOISE_PRINTOUT, [M1, RB]) == pytest.approx(0.25 + 2.25 / 16)
+
+
+@pytest.mark.parametrize("text, message", [
+    (NOISE_PRINTOUT.replace("onoise_spectrum = 4.0e-09\n", ""), "no finite onoise_spectrum"),
+    (NOISE_PRINTOUT.replace("onoise_spectrum = 4.0e-09", "onoise_spectrum = 0"), "no finite onoise_spectrum"),
+    (NOISE_PRINTOUT.replace("xrb.rhead = 0.9e-09", "xrb.rhead = 0.9e-0x9"), "not a number"),
+    (NOISE_PRINTOUT.replace("xm1", "xm9"), "no device matches"),
+    (NOISE_PRINTOUT.replace("onoise_spectrum = 4.0e-09", "onoise_spectrum = 1.0e-09"), "more than the total"),
+])
+def test_noise_share_refuses_bad_printouts(text, message):
+    with pytest.raises(rf.PrintoutError, match=message):
+        rf.noise_share(text, [M1, RB])

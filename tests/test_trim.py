@@ -1,4 +1,5 @@
 import math
+from contextlib import nullcontext
 
 import numpy as np
 import pytest
@@ -8,6 +9,8 @@ from lna import trim
 
 CENTRE = 2.44e9
 FIT_POINTS = np.array(trim.FIT_FREQUENCIES)
+FLOOR_DB = 16.0
+CEILING_DB = 24.0
 
 
 class TankPart:
@@ -92,7 +95,7 @@ def sweep_cases():
 @pytest.mark.parametrize("input_shift, tank_shift", sweep_cases())
 def test_sweep_centres_peak(input_shift, tank_shift):
     part = TankPart(tank_shift, input_shift)
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert_centred(part, result)
     assert result.ok, result.reason
     assert len(result.fits) <= 4
@@ -126,7 +129,7 @@ def test_ss_hot_case_that_a_db_fit_misreads():
     assert not reason
     assert abs(peak_hz - part.peak_hz(3)) < 5e6
 
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert result.cap == part.nearest_cap()[0]
     assert result.ok, result.reason
 
@@ -136,7 +139,7 @@ def test_q10_case_where_the_db_curvature_flips():
     assert part.peak_hz(3) == pytest.approx(CENTRE - 143e6, abs=0.5e6)
     assert db_parabola(part, 3)[0] >= 0
 
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert result.cap == part.nearest_cap()[0]
     assert result.ok, result.reason
 
@@ -147,7 +150,7 @@ def test_boundary_case_keeps_the_nearer_code():
     assert part.peak_hz(3) == pytest.approx(2.3997e9, abs=0.2e6)
     assert part.peak_hz(2) == pytest.approx(2.451e9, abs=0.2e6)
 
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert result.cap == 2
     assert trim.BAND[0] <= result.peak_hz <= trim.BAND[1]
     assert result.ok, result.reason
@@ -161,7 +164,7 @@ def test_offset_that_rounds_to_no_step_measures_the_neighbour(offset, neighbour)
 
     part = TankPart(tank_shift=brentq(fitted_offset, -0.05, 0.05))
     assert abs(part.peak_hz(3) - CENTRE) > 25e6
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert sorted(result.fits) == sorted([3, neighbour])
     assert result.cap == part.nearest_cap()[0] == neighbour
 
@@ -171,44 +174,38 @@ def test_offset_that_rounds_to_no_step_measures_the_neighbour(offset, neighbour)
 @pytest.mark.parametrize("tank_shift", [-0.25, 0.25])
 def test_unreachable_peak_fails(tank_shift):
     part = TankPart(tank_shift=tank_shift)
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert not result.ok
     assert "no cap code puts the fitted peak within 2.40 to 2.48 GHz" in result.reason
     assert result.cap == (7 if tank_shift > 0 else 0)
     assert result.points <= 12
 
 
-def test_low_gain_fails():
-    part = TankPart(gain_db=12.0)
-    result = trim.trim(part.measure, target_db=12.0)
-    assert not result.ok
-    assert result.bias == 8
-    assert result.gain_db == pytest.approx(part.reading_db(result.cap, 8), abs=1e-9)
-    assert "under 13.50 dB" in result.reason
-
-
 def test_low_gain_fails_at_full_bias():
     part = TankPart(gain_db=12.0)
-    result = trim.trim(part.measure, target_db=20.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert not result.ok
     assert result.bias == 15
-    assert "bias 15" in result.reason
+    assert result.gain_db == pytest.approx(part.reading_db(result.cap, 15), abs=1e-9)
+    assert "bias 15 is under the 16.00 dB floor" in result.reason
 
 
 @pytest.mark.parametrize("correction_db, passes", [(0.0, False), (0.5, True)])
-def test_gain_limit_uses_the_corrected_reading(correction_db, passes):
-    part = TankPart(gain_db=13.3)
-    result = trim.trim(part.measure, target_db=13.3 + correction_db, correction_db=correction_db)
-    assert result.bias == 8
-    assert result.gain_db == pytest.approx(part.reading_db(result.cap, 8) + correction_db, abs=1e-9)
-    assert result.ok is passes
+def test_floor_uses_the_corrected_reading(correction_db, passes):
+    part = TankPart(gain_db=15.0, bias_span_db=0.0)
+    floor_db = part.reading_db(3, 8) + 0.25
+    with pytest.raises(trim.TrimError) if not passes else nullcontext():
+        result = trim.trim(part.measure, floor_db, CEILING_DB, correction_db=correction_db)
+        assert result.bias == 8
+        assert result.gain_db == pytest.approx(part.reading_db(result.cap, 8) + correction_db, abs=1e-9)
+        assert result.ok
 
 
 def test_flat_response_is_refused():
     def flat(cap, bias, freqs):
         return np.full(len(freqs), 10.0)
 
-    result = trim.trim(flat, target_db=20.0)
+    result = trim.trim(flat, FLOOR_DB, CEILING_DB)
     assert not result.ok
     assert "curvature" in result.reason and "not positive" in result.reason
     assert math.isnan(result.peak_hz)
@@ -218,39 +215,86 @@ def test_flat_response_is_refused():
 @pytest.mark.parametrize("reply", [[10.0, 10.0], [10.0, -1.0, 10.0], [10.0, math.nan, 10.0]])
 def test_bad_measure_reply_raises(reply):
     with pytest.raises(trim.TrimError, match="cap 3, bias 8"):
-        trim.trim(lambda cap, bias, freqs: reply, target_db=20.0)
+        trim.trim(lambda cap, bias, freqs: reply, FLOOR_DB, CEILING_DB)
 
 
 # bias
 
-@pytest.mark.parametrize("difference_db", [0.3, -0.3])
-def test_reading_within_tolerance_keeps_code_8(difference_db):
+def edges(part):
+    return part.reading_db(3, 8)
+
+
+@pytest.mark.parametrize("floor_offset_db, ceiling_offset_db", [(-0.01, 0.01), (-3.0, 3.0), (-0.01, 3.0), (-3.0, 0.01)])
+def test_reading_inside_the_deadband_keeps_code_8(floor_offset_db, ceiling_offset_db):
     part = TankPart()
-    target_db = part.reading_db(3, 8) + difference_db
-    result = trim.trim(part.measure, target_db=target_db)
+    reading_db = edges(part)
+    result = trim.trim(part.measure, reading_db + floor_offset_db, reading_db + ceiling_offset_db)
     assert result.cap == 3 and result.bias == 8
     assert result.points == 3
     assert result.ok
 
 
-@pytest.mark.parametrize("difference_db", [0.3, -0.3, 0.35, -0.55])
-def test_bias_search_finds_the_lowest_code_that_reaches_target(difference_db):
+@pytest.mark.parametrize("over_db", [0.01, 0.06, 0.3, 0.45])
+def test_reading_under_the_floor_steps_to_the_lowest_code_that_reads_it(over_db):
     part = TankPart()
-    target_db = part.reading_db(3, 8) + difference_db
-    result = trim.trim(part.measure, target_db=target_db, tolerance_db=0.1)
-    reaching = [bias for bias in range(16) if part.reading_db(3, bias) >= target_db]
-    assert result.bias == reaching[0]
-    assert result.bias != 8
+    floor_db = edges(part) + over_db
+    result = trim.trim(part.measure, floor_db, floor_db + 4.0)
+    reaching = [bias for bias in range(16) if part.reading_db(3, bias) >= floor_db]
+    assert result.bias == reaching[0] > 8
     assert result.gain_db == pytest.approx(part.reading_db(3, result.bias), abs=1e-9)
-    assert result.points <= 3 + 4
+    assert result.ok
+    assert result.points <= 3 + 3
 
 
-def test_bias_goes_to_15_when_no_code_reaches_target():
+@pytest.mark.parametrize("under_db", [0.01, 0.1, 0.3, 0.5])
+def test_reading_over_the_ceiling_steps_down_to_the_lowest_code_that_still_reads_it(under_db):
     part = TankPart()
-    target_db = part.reading_db(3, 15) + 0.2
-    result = trim.trim(part.measure, target_db=target_db, tolerance_db=0.1)
+    ceiling_db = edges(part) - under_db
+    result = trim.trim(part.measure, ceiling_db - 4.0, ceiling_db)
+    reaching = [bias for bias in range(16) if part.reading_db(3, bias) >= ceiling_db]
+    assert result.bias == reaching[0]
+    assert result.bias < 8 or under_db < 1 / 15
+    assert result.gain_db >= ceiling_db
+    assert result.ok
+    assert result.points <= 3 + 3
+
+
+def test_step_follows_a_slope_that_is_not_linear():
+    part = TankPart()
+    linear = part.response
+
+    def bent(cap, bias, freqs):
+        # half the slope below code 12, so the linear prediction from codes 8 and 15 lands low
+        bias_db = (bias - 8) if bias <= 12 else 4 + 3 * (bias - 12)
+        return linear(cap, 8, freqs) * 10 ** (0.05 * bias_db / 20)
+
+    part.response = bent
+    floor_db = edges(part) + 0.32
+    result = trim.trim(part.measure, floor_db, floor_db + 4.0)
+    reaching = [bias for bias in range(16) if part.reading_db(3, bias) >= floor_db]
+    assert result.bias == reaching[0]
+    assert result.ok
+
+
+def test_bias_goes_to_15_and_fails_when_no_code_reads_the_floor():
+    part = TankPart()
+    floor_db = part.reading_db(3, 15) + 0.2
+    result = trim.trim(part.measure, floor_db, floor_db + 4.0)
     assert result.bias == 15
-    assert result.points == 4
+    assert not result.ok
+    assert "under the" in result.reason
+
+
+@pytest.mark.parametrize("span_db", [0.0, -1.0])
+def test_gain_that_does_not_rise_with_the_code_raises(span_db):
+    part = TankPart(bias_span_db=span_db)
+    with pytest.raises(trim.TrimError, match="does not rise with the bias code"):
+        trim.trim(part.measure, edges(part) + 0.5, edges(part) + 4.0)
+
+
+def test_floor_over_ceiling_raises():
+    with pytest.raises(trim.TrimError, match="not under ceiling"):
+        trim.trim(TankPart().measure, 20.0, 19.0)
 
 
 # fit
