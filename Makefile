@@ -26,11 +26,11 @@ build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run signoff/lna.toml
 
 # every configuration, then the open items
-check: test
+check: test layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
