@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lna import rf, trim  # noqa: E402
-from lna.spice import SimulationError, run  # noqa: E402
+from lna.spice import SimulationError, devices_on, run  # noqa: E402
 
 BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
@@ -25,7 +25,6 @@ CEILING_DB = 24.0
 
 # noise contributions printed at every corner
 RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
-M1_NOISE = r"onoise\.m\.xdut\.xcore\.xm1\.msky130_fd_pr__nfet_01v8"
 
 # a tester trims every part once, at room temperature and the nominal supply
 TRIM_TEMP = 27
@@ -116,7 +115,7 @@ class Bench:
         table = np.loadtxt(self.folder / "ac_out.txt")
         parts = (self.folder / "noise_parts.txt").read_text()
         shares = {name: rf.noise_share(parts, pattern, "noise_parts.txt")
-                  for name, pattern in (("rb", RB_NOISE), ("m1", M1_NOISE))}
+                  for name, pattern in (("rb", RB_NOISE), ("m1", m1_noise()))}
         return table, found["vn_input"], shares
 
     def sp(self, cap, bias, name):
@@ -152,6 +151,15 @@ class Bench:
         ])
         found = self.simulate(self.header, self.body, control, "tran")
         return found["tran_gain_db"], 1e3 * found["supply_w"], found["settle_pct"]
+
+
+def m1_noise():
+    """Noise entries of M1's fingers, found as the nfets whose gate is the gate net, so that an extraction's names work too."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + source("spice/cumin_lna.spice")
+    fingers = [path for path, model in devices_on(text, "cumin_lna", "gate", 1, "xdut") if "nfet" in model]
+    if not fingers:
+        raise SimulationError("no nfet has its gate on the gate net")
+    return r"onoise\.m\.(" + "|".join(re.escape(path) for path in fingers) + r")\.msky130_fd_pr__nfet_01v8"
 
 
 def complex_columns(table):

@@ -106,3 +106,53 @@ def run(deck, folder, name="run"):
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path}: {(errors or log.splitlines()[-3:])}")
     return figures(log)
+
+
+# netlist walk
+
+def subcircuits(text):
+    """Instance lines of every .subckt in text, keyed by lower-case name, with its ports."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = found[words[1]] = {"ports": ports, "instances": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            params = [index for index, word in enumerate(words) if "=" in word]
+            end = params[0] if params else len(words)
+            current["instances"].append((words[0], words[1:end - 1], words[end - 1]))
+    return found
+
+
+def devices_on(text, top, net, terminal, prefix):
+    """Paths of the kit devices below subckt top whose node number terminal is on net."""
+    library = subcircuits(text)
+    if top.lower() not in library:
+        raise SimulationError(f"netlist walk: no subckt {top}")
+    found = []
+
+    def walk(name, local, path):
+        for instance, nodes, model in library[name]["instances"]:
+            if model in library:
+                ports = library[model]["ports"]
+                if len(ports) != len(nodes):
+                    raise SimulationError(f"netlist walk: {path}.{instance} has {len(nodes)} nodes for "
+                                          f"{len(ports)} ports of {model}")
+                inner = {port for port, node in zip(ports, nodes) if node in local}
+                if inner:
+                    walk(model, inner, f"{path}.{instance}")
+            elif terminal < len(nodes) and nodes[terminal] in local:
+                found.append((f"{path}.{instance}", model))
+
+    walk(top.lower(), {net.lower()}, prefix)
+    return found

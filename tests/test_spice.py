@@ -37,3 +37,34 @@ def test_run_raises_on_a_broken_deck(tmp_path):
     deck = "broken\nv1 a 0 2\nr1 a b\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path)
+
+
+WALK = """
+.subckt inner a b vss
+xm1 d a s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xm2 a b s vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15
+.ends inner
+.subckt outer in other vss
+xfirst in other vss inner
+xsecond other in vss inner
+xm3 q in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends outer
+"""
+
+
+def test_walk_finds_gates_through_the_hierarchy():
+    found = spice.devices_on(WALK, "outer", "in", 1, "xdut")
+    assert sorted(path for path, _ in found) == ["xdut.xfirst.xm1", "xdut.xm3", "xdut.xsecond.xm2"]
+
+
+def test_walk_by_drain_differs_from_walk_by_gate():
+    found = spice.devices_on(WALK, "outer", "in", 0, "xdut")
+    assert sorted(path for path, _ in found) == ["xdut.xfirst.xm2"]
+
+
+def test_walk_refuses_a_missing_top_and_a_port_count():
+    with pytest.raises(spice.SimulationError, match="no subckt"):
+        spice.devices_on(WALK, "absent", "in", 1, "xdut")
+    with pytest.raises(spice.SimulationError, match="3 ports"):
+        spice.devices_on(WALK.replace("xfirst in other vss inner", "xfirst in other inner"), "outer", "in", 1, "xdut")
