@@ -31,7 +31,7 @@ def simulate(bench, corner, folder):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    figures = [line for line in log.splitlines() if line.startswith(f"{bench} {corner}:")]
+    figures = [line for line in log.splitlines() if re.match(rf"{bench} {corner}( \S+)?:", line)]
     rows = [line for line in log.splitlines() if line.startswith("row ")]
     status = "ran" if result.returncode == 0 else f"exit {result.returncode}"
     if not figures:
@@ -55,7 +55,7 @@ def main(argv=None):
     for bench, corner, status, rows in results:
         lines.append(f"{corner} {bench} ({BENCHES[bench]}): {status}")
         for row in rows:
-            missed += not row.startswith(f"{bench} {corner}:") and not re.match(r"row \S+, met", row)
+            missed += row.startswith(("row ", "no figures")) and not re.match(r"row \S+, met", row)
             lines.append(f"    {row}")
     lines.append("")
     lines.append(f"{missed} lines not met")

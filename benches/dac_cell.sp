@@ -9,7 +9,7 @@ iref vdd iref dc 100u
 
 * load as in lna_bias, read through a sense source
 vsense load idac 0
-xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
+xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * code pins, 1k to their level and 1g to the other rail as in the system benches
 rbias3_up bias3 vdd 1g

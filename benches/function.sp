@@ -9,9 +9,9 @@ cumin-lna power-up transient at the default codes
 set num_threads=1
 save v(out) v(port) i(vsupply) i(vsense)
 
-* the dac current alone charges the bias decoupling and cdc, about 300 ns at code 0, so measure from 400 ns
+* the dac current alone pulls the pmos mirror's gates down from vdd, about 450 ns at ss_cold, so measure from 500 ns
 * 100 ns holds exactly 244 periods of the tone, so the dft needs no window
-tran 5p 500n 400n 5p
+tran 5p 600n 500n 5p
 linearize v(out) v(port) i(vsupply) i(vsense)
 
 let phase = 2*pi*2.44e9*time

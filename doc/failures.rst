@@ -46,6 +46,18 @@ ss_cold, and at L = 0.5 um the mirror's ratio error reached 4.5 % there. The
 legs went to L = 1 um, which brought the ``mirror`` bench under 3 % at every
 corner on the schematic.
 
+Mirror error at the fast, hot, high-supply crossing
+---------------------------------------------------
+
+The crossings run (``make crossings``, schematic) read a mirror error of
+3.45 % at ff, 1.98 V and 85 C, at code 0, over the 3 % row. M1 and MB sat
+near the edge of saturation there, with 0.23 V across MB, and M2's higher
+drain voltage lifted M1's drain 50 mV over MB's through drain-induced barrier
+lowering. The PMOS stack leg also ran 0.7 % high, its drain 0.9 V under the
+diode's. Rc went from 3.9 to 4.7 kOhm, which lifts both drains, and the
+PMOS mirror from L = 1 to 2 um. The ``mirror`` bench then reads 2.84 % at that
+crossing.
+
 Mirror error from the ground bond wire
 --------------------------------------
 

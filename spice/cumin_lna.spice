@@ -1,28 +1,15 @@
 .subckt cumin_lna rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss
-xcore gate_in gate source tank out cascode vdd vss lna_core
+xtop gate_in gate source tank out cascode iref idac bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss lna_top
 xbias idac gate cascode vdd vss lna_bias
-xdac iref idac bias3 bias2 bias1 bias0 vdd vss lna_dac
-xbank tank cap2 cap1 cap0 vdd vss lna_bank
 
-* gate and input wiring resistance, kept after extraction because extraction is capacitance only
-* 150 fingers of 17.6 squares at 48 ohm/sq, contacted at one end, give 1.9 ohm, poly contacts about 1 ohm
-* the rest is input wiring and margin until the core is drawn; 5 ohm costs 0.4 dB of nf in a schematic .noise run at ss_hot and the default codes
-rgate rfin gate_in 5
+* gate and input wiring resistance, kept beside the extraction because it is capacitance only
+* Drawn core: 150 fingers of 2.64 by 0.15 um contacted at both ends, 845 ohm of poly each over
+* twelve (both ends, distributed), 0.47 ohm; 588 poly contacts at 152 ohm, 0.26 ohm; six met1
+* straps of 22.6 by 1 um fed from one end, 0.17 ohm; trunk, vias and the Cdc plates, 0.05 ohm.
+rgate rfin gate_in 0.95
 
-* wire loads, lna_core
-cw_rfin gate_in vss 20f
-cw_gate gate vss 15f
-cw_source source vss 20f
-cw_tank tank vss 30f
-cw_out out vss 15f
-
-* wire loads, lna_bias
+* wire loads, lna_bias, which is not drawn
 cw_idac idac vss 10f
 cw_cascode cascode vss 10f
-
-* wire loads, lna_dac
-cw_iref iref vss 10f
-
-* wire loads, lna_bank
-cw_bank tank vss 30f
+cw_gate gate vss 10f
 .ends cumin_lna

@@ -1,13 +1,13 @@
 .subckt lna_bias idac gate cascode vdd vss
-* pmos mirror, l 1 um, because its output sits 0.45 V above the diode's drain at ss_cold
-xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
+* pmos mirror, l 2 um, because the stack leg's drain sits up to 0.9 V below the diode's at ff and 1.98 V
+xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * stack leg, twice the dac current, into the replica of m2 over mb
-xp2_1 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
-xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
+xp2_1 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * cascode leg, once the dac current
-xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=194.64 ps=219.02
+xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * replica of m2 at W1/25, gate on the cascode node, so that mb's drain sits where m1's does
 * It must stay saturated with its drain at mb's vgs, which caps the cascode node at about vgs + vth.
@@ -17,9 +17,10 @@ xm2r stack cascode master vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.2
 xmb master stack vss vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.297 as=3.062 pd=17.58 ps=23.44
 
 * cascode node: a diode at mb's density lifted by the dac current through rc
-* rc of 3.9 kohm gives 0.39 V at code 8, so m1 keeps about 0.3 V of vds and m2r stays saturated
+* rc of 4.7 kohm gives 0.47 V at code 8, so m1 and mb stay out of triode at code 0 with ff and 85 C,
+* while m2r keeps 0.1 V over its vdsat at code 15 there
 xmc low low vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 nf=3 ad=1.531 as=1.531 pd=11.72 ps=11.72
-xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=15.7
+xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 
 * decoupling on mb's gate, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
 * bottom plates on vss, where their substrate capacitance does no harm
