@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 
-.PHONY: all test signoff check optimize crossings layout clean
+.PHONY: all test signoff check optimize crossings trim-samples layout clean
 
 all: $(VENV)/done
 	$(PYTHON) -m compileall -q lna benches
@@ -43,8 +43,12 @@ optimize: all
 	$(PYTHON) -m lna.optimize --workers $(WORKERS)
 
 # shortest benches at the crossings of the ranges, outside CI
-crossings: all
+crossings: all layout
 	$(PYTHON) benches/crossings.py --workers $(WORKERS)
+
+# the trim over five fixed-seed mismatch samples at tt, outside CI
+trim-samples: all layout
+	signoff sim signoff/lna.toml trim --corner tt --samples 5 --out build/trim_samples > runs/trim_samples.txt 2>&1
 
 clean:
 	rm -rf build

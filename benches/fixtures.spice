@@ -7,4 +7,4 @@ cif1 drain1 vss 50f
 rif2 drain2 vss 20k
 cif2 drain2 vss 50f
 .ends mixer_load
-.param lg=5.6n ls=0.95n ld=2.2n
+.param lg=5.6n ls=0.8n ld=2.2n

@@ -17,11 +17,11 @@ TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
 # bias deadband on the room-temperature reading
-# The floor is 13 dB plus the reading's fall to the hot, low-supply corner and to the extracted
-# layout, so that a part trimmed at room keeps 13 dB everywhere. Over the ceiling the part has gain
-# to spare and the bias steps down to save power.
-FLOOR_DB = 16.0
-CEILING_DB = 24.0
+# On the extracted top cell the gain at a corner stands 1.9 to 2.9 dB over the room reading at
+# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.4 dB to spare. The ceiling is the
+# reading at tt (17.0 dB) plus 3 dB, over which the bias steps down to save power.
+FLOOR_DB = 12.5
+CEILING_DB = 20.0
 
 # noise contributions printed at every corner
 RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"

@@ -148,8 +148,8 @@ sign-off run. Each case below was fixed at its cause, and no limit moved.
      - nf
      - Cdc went from 5 to 10 pF, so Rb rose from 0.75 to 1.2 kOhm for the
        same loss at 0.1 GHz.
-     - ``rb_noise`` row (M1's share less Rb's) at every corner, with both
-       shares printed by the ``trim`` bench.
+     - ``rb_noise`` row (M1's share less Rb's) at tt and ss_hot, with both
+       shares printed by the ``trim`` bench at every corner.
    * - Cdc's bottom plate sat on M1's gate.
      - nf, s11
      - Cdc's top plate is on the gate. Every MIM carries a comment on where

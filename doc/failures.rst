@@ -103,3 +103,39 @@ the total width of a multi-finger device rather than by its finger width. A
 3-finger copy of M1 then carried 0.18 uA/um against 24 uA/um in M1. Every run
 that ``lna/spice.py`` starts now writes a ``.spiceinit`` with that setting,
 as the sign-off runs have it.
+
+Tank low on the extracted top cell
+----------------------------------
+
+The first extraction of ``lna_top`` put the code-3 peak at 2.335 GHz at tt
+against 2.492 GHz on the schematic, and the bank could no longer reach
+2.40 GHz at the ss corners. The extracted tank carries 288 fF of wiring
+against 60 fF estimated, and Magic counts metal4 over metal3 beside each MIM
+as well, some 4 % of every unit. The bank's four fixed units went from 11.6 to
+10.6 um.
+
+Input match and high-frequency mu on the extraction
+---------------------------------------------------
+
+On the extracted top cell at tt, with the coils of the schematic (Lg 6.2 nH,
+Ls 0.51 nH), S11 was -5.8 dB in band. M1 is simulated finger by finger
+there, with more gate capacitance than the one-device schematic, and the
+gate resistance calculated from the drawn fingers (0.95 ohm, contacted at
+both ends) replaced the 5 ohm estimate, so the real part of the input
+impedance fell. A larger Ls restored the match (Ls 0.95 nH gave -11.9 dB) but
+left mu_source at 1.019 and mu_load at 1.078 at 10 GHz, because nothing at
+the input was lossy there any more. M1's fingers are now contacted at their
+top end alone, which gives 2.8 ohm of gate resistance, and the coils are
+Lg 5.6 nH and Ls 0.8 nH. In scratch runs on the extraction at tt, 2.5 ohm
+with those coils gave S11 of -11.1 dB, NF of 2.54 dB and a least mu_source of
+1.069 at 0.64 GHz.
+
+Slower power-up with the longer PMOS mirror
+-------------------------------------------
+
+With the PMOS mirror at L = 2 um its gates hold four times the charge, which
+the DAC current alone must pull down from vdd. At ss_cold, on the schematic,
+M1 carried 3 uA at 200 ns, 4.05 mA at 300 ns and 4.765 mA at 400 ns, and was
+within 0.01 % of its final 4.773 mA from 450 ns, so ``settle_pct`` over the
+old 400 to 500 ns window read 0.09 %. Every transient window now runs from
+500 to 600 ns.

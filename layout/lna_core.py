@@ -87,7 +87,7 @@ def dummy_tie(sketch, mirror):
 
 
 def device_row(layout, device):
-    """one row of 50 fingers with an end dummy on each side and gate ladders at both ends"""
+    """one row of 50 fingers with an end dummy on each side and gate ladders at one or both ends"""
     cell_name = f"{NAME}_row_{device}"
     if layout.has_cell(cell_name):
         cell = layout.cell(cell_name)
@@ -102,10 +102,14 @@ def device_row(layout, device):
     add("nsdm", grow(diffusion, 125))
 
     # gates
+    # M1's fingers are contacted at their top end alone. Its gate resistance, some 2.8 ohm, then
+    # gives the input port the loss above 5 GHz that the extracted core lacked (mu_source 1.02 at
+    # 10 GHz with the fingers contacted at both ends).
+    both_ends = device != "m1"
     for index in range(ROW_GATES):
         x = gate_left(index)
         dummy = index in (0, ROW_GATES - 1)
-        add("poly", box(x, -130 if dummy else -BAR_HIGH, x + GATE_LENGTH, FINGER_WIDTH + BAR_HIGH))
+        add("poly", box(x, -130 if dummy or not both_ends else -BAR_HIGH, x + GATE_LENGTH, FINGER_WIDTH + BAR_HIGH))
 
     # source and drain strips
     pads = {}
@@ -135,11 +139,11 @@ def device_row(layout, device):
             add("via", box(center - 75, y, center + 75, y + 150))
         pads[index] = add("met2", box(center - 130, rows[0] - 190, center + 130, rows[-1] + 340))
 
-    straps = [ladder(sketch, True), ladder(sketch, False)]
+    straps = [ladder(sketch, True)] + ([ladder(sketch, False)] if both_ends else [])
     dummy_tie(sketch, False)
     dummy_tie(sketch, True)
     sketch.draw(cell, fresh)
-    return parts.Part(cell, {"top_strap": [straps[0]], "bottom_strap": [straps[1]],
+    return parts.Part(cell, {"top_strap": [straps[0]], "bottom_strap": straps[1:],
                              "odd": [pads[k] for k in sorted(pads) if k % 2 == 1],
                              "even": [pads[k] for k in sorted(pads) if k % 2 == 0]})
 

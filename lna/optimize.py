@@ -38,7 +38,7 @@ DIODE_FINGERS = 3
 FINGERS_PER_MA = MIRROR_FINGERS / 0.2
 STRIP_UM = 0.29
 
-# The gate resistor at rfin holds M1's poly, contacted at one end, beside contacts and wiring.
+# The gate resistor at rfin holds M1's poly, each finger contacted at one end, beside contacts and wiring.
 # Its poly share is typed again for every candidate, because few wide fingers cost NF.
 FINGER_RANGE_UM = (1.0, 5.0)
 POLY_SHEET = 48.0
@@ -187,8 +187,8 @@ def device(finger, count):
 
 
 def gate_poly_resistance(finger, count):
-    """M1's poly gate resistance, each finger contacted at both ends as the core is drawn."""
-    return POLY_SHEET * finger / GATE_LENGTH_UM / (12 * count)
+    """M1's poly gate resistance, each finger contacted at one end as the core is drawn."""
+    return POLY_SHEET * finger / GATE_LENGTH_UM / (3 * count)
 
 
 def resistor_value(length, width=RQ_WIDTH_UM):
