@@ -14,10 +14,8 @@ CONFIG = "benches/crossings.toml"
 # the block each bench stands for
 BENCHES = {
     "mirror": "lna_bias and lna_dac",
-    "bank": "lna_bank",
-    "function": "whole circuit at its default codes",
-    "trim": "lna_core after trim",
-    "stress": "device voltages",
+    "bank": "lna_bank with the core",
+    "function": "lna_core, whole circuit at its default codes",
 }
 
 
@@ -50,7 +48,7 @@ def main(argv=None):
     with ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(lambda job: simulate(*job, args.folder), jobs))
 
-    lines = [f"# python3 benches/crossings.py (make crossings), {CONFIG}, schematic, nominal samples only", ""]
+    lines = [f"# python3 benches/crossings.py (make crossings), {CONFIG}, extracted lna_top with lna_bias on its schematic, nominal samples only", ""]
     missed = 0
     for bench, corner, status, rows in results:
         lines.append(f"{corner} {bench} ({BENCHES[bench]}): {status}")

@@ -11,7 +11,8 @@ save v(out) v(port) i(vsupply) i(vsense)
 
 * the dac current alone pulls the pmos mirror's gates down from vdd, about 450 ns at ss_cold, so measure from 500 ns
 * 100 ns holds exactly 244 periods of the tone, so the dft needs no window
-tran 5p 600n 500n 5p
+* steps of at most 25 ps keep the extracted run to minutes; at tt they read 0.10 dB under 10 ps steps
+tran 5p 600n 500n 25p
 linearize v(out) v(port) i(vsupply) i(vsense)
 
 let phase = 2*pi*2.44e9*time

@@ -132,7 +132,7 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "save v(out) v(port) i(vsupply) i(vsense)",
-            "tran 5p 600n 500n 5p",
+            "tran 5p 600n 500n 25p",
             "linearize v(out) v(port) i(vsupply) i(vsense)",
             "let phase = 2*pi*2.44e9*time",
             "let out_re = 2*mean(v(out)*cos(phase))",

@@ -35,6 +35,9 @@ UPPER = np.array([400.0, 2.0, 15.0, 4.0, 6.0, 4.0])
 # the DAC gives 100 uA at code 8 and MB, 6 fingers of M1, carries twice that
 MIRROR_FINGERS = 6
 DIODE_FINGERS = 3
+
+# the bias devices are written finger by finger, each instance one finger of M1
+BIAS_FINGERS = {"xmb": MIRROR_FINGERS, "xm2r": 11, "xmc": DIODE_FINGERS}
 FINGERS_PER_MA = MIRROR_FINGERS / 0.2
 STRIP_UM = 0.29
 
@@ -299,9 +302,10 @@ def type_sizes(files, sizes):
     files["spice/lna_core.spice"] = set_instance(core, "xrq", w=RQ_WIDTH_UM, l=sizes.rq_length)
 
     biasing = files["spice/lna_bias.spice"]
-    for name in ("xmb", "xm2r"):
-        biasing = set_instance(biasing, name, **device(sizes.finger, MIRROR_FINGERS))
-    files["spice/lna_bias.spice"] = set_instance(biasing, "xmc", **device(sizes.finger, DIODE_FINGERS))
+    for prefix, count in BIAS_FINGERS.items():
+        for index in range(1, count + 1):
+            biasing = set_instance(biasing, f"{prefix}_{index}", **device(sizes.finger, 1))
+    files["spice/lna_bias.spice"] = biasing
 
     bank = files["spice/lna_bank.spice"]
     for unit in range(1, FIXED_UNITS + 1):

@@ -9,17 +9,49 @@ xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.
 * cascode leg, once the dac current
 xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
-* replica of m2 at W1/25, gate on the cascode node, so that mb's drain sits where m1's does
-* It must stay saturated with its drain at mb's vgs, which caps the cascode node at about vgs + vth.
-xm2r stack cascode master vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.297 as=3.062 pd=17.58 ps=23.44
+* mb, its replica of m2 and mc are written finger by finger, as the drawn m1 and m2 extract,
+* because the kit's model gives a multi-finger device some 5 % more current at ss_cold than the
+* same fingers apart
+
+* replica of m2, gate on the cascode node, so that mb's drain sits where m1's does
+* It has 11 fingers against mb's 6, so that its lower vgs drops mb's drain by the 30 to 40 mV that
+* m2's drain-induced barrier lowering lifts m1's. It must stay saturated with its drain at mb's vgs,
+* which caps the cascode node at about vgs + vth.
+xm2r_1 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_2 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_3 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_4 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_5 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_6 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_7 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_8 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_9 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_10 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_11 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 
 * mb, W1/25 in fingers of m1 (N = 25), 6 fingers to halve the mirror's mismatch
-xmb master stack vss vss sky130_fd_pr__nfet_01v8 w=15.84 l=0.15 nf=6 ad=2.297 as=3.062 pd=17.58 ps=23.44
+xmb_1 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_2 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_3 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_4 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_5 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_6 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+
+* mb's source sits 25 times ls's series resistance (0.82 ohm) above vss, 21.5 ohm, as m1's source
+* does above ground with its current in ls
+xrdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate3 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate4 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate5 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate6 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * cascode node: a diode at mb's density lifted by the dac current through rc
 * rc of 4.7 kohm gives 0.47 V at code 8, so m1 and mb stay out of triode at code 0 with ff and 85 C,
 * while m2r keeps 0.1 V over its vdsat at code 15 there
-xmc low low vss vss sky130_fd_pr__nfet_01v8 w=7.92 l=0.15 nf=3 ad=1.531 as=1.531 pd=11.72 ps=11.72
+xmc_1 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmc_2 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmc_3 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 
 * decoupling on mb's gate, 20 pF, so that rb ends on a low impedance down to 0.1 GHz

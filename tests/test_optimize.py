@@ -105,7 +105,7 @@ def test_typing_the_product_sizes_reproduces_its_devices():
     files = optimize.product_files()
     typed = optimize.type_sizes(files, product_sizes(files))
     for path, names in (("spice/lna_core.spice", ("xm1", "xm2", "xrq")),
-                        ("spice/lna_bias.spice", ("xmb", "xm2r", "xmc")),
+                        ("spice/lna_bias.spice", ("xmb_1", "xmb_6", "xm2r_11", "xmc_3")),
                         ("spice/lna_bank.spice", ("xfixed1", "xfixed4"))):
         for name in names:
             assert optimize.instance_values(typed[path], name) == pytest.approx(
