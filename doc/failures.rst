@@ -139,3 +139,18 @@ M1 carried 3 uA at 200 ns, 4.05 mA at 300 ns and 4.765 mA at 400 ns, and was
 within 0.01 % of its final 4.773 mA from 450 ns, so ``settle_pct`` over the
 old 400 to 500 ns window read 0.09 %. Every transient window now runs from
 500 to 600 ns.
+
+Mirror error on the extraction
+------------------------------
+
+The first sign-off run on the extracted top cell read a mirror error of 3.2 %
+at tt and 10.2 % at ss_cold, where the schematic had read 1.6 % and 1.7 %.
+The extraction simulates M1 and M2 as 150 single-finger devices, and the
+kit's model gives a 150-finger device some 5 % more current at ss_cold than
+the same fingers apart, so MB (one 6-finger device) no longer matched.
+With MB, its replica and MC also written finger by finger, two errors were
+left: M1's source sits 4 mV up on Ls's series resistance, and M2's higher
+drain voltage lifts M1's drain 30 to 40 mV over MB's. MB's source now sits on
+21.5 ohm, 25 times Ls's resistance, and the replica has 11 fingers. The
+``mirror`` bench on the extraction then reads 1.15 % at tt, 0.83 % at ss_hot,
+0.76 % at ss_cold and 2.13 % at ff_cold.

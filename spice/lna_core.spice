@@ -14,7 +14,7 @@ xcdc6 gate rfin sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcdc7 gate rfin sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcdc8 gate rfin sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* front row 18: W1 396 um, Ls 0.51 nH, Lg 6.2 nH, Ld 2.2 nH, 5.3 mA, in 150 fingers so that mb is 6 of them
+* W1 396 um at 5 mA from the first sizing front, in 150 fingers so that mb is 6 of them
 xm1 drain gate source vss sky130_fd_pr__nfet_01v8 w=396 l=0.15 nf=150 ad=57.42 as=58.19 pd=439.5 ps=445.4
 
 * cascode, same fingers as m1, gate on the decoupled cascode node
