@@ -154,3 +154,12 @@ drain voltage lifts M1's drain 30 to 40 mV over MB's. MB's source now sits on
 21.5 ohm, 25 times Ls's resistance, and the replica has 11 fingers. The
 ``mirror`` bench on the extraction then reads 1.15 % at tt, 0.83 % at ss_hot,
 0.76 % at ss_cold and 2.13 % at ff_cold.
+
+Mirror error at the fast passives-high crossing
+-----------------------------------------------
+
+The crossings run on the extracted top cell (``make crossings``) met every row
+but one. At ff, 1.8 V and 27 C with resistors and MIMs high, the mirror error
+reads 3.33 % against the 3 % row. MB's degeneration is a res_high_po, which
+moves 14 % with the resistor corner, while Ls's series resistance in the
+bench does not. It stays listed in ``signoff/pending``.
