@@ -178,7 +178,10 @@ sign-off run. Each case below was fixed at its cause, and no limit moved.
    * - Mismatch was sampled on the bank alone.
      - gain
      - Fixed-seed samples on the DAC, the mirror and M1.
-     - ``dac_monotonic`` and ``bias_spread`` rows over 30 samples.
+     - ``dac_monotonic`` and ``bias_spread`` rows over 30 samples, and
+       ``runs/trim_samples.txt`` (``make trim-samples``), where five samples
+       at tt all trim to cap 3 and bias 8 with peaks from 2.4419 to
+       2.4443 GHz.
    * - Bank switches and the cascode were never checked against the device
        rating with the tank swinging.
      - reliability
