@@ -17,8 +17,8 @@ TONE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
 # bias deadband on the room-temperature reading
-# On the extracted top cell the gain at a corner stands 1.9 to 2.9 dB over the room reading at
-# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.4 dB to spare. The ceiling is the
+# In the sign-off run on the extracted top cell the gain at a corner stood 1.85 to 2.94 dB over the room reading at
+# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.35 dB to spare. The ceiling is the
 # reading at tt (17.0 dB) plus 3 dB, over which the bias steps down to save power.
 FLOOR_DB = 12.5
 CEILING_DB = 20.0
@@ -40,14 +40,15 @@ def room_header(header):
     return re.sub(r"^\.param vdd=.*$", f".param vdd={TRIM_VDD}", header, flags=re.M)
 
 
-def deck(header, body, control):
+def deck(header, body, control, netlist=None, read=source):
+    """One run: the cells from signoff, or netlist where given, and the project files through read."""
     return "\n".join([
         "cumin-lna trim bench",
         header,
-        Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-        source("spice/coil.spice"),
-        source("benches/fixtures.spice"),
-        source("spice/cumin_lna.spice"),
+        Path(os.environ["SIGNOFF_NETLIST"]).read_text() if netlist is None else netlist,
+        read("spice/coil.spice"),
+        read("benches/fixtures.spice"),
+        read("spice/cumin_lna.spice"),
         body,
         ".control",
         "set num_threads=1",

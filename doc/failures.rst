@@ -163,3 +163,19 @@ but one. At ff, 1.8 V and 27 C with resistors and MIMs high, the mirror error
 reads 3.33 % against the 3 % row. MB's degeneration is a res_high_po, which
 moves 14 % with the resistor corner, while Ls's series resistance in the
 bench does not. It stays listed in ``signoff/pending``.
+
+Sign-off run that timed out on the extraction
+---------------------------------------------
+
+The first ``signoff run`` on the extracted top cell gave no figure for any
+``trim`` row: the bench's power-up transient, at steps of at most 5 ps over
+600 ns, had not finished after the bench's 20 minutes, and ``function`` and
+``stress`` ran over 20 CPU minutes each. The transients now take steps of at
+most 25 ps, which read the gain at tt 0.10 dB under 10 ps steps on the
+extraction (3.5 against 8.4 minutes), and the ``trim`` bench has 40 minutes.
+The same run showed that the ``stress`` bench's probes of inner nets
+(``xdut.xtop.xcore.drain``) do not exist in the flat extraction, where the
+nets are ``xcore_drain`` and ``xbank_plate0`` to ``xbank_plate2``; the bench
+now names them so. It also showed the planted fault on MB failing to catch
+anything, because the ``mirror_error`` row missed without it (see the mirror
+error on the extraction above).

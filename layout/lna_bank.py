@@ -166,10 +166,7 @@ def draw(layout):
     p.rect(top, "met1", db.Box(left_edge, vss_low.bottom, left_edge + SIDE_WIDTH, rail.top))
     p.rect(top, "met1", db.Box(right_edge - SIDE_WIDTH, vss_low.bottom, right_edge, rail.top))
 
-    # origin at the lower left corner
-    corner = top.bbox()
-    top.transform(db.Trans(-corner.left, -corner.bottom))
-    return top
+    return p.to_origin(top)
 
 
 if __name__ == "__main__":

@@ -220,10 +220,7 @@ def draw(layout):
             p.pin(top, "met2", net, db.Box(left, bottom, right, bottom + LABEL_LENGTH))
     p.pin(top, "met2", "iref", db.Box(iref_trunk.left, bottom, iref_trunk.right, bottom + LABEL_LENGTH))
 
-    # origin at the lower left corner
-    corner = top.bbox()
-    top.transform(db.Trans(-corner.left, -corner.bottom))
-    return top
+    return p.to_origin(top)
 
 
 if __name__ == "__main__":

@@ -234,6 +234,13 @@ class Part:
         return self.cell.bbox()
 
 
+def to_origin(cell):
+    """Moves a finished cell so that its lower left corner sits at the origin."""
+    corner = cell.bbox()
+    cell.transform(db.Trans(-corner.left, -corner.bottom))
+    return cell
+
+
 def place(parent, part, x, y, rotation=0, mirror=False):
     """instance of part with its origin at (x, y) dbu; returns its pins in the parent's dbu"""
     trans = db.Trans(rotation, mirror, x, y)

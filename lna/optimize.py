@@ -325,23 +325,10 @@ def write_tree(files, folder):
 
 
 def deck(files, body, control, fixture=""):
-    """One run in the order that the trim bench assembles it."""
-    return "\n".join([
-        "cumin-lna sizing bench",
-        spice.header(CORNER),
-        *(files[f"spice/{cell}.spice"] for cell in CELLS),
-        files["spice/coil.spice"],
-        files["benches/fixtures.spice"],
-        files["spice/cumin_lna.spice"],
-        files[f"benches/{body}.spice"] + files["benches/drivers.spice"],
-        fixture,
-        ".control",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    """One run of the typed netlists, assembled by the trim bench's own deck."""
+    netlist = "\n".join(files[f"spice/{cell}.spice"] for cell in CELLS)
+    bench_body = "\n".join([files[f"benches/{body}.spice"] + files["benches/drivers.spice"], fixture])
+    return bench.deck(spice.header(CORNER), bench_body, control, netlist=netlist, read=files.__getitem__)
 
 
 def sweep(first, last, points):

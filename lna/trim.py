@@ -131,21 +131,12 @@ def _step(tester, cap, reading_db, edge_db, end_code):
     if not slope > 0:
         raise TrimError(f"gain reading at cap {cap} does not rise with the bias code: {reading_db:.2f} dB at "
                         f"code {START_BIAS}, {far_db:.2f} dB at code {end_code}")
-    direction = 1 if end_code > START_BIAS else -1
-    if direction > 0:
-        code = START_BIAS + math.ceil((edge_db - reading_db) / slope)
-    else:
-        code = START_BIAS - math.floor((reading_db - edge_db) / slope)
-    code = _clamp(code, BIAS_CODES)
+    code = _clamp(START_BIAS + math.ceil((edge_db - reading_db) / slope), BIAS_CODES)
 
-    # the prediction is linear, so at most a few codes of correction
-    for _ in range(abs(end_code - START_BIAS)):
-        if direction > 0 and code < end_code and tester.reading_db(cap, code) < edge_db:
-            code += 1
-        elif direction < 0 and code < START_BIAS and tester.reading_db(cap, code) < edge_db:
-            code += 1
-        else:
-            break
+    # the prediction is linear, so a code that still reads under the edge steps up
+    highest = max(end_code, START_BIAS)
+    while code < highest and tester.reading_db(cap, code) < edge_db:
+        code += 1
     return code
 
 

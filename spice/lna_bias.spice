@@ -48,7 +48,7 @@ xrdegenerate6 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * cascode node: a diode at mb's density lifted by the dac current through rc
 * rc of 4.7 kohm gives 0.47 V at code 8, so m1 and mb stay out of triode at code 0 with ff and 85 C,
-* while m2r keeps 0.1 V over its vdsat at code 15 there
+* while m2r keeps at least 0.1 V over its vdsat at code 15 there
 xmc_1 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xmc_2 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xmc_3 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86

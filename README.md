@@ -48,7 +48,7 @@ Every figure below comes from `signoff run signoff/lna.toml` (`make signoff`) on
 | IIP3 from the model (dBm) | -14 min | not built | | | |
 | model gain error (dB) | 1.0 max | not built | | | |
 
-The extraction adds some 0.3 pF to the tank, which the bank's fixed part was cut for, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where one row misses (listed in `signoff/pending`).
+The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where one row misses (listed in `signoff/pending`).
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -85,7 +85,7 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `bias3` to `bias0` | input | bias DAC code, static CMOS levels, default 8 |
 | `cap2` to `cap0` | input | bank code, static CMOS levels, default 3 |
 
-The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.98 V against its source or gate (the `device_voltage` row); a schematic run at ff_cold with a -10 dBm tone gave 2.27 V on M2.
+The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.98 V against its source or gate (the `device_voltage` row); a `stress` run on the schematic at ff_cold with a -10 dBm tone, before the bias was reworked, gave 2.27 V on M2.
 
 ## Application circuit
 
@@ -110,11 +110,11 @@ Every bench reaches the macro through this package model (`benches/drivers.spice
 | `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) on 21.5 ohm, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 20 pF decoupling; not drawn |
 | top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm) and the wire loads of `lna_bias` |
 
-The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. The bias settles about 450 ns after power-up at ss_cold, and the transients measure from 500 to 600 ns.
+The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. In a schematic run at ss_cold, M1's current came within 0.01 % of its final value 450 ns after power-up, so the transients measure from 500 to 600 ns.
 
 ## Layout
 
-The top cell is 275 by 343 um. The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic.
+The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic.
 
 ## Sizing
 
@@ -126,7 +126,7 @@ The top cell is 275 by 343 um. The bank sits against the core's tank trunk, and 
 
 1. At cap 3 and bias 8, gain is read at 2.34, 2.44 and 2.54 GHz and a parabola is fitted to 1/|G|^2. A fit whose curvature is not positive is refused.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. Where the offset is still over 25 MHz, the neighbouring code is read too and the code whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. On the extraction a corner's gain stands 1.9 to 2.9 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
+3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.85 to 2.94 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
 4. The part fails, with its reason, when no cap code puts the peak within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
 ## Benches
