@@ -5,11 +5,16 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 
-.PHONY: all test signoff check optimize crossings trim-samples layout clean
+.PHONY: all test signoff check optimize crossings trim-samples two-tone plots layout clean
 
-all: $(VENV)/done
+all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
 	mkdir -p build
+
+# the behavioural model, compiled from its Verilog-A
+build/osdi/lna.osdi: model/lna.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
 
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -49,6 +54,14 @@ crossings: all layout
 # the trim over five fixed-seed mismatch samples at tt, outside CI
 trim-samples: all layout
 	signoff sim signoff/lna.toml trim --corner tt --samples 5 --out build/trim_samples > runs/trim_samples.txt 2>&1
+
+# the transistors' compression and two-tone runs beside the model's, outside CI
+two-tone: all layout
+	$(PYTHON) benches/two_tone.py
+
+# the datasheet's curves, from the last make signoff
+plots: all
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

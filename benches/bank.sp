@@ -29,6 +29,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * coarse sweep, 10 MHz
   ac lin 111 1.9g 3.0g
+  wrdata bank_code_{$code}.txt v(out) v(port)
   let mag = abs(v(out))
   let index = vector(length(mag))
   let top = mag ge vecmax(mag)

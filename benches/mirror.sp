@@ -39,6 +39,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let error_pct = 100*(id_m1/(50*idac) - 1)
   let id_m1_ma = 1e3*id_m1
   echo "id_m1_ma_$code = $&id_m1_ma"
+  let power_mw = -1e3*i(vsupply)*@vsupply[dc]
+  echo "power_mw_$code = $&power_mw"
   echo "mirror_error_pct_$code = $&error_pct"
   if ($code eq 0) | ($code eq 8) | ($code eq 15)
     let size = abs(error_pct)

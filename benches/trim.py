@@ -111,6 +111,9 @@ class Bench:
             "let vn = inoise_spectrum",
             'echo "vn_input = $&vn"',
             "print all > noise_parts.txt",
+            "noise v(out) vsource lin 31 2.3g 2.6g",
+            "setplot previous",
+            "wrdata noise_band.txt inoise_spectrum",
         ])
         found = self.simulate(self.header, self.body, control, "ac_noise")
         table = np.loadtxt(self.folder / "ac_out.txt")

@@ -27,8 +27,8 @@ covers the case in this project.
      - IIP3
      - Gain budgeted as (fT/f)(R/Rs). The de-Q resistor Rq sets the tank at
        90 to 135 ohm, and the sizing holds gain between 13 and 22 dB.
-     - ``gain`` row at every corner, ``runs/front.csv``; IIP3 waits for the
-       model bench.
+     - ``gain`` row at every corner, ``runs/front.csv``, and the ``iip3`` row
+       from the model at every corner.
    * - mu could not reach 1.05 at the band edges, because |S11| and |S22|
        were near 0.99 at 0.1 GHz and |S11| near 1 at 10 GHz with Lg ahead of
        port 1.
@@ -62,7 +62,7 @@ covers the case in this project.
      - model_gain
      - The model runs to ``out`` with Cdc, Cc, Ro, Rout and the measured mixer
        load.
-     - ``model_gain`` row, once the model bench is built.
+     - ``model_gain`` row at every corner.
    * - A 7 mA core at code 15 gave 16.07 mW, and MB at 0.6 V against M1 at
        1.1 V drifted the mirror ratio.
      - power
@@ -91,10 +91,9 @@ covers the case in this project.
    * - The three drawn blocks are never joined, so the tank wire between core
        and bank is in neither an extraction nor an estimate.
      - peak
-     - One top cell will place and route the core, DAC and bank, and its
-       extraction carries the binding rows. The wire loads between blocks stay
-       in the top netlist until then.
-     - open: the layout is not drawn yet (``signoff/pending``).
+     - The top cell ``lna_top`` places and routes the core, DAC and bank, and
+       its extraction carries the binding rows.
+     - every binding row, on the extraction of ``lna_top``.
    * - The trim compared an absolute LNA gain that the tester cannot read
        through its mixer and baseband.
      - trim

@@ -179,3 +179,34 @@ nets are ``xcore_drain`` and ``xbank_plate0`` to ``xbank_plate2``; the bench
 now names them so. It also showed the planted fault on MB failing to catch
 anything, because the ``mirror_error`` row missed without it (see the mirror
 error on the extraction above).
+
+Model parameters taken against a bouncing ground
+------------------------------------------------
+
+The first ``model`` bench at tt fitted the input network and the cascode to
+node voltages taken against the board ground. The fits left 11 % of the gate
+current unexplained, read Rb as 5.2 kOhm and gave the cascode a current gain
+of 1.12. The macro's vss moves by about half of M1's gate voltage at
+2.44 GHz, because the tank current returns through the vss bond wire
+(1 nH, some 15 ohm), so a capacitor to vss is not a capacitor to ground. Every
+node is now taken against vss, the model carries the supply decoupling between
+its vdd and vss pins, and the model is run through the same package as the
+transistors. The block-run equations then fit to 2 to 3 %.
+
+Model gain 0.5 to 0.9 dB under the transistors
+----------------------------------------------
+
+The next ``model`` runs (``signoff sim signoff/lna.toml model`` at each
+corner, extracted lna_top) read gain errors of 0.51, 0.88, 0.82 and 0.78 dB at
+tt, ss_hot, ss_cold and ff_cold, inside the specification's 1 dB but with
+little margin. Three causes were found. The fits weighed each point by its
+current, so the run that drives 1 A into the source pin outweighed the RF
+port's run. The decoupling was the whole admittance between vdd and vss, which
+also holds the path through Ld and the tank. The tank's loss sat between the
+tank and vdd in the model while it had been extracted against vss, and with
+vss bouncing that moves 0.3 dB. Each fitted point is now weighed by its own
+size, the decoupling is the chip's admittance less what the model shows
+without decoupling, and the tank's loss returns to vss as extracted. The
+errors fell to 0.15, 0.07, 0.04 and 0.24 dB. The model's swing between vdd
+and vss is still 1.9 dB under the transistors' at tt, which the gain does not
+see.

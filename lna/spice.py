@@ -84,15 +84,18 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="run"):
-    """Run one deck in batch mode in its own folder and return the figures it printed."""
+def run(deck, folder, name="run", init=()):
+    """Run one deck in batch mode in its own folder and return the figures it printed.
+
+    init adds lines to the folder's .spiceinit, such as an osdi load, which must come before the netlist is read.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
 
     # hsa picks the kit's model bins by finger width, as the sign-off runs do
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ["set ngbehavior=hsa", "set num_threads=1", *init]))
     result = subprocess.run(
         ["ngspice", "-b", path.name],
         cwd=folder,

@@ -45,16 +45,17 @@ Every figure below comes from `signoff run signoff/lna.toml` (`make signoff`) on
 | least bias code step, 30 mismatch samples (%) | 0 min | 2.85 | | | |
 | spread of M1's current at code 8, 30 samples (sigma/mean) | 0.05 max | 0.034 | | | |
 | transient gain, default codes (dB) | 13 min | 19.31 (16.68) | | | |
-| IIP3 from the model (dBm) | -14 min | not built | | | |
-| model gain error (dB) | 1.0 max | not built | | | |
+| IIP3 from the model (dBm) | -14 min | 1.51 | 1.52 | 1.80 | 1.24 |
+| IIP3 from the model, stretch (dBm) | -10 min | 1.51 | 1.52 | 1.80 | 1.24 |
+| model gain error at 2.44 GHz (dB) | 1.0 max | 0.148 | 0.073 | 0.036 | 0.235 |
 
-The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where one row misses (listed in `signoff/pending`).
+The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the extraction, and have no schematic figure either. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where one row misses (listed in `signoff/pending`).
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
 ## Setting up and running
 
-The project needs ngspice 45, Magic, Netgen and KLayout with its Python module, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off tool. The Python packages are pinned in `requirements.txt` and are installed into `.venv` by the first `make` call. The layouts are drawn by `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which must import `klayout.db`.
+The project needs ngspice 45, OpenVAF (`openvaf`, which compiles `model/lna.va` into `build/osdi/lna.osdi`), Magic, Netgen and KLayout with its Python module, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off tool. The Python packages are pinned in `requirements.txt` and are installed into `.venv` by the first `make` call. The layouts are drawn by `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which must import `klayout.db`.
 
 ```
 make signoff    # the main job: the layouts, then signoff run signoff/lna.toml
@@ -70,6 +71,8 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `make optimize` | NSGA-II sizing on the product's netlists, about 30 min on 4 workers | `runs/front.csv`, `runs/front.png` |
 | `make crossings` | `mirror`, `bank` and `function` at the crossings of the ranges | `runs/crossings.txt` |
 | `make trim-samples` | the trim over five fixed-seed mismatch samples at tt | `runs/trim_samples.txt` |
+| `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 20 min | `runs/two_tone.txt` |
+| `make plots` | the datasheet's curves from the last `make signoff` | `doc/*.png` |
 | `make layout` | the GDS of every drawn cell into `build/gds` | |
 
 ## Ports
@@ -129,6 +132,10 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.85 to 2.94 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
 4. The part fails, with its reason, when no cap code puts the peak within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
+## Model
+
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors, where IIP3 reads 1.35, 1.42 and 1.01 dBm at tt, ss_hot and ff_cold against the model's 1.51, 1.52 and 1.24 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
+
 ## Benches
 
 | Bench | Kind | What it prints |
@@ -138,9 +145,20 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 | `trim` | command `benches/trim.py` | the trim, then AC, noise with Rb's and M1's shares, S-parameters and a power-up transient at the chosen codes |
 | `mirror` | deck `benches/mirror.sp` | M1's current at every bias code against 50 times the DAC output read in the PMOS diode |
 | `stress` | deck `benches/stress.sp` | largest drain-source and drain-gate voltages of M1, M2 and the bank switches with a -20 dBm tone |
+| `model` | command `benches/model.py` | the trim, block runs at the chosen codes, the Verilog-A model's parameters, its gain against the transistors' and its compression and two-tone runs |
 
 The S-parameter ports sit at the `rfin` and `out` pins with Ls and Ld in place. mu is printed at 0.1, 1 and 10 GHz and at the four extreme code pairs. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K.
 
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must fail its check.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner (configuration `lna`) |
+| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike, which moves the model's tank capacitance at every code | `bank_step` at every corner, 167 to 218 MHz against 80 MHz (configuration `lna`) |
+| `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
+
 ## Documents
 
-`doc/design_review.rst` keeps the design review's cases and what covers each. `doc/failures.rst` keeps the design failures met so far, with cause and fix.
+`doc/datasheet.md` is the datasheet, with the curves that `doc/plots.py` draws. `doc/design_review.rst` keeps the design review's cases and what covers each. `doc/failures.rst` keeps the design failures met so far, with cause and fix.
