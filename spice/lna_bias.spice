@@ -37,14 +37,18 @@ xmb_4 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=
 xmb_5 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xmb_6 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 
-* mb's source sits 25 times ls's series resistance (0.82 ohm) above vss, 21.5 ohm, as m1's source
-* does above ground with its current in ls
+* mb's source sits 16.1 ohm above vss, under the 20.5 ohm that 25 times ls's series resistance
+* (0.82 ohm) would give, because vss itself rides above the board ground by the die's current in
+* the vss bond wire while m1's source returns through ls. Six to nine resistors were run at the
+* corners and crossings, and eight centre the mirror error best.
 xrdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrdegenerate3 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrdegenerate4 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrdegenerate5 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrdegenerate6 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate7 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrdegenerate8 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 * cascode node: a diode at mb's density lifted by the dac current through rc
 * rc of 4.7 kohm gives 0.47 V at code 8, so m1 and mb stay out of triode at code 0 with ff and 85 C,
