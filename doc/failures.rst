@@ -160,9 +160,18 @@ Mirror error at the fast passives-high crossing
 
 The crossings run on the extracted top cell (``make crossings``) met every row
 but one. At ff, 1.8 V and 27 C with resistors and MIMs high, the mirror error
-reads 3.33 % against the 3 % row. MB's degeneration is a res_high_po, which
-moves 14 % with the resistor corner, while Ls's series resistance in the
-bench does not. It stays listed in ``signoff/pending``.
+read 3.33 % against the 3 % row. MB's degeneration was then 21.5 ohm, 25 times
+Ls's series resistance, which matches M1's source drop against the board
+ground. MB's vss, however, rides above the board ground by the die's current
+in the vss bond wire, so every corner read M1 high (0.76 to 2.13 % at the
+four sign-off corners, -0.63 to 3.33 % at the crossings), and the resistor
+corner moved the error by 1.9 %. MB's degeneration was tried at 18.4, 16.1
+and 14.3 ohm (seven, eight and nine resistors) in ``mirror`` runs at tt,
+ss_hot, ss_cold, ff_cold and three crossings, without mismatch. The worst
+errors were 2.32 % (ff, 1.98 V, 85 C), 2.08 % (ss with resistors and MIMs
+low) and 2.57 % (the same crossing). Eight resistors went in, and the next
+``make crossings`` met every row, with the mirror error at 2.15 % at worst
+(ss, 1.62 V, -40 C).
 
 Sign-off run that timed out on the extraction
 ---------------------------------------------

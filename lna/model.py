@@ -247,6 +247,8 @@ def cascode(freq, transfer):
     (inverse, lag), misfit = real_fit([np.ones_like(omega, dtype=complex), 1j * omega], 1 / data["transfer"])
     if not inverse > 0:
         raise ExtractionError(f"cascode: current gain 1/{inverse:.3g}, not positive")
+    if lag < 0:
+        raise ExtractionError(f"cascode: the tank current leads m1's channel by {-lag / inverse * 1e12:.3g} ps")
     return Cascode(1 / inverse, lag / inverse, misfit)
 
 

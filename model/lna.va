@@ -1,9 +1,8 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// cumin-lna from the rf input pin to the mixer input, small-signal network with a cubic
-// transconductance; the coils, the source and the supply stay outside, on the same pins
-// as the transistor macro
+// Every branch returns to the macro's own vss, which the bond wire moves at rf, because the
+// block runs that set the parameters take every node against it.
 module cumin_lna_model(rfin, source, tank, out, vdd, vss);
     inout rfin, source, tank, out, vdd, vss;
     electrical rfin, source, tank, out, vdd, vss;
@@ -14,7 +13,7 @@ module cumin_lna_model(rfin, source, tank, out, vdd, vss);
     parameter real cin = 0.1e-12 from (-inf:inf);   // wiring and cdc bottom plate on the block's input side
     parameter real cdc = 10e-12 from (0:inf);    // dc block to m1's gate
     parameter real gb = 8.3e-4 from [0:inf);     // rb to the decoupled bias node, plus gate loss
-    parameter real cpg = 0.1e-12 from (-inf:inf);   // gate to ground: wiring and m1's gate-drain share
+    parameter real cpg = 0.1e-12 from (-inf:inf);   // gate to vss: wiring and m1's gate-drain share
     parameter real cgs = 0.45e-12 from (0:inf);  // m1's gate-source, which sets wt with g1
     parameter real csb = 0.3e-12 from (-inf:inf);   // m1's source junctions and wiring
 
@@ -26,7 +25,7 @@ module cumin_lna_model(rfin, source, tank, out, vdd, vss);
 
     // cascode: m1's drain current reaches the tank through the pole of m2's source node
     parameter real acas = 1.0 from (0:inf);
-    parameter real tcas = 5e-12 from (-inf:inf);
+    parameter real tcas = 5e-12 from [0:inf);
 
     // tank, linear in the bank code
     parameter integer cap_code = 3 from [0:7];
@@ -58,7 +57,7 @@ module cumin_lna_model(rfin, source, tank, out, vdd, vss);
         I(gate, source) <+ cgs * ddt(V(gate, source));
         I(source, vss) <+ csb * ddt(V(source, vss));
 
-        // m1, g1 vgs + g3 vgs^3
+        // m1 about its operating point
         vgs = V(gate, source);
         id = g1 * vgs + cm * ddt(vgs) - gsb * V(source, vss) + g3 * vgs * vgs * vgs;
 

@@ -243,6 +243,8 @@ def test_node_split_and_cascode():
     assert found.tau == pytest.approx(5e-12, rel=1e-6)
     with pytest.raises(ExtractionError):
         model.cascode(BAND, -found_share)
+    with pytest.raises(ExtractionError, match="leads"):
+        model.cascode(BAND, 0.93 / (1 - 1j * omega * 5e-12))
     with pytest.raises(ExtractionError, match="two or more"):
         model.node_split(v_node[:1], channel[:1], (own * v_node + share * channel)[:1])
 

@@ -22,34 +22,34 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` (`make signoff`) on the circuits of this commit. The binding rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels these figures 'on the schematic'. The figure in parentheses comes from `signoff sim signoff/lna.toml BENCH --schematic` at the same corner, where the three blocks are their schematics with no wire loads. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
+Every figure below comes from `signoff run signoff/lna.toml` (`make signoff`) on the circuits of this commit. The binding rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels these figures 'on the schematic'. The figure in parentheses comes from `signoff sim signoff/lna.toml BENCH --schematic --samples 0` at the same corner, where the three blocks are their schematics with no wire loads. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | 13 min | 19.44 (16.64) | 19.49 (17.03) | 19.89 (17.50) | 19.18 (16.36) |
-| NF at 2.44 GHz (dB) | 4.5 max | 2.49 (2.42) | 2.96 (2.81) | 1.95 (1.85) | 1.99 (1.96) |
-| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.06 (-11.23) | -12.52 (-10.37) | -13.01 (-10.64) | -11.74 (-11.21) |
+| gain at 2.44 GHz (dB) | 13 min | 19.41 (16.62) | 19.46 (17.00) | 19.86 (17.48) | 19.15 (16.33) |
+| NF at 2.44 GHz (dB) | 4.5 max | 2.50 (2.43) | 2.97 (2.82) | 1.95 (1.86) | 2.00 (1.96) |
+| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.04 (-11.24) | -12.50 (-10.38) | -12.98 (-10.66) | -11.72 (-11.21) |
 | least mu_load, 0.1 to 10 GHz | 1.05 min | 1.109 (1.108) | 1.095 (1.095) | 1.100 (1.099) | 1.128 (1.128) |
-| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.069 (1.075) | 1.062 (1.066) | 1.064 (1.069) | 1.078 (1.085) |
-| gain peak (GHz) | 2.40 to 2.48 | 2.443 (2.425) | 2.411 (2.461) | 2.408 (2.460) | 2.466 (2.543) |
+| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.070 (1.075) | 1.062 (1.066) | 1.064 (1.070) | 1.078 (1.085) |
+| gain peak (GHz) | 2.40 to 2.48 | 2.443 (2.426) | 2.411 (2.462) | 2.409 (2.460) | 2.467 (2.543) |
 | widest bank step (MHz) | 80 max | 53.0 (71.9) | 59.4 (75.5) | 58.0 (74.9) | 44.0 (64.5) |
-| supply power (mW) | 16 max at tt | 10.01 (10.02) |  |  |  |
-| transient gain after trim (dB) | 13 min | 19.31 (16.66) | 19.32 (17.12) | 19.71 (17.58) | 19.09 (16.56) |
-| mirror error, codes 0, 8, 15 (%) | 3 max | 1.15 (1.15) | 0.83 (6.96) | 0.76 (8.38) | 2.13 (5.76) |
-| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 (0.0006) | 0.0018 (0.0012) | 0.0015 (0.0011) | 0.0004 (0.0005) |
-| M1's noise share less Rb's (%) | 0 min at tt, ss_hot | 5.58 (6.31) | 12.17 (12.22) |  |  |
-| largest device voltage at 1.98 V (V) | 1.98 max | 1.715 | 1.661 | 1.721 | 1.764 |
+| supply power (mW) | 16 max at tt | 9.88 (9.89) |  |  |  |
+| transient gain after trim (dB) | 13 min | 19.28 (16.64) | 19.28 (17.09) | 19.68 (17.56) | 19.06 (16.54) |
+| mirror error, codes 0, 8, 15 (%) | 3 max | 0.61 (0.61) | 0.97 (5.73) | 1.32 (6.93) | 1.01 (6.81) |
+| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 (0.0006) | 0.0020 (0.0013) | 0.0018 (0.0012) | 0.0004 (0.0005) |
+| M1's noise share less Rb's (%) | 0 min at tt, ss_hot | 5.78 (6.51) | 12.36 (12.42) |  |  |
+| largest device voltage at 1.98 V (V) | 1.98 max | 1.713 | 1.658 | 1.719 | 1.762 |
 | trim codes (cap, bias) | | 3, 8 | 2, 8 | 2, 8 | 4, 8 |
-| NF at typical, stretch (dB) | 3.0 max | 2.49 (2.42) | | | |
+| NF at typical, stretch (dB) | 3.0 max | 2.50 (2.43) | | | |
 | narrowest bank step, 30 mismatch samples (MHz) | 0 min | 35.5 | | | |
-| least bias code step, 30 mismatch samples (%) | 0 min | 2.85 | | | |
+| least bias code step, 30 mismatch samples (%) | 0 min | 2.82 | | | |
 | spread of M1's current at code 8, 30 samples (sigma/mean) | 0.05 max | 0.034 | | | |
-| transient gain, default codes (dB) | 13 min | 19.31 (16.68) | | | |
-| IIP3 from the model (dBm) | -14 min | 1.51 | 1.52 | 1.80 | 1.24 |
-| IIP3 from the model, stretch (dBm) | -10 min | 1.51 | 1.52 | 1.80 | 1.24 |
-| model gain error at 2.44 GHz (dB) | 1.0 max | 0.148 | 0.073 | 0.036 | 0.235 |
+| transient gain, default codes (dB) | 13 min | 19.28 (16.65) | | | |
+| IIP3 from the model (dBm) | -14 min | 1.45 | 1.46 | 1.72 | 1.21 |
+| IIP3 from the model, stretch (dBm) | -10 min | 1.45 | 1.46 | 1.72 | 1.21 |
+| model gain error at 2.44 GHz (dB) | 1.0 max | 0.151 | 0.075 | 0.039 | 0.239 |
 
-The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the extraction, and have no schematic figure either. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where one row misses (listed in `signoff/pending`).
+The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the extraction, and have no schematic figure either. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where every row is met.
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -110,7 +110,7 @@ Every bench reaches the macro through this package model (`benches/drivers.spice
 | `lna_dac` | `spice/lna_dac.spice`, `layout/lna_dac.py` | diode of 24 units, fixed 16 units, binary cells of 1, 2, 4 and 8 units at Iref/24, in a common-centroid array with a dummy ring |
 | `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.90 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches, each plate held at vdd/2 by 150 kOhm to each rail |
 | `lna_top` | `spice/lna_top.spice`, `layout/lna_top.py` | the three drawn blocks, joined |
-| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) on 21.5 ohm, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 20 pF decoupling; not drawn |
+| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) on 16.1 ohm, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 20 pF decoupling; not drawn |
 | top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm) and the wire loads of `lna_bias` |
 
 The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. In a schematic run at ss_cold, M1's current came within 0.01 % of its final value 450 ns after power-up, so the transients measure from 500 to 600 ns.
@@ -129,12 +129,12 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 
 1. At cap 3 and bias 8, gain is read at 2.34, 2.44 and 2.54 GHz and a parabola is fitted to 1/|G|^2. A fit whose curvature is not positive is refused.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. Where the offset is still over 25 MHz, the neighbouring code is read too and the code whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.85 to 2.94 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
+3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.86 to 2.95 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
 4. The part fails, with its reason, when no cap code puts the peak within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors, where IIP3 reads 1.35, 1.42 and 1.01 dBm at tt, ss_hot and ff_cold against the model's 1.51, 1.52 and 1.24 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors, where IIP3 reads 1.29, 1.38 and 0.95 dBm at tt, ss_hot and ff_cold against the model's 1.45, 1.46 and 1.21 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
 
 ## Benches
 

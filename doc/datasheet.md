@@ -44,7 +44,7 @@ The drawn top cell `lna_top` is 275 by 343 um and holds the core, the DAC and th
 | start-up | bias within 0.01 % of its final value 450 ns after power-up at ss_cold (schematic) |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um with gates at vdd |
 
-At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.764 V against its source or gate (ff_cold, `stress` bench).
+At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.762 V against its source or gate (ff_cold, `stress` bench).
 
 ## Application circuit
 
@@ -65,22 +65,22 @@ The figures come from `make signoff` (`signoff run signoff/lna.toml`) on this de
 |---|---|---|---|---|---|---|
 | corner (process, supply, temperature) | | tt, 1.8 V, 27 C | ss, 1.62 V, 85 C | ss, 1.62 V, -40 C | ff, 1.98 V, -40 C | |
 | trim codes (cap, bias) | | 3, 8 | 2, 8 | 2, 8 | 4, 8 | `trim` |
-| voltage gain at 2.44 GHz (dB) | 13 min | 19.44 | 19.49 | 19.89 | 19.18 | extracted, `trim` |
-| NF at 2.44 GHz (dB) | 4.5 max | 2.49 | 2.96 | 1.95 | 1.99 | extracted, `trim` |
-| NF at typical, stretch (dB) | 3.0 max | 2.49 | | | | extracted, `trim` |
-| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.06 | -12.52 | -13.01 | -11.74 | extracted, `trim` |
+| voltage gain at 2.44 GHz (dB) | 13 min | 19.41 | 19.46 | 19.86 | 19.15 | extracted, `trim` |
+| NF at 2.44 GHz (dB) | 4.5 max | 2.50 | 2.97 | 1.95 | 2.00 | extracted, `trim` |
+| NF at typical, stretch (dB) | 3.0 max | 2.50 | | | | extracted, `trim` |
+| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.04 | -12.50 | -12.98 | -11.72 | extracted, `trim` |
 | least mu_load, 0.1 to 10 GHz | 1.05 min | 1.109 | 1.095 | 1.100 | 1.128 | extracted, `trim` |
-| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.069 | 1.062 | 1.064 | 1.078 | extracted, `trim` |
-| gain peak (GHz) | 2.40 to 2.48 | 2.443 | 2.411 | 2.408 | 2.466 | extracted, `trim` |
+| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.070 | 1.062 | 1.064 | 1.078 | extracted, `trim` |
+| gain peak (GHz) | 2.40 to 2.48 | 2.443 | 2.411 | 2.409 | 2.467 | extracted, `trim` |
 | widest bank step (MHz) | 80 max | 53.0 | 59.4 | 58.0 | 44.0 | extracted, `bank` |
-| supply power (mW) | 16 max at tt | 10.01 | | | | extracted, `trim` |
-| IIP3, tones at 2.440 and 2.445 GHz (dBm) | -14 min | 1.51 | 1.52 | 1.80 | 1.24 | model, `model` |
-| IIP3, stretch (dBm) | -10 min | 1.51 | 1.52 | 1.80 | 1.24 | model, `model` |
-| model gain error at 2.44 GHz (dB) | 1.0 max | 0.148 | 0.073 | 0.036 | 0.235 | model against extracted, `model` |
-| transient gain after trim (dB) | 13 min | 19.31 | 19.32 | 19.71 | 19.09 | extracted, `trim` |
-| M1's current against 50 times the DAC output (%) | 3 max | 1.15 | 0.83 | 0.76 | 2.13 | extracted, `mirror` |
-| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 | 0.0018 | 0.0015 | 0.0004 | extracted, `trim` |
-| largest device voltage at 1.98 V (V) | 1.98 max | 1.715 | 1.661 | 1.721 | 1.764 | extracted, `stress` |
+| supply power (mW) | 16 max at tt | 9.88 | | | | extracted, `trim` |
+| IIP3, tones at 2.440 and 2.445 GHz (dBm) | -14 min | 1.45 | 1.46 | 1.72 | 1.21 | model, `model` |
+| IIP3, stretch (dBm) | -10 min | 1.45 | 1.46 | 1.72 | 1.21 | model, `model` |
+| model gain error at 2.44 GHz (dB) | 1.0 max | 0.151 | 0.075 | 0.039 | 0.239 | model against extracted, `model` |
+| transient gain after trim (dB) | 13 min | 19.28 | 19.28 | 19.68 | 19.06 | extracted, `trim` |
+| M1's current against 50 times the DAC output (%) | 3 max | 0.61 | 0.97 | 1.32 | 1.01 | extracted, `mirror` |
+| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 | 0.0020 | 0.0018 | 0.0004 | extracted, `trim` |
+| largest device voltage at 1.98 V (V) | 1.98 max | 1.713 | 1.658 | 1.719 | 1.762 | extracted, `stress` |
 
 Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
 
@@ -113,30 +113,30 @@ The tester reads gain through the receiver's own mixer and baseband at a fixed L
 | gain reading at 2.44 GHz | 12.5 dB or more after the bias step | part fails |
 | fit curvature of 1/\|G\|^2 | positive | fit refused, next code |
 
-The gain reading is taken against half the source's open-circuit voltage and reads about 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.85 to 2.94 dB over the room reading at the same codes, so the floor holds 13 dB. A trim takes three to nine readings.
+The gain reading is taken against half the source's open-circuit voltage and reads about 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. A trim takes three to nine readings.
 
 ## Power at each bias code
 
-Supply power at each DAC code, cap code 3, no RF input, from the operating point of the `mirror` bench (`signoff sim signoff/lna.toml mirror --corner CORNER`, extracted `lna_top`), reference current included. The DAC gives Iref (16 + code)/24 into the mirror, and M1 carries 50 times the DAC output.
+Supply power at each DAC code, cap code 3, no RF input, from the operating point of the `mirror` bench in the sign-off run (extracted `lna_top`), reference current included. The DAC gives Iref (16 + code)/24 into the mirror, and M1 carries 50 times the DAC output.
 
 | Bias code | tt (mW) | ss_hot (mW) | ss_cold (mW) | ff_cold (mW) | M1 at tt (mA) |
 |---|---|---|---|---|---|
-| 0 | 6.77 | 6.00 | 5.85 | 7.59 | 3.37 |
-| 1 | 7.18 | 6.36 | 6.20 | 8.04 | 3.58 |
-| 2 | 7.58 | 6.72 | 6.55 | 8.49 | 3.78 |
-| 3 | 7.99 | 7.08 | 6.90 | 8.94 | 3.99 |
-| 4 | 8.39 | 7.44 | 7.25 | 9.39 | 4.20 |
-| 5 | 8.79 | 7.80 | 7.60 | 9.84 | 4.41 |
-| 6 | 9.20 | 8.16 | 7.95 | 10.29 | 4.62 |
-| 7 | 9.60 | 8.52 | 8.30 | 10.74 | 4.83 |
-| 8 | 10.01 | 8.88 | 8.65 | 11.19 | 5.03 |
-| 9 | 10.41 | 9.24 | 9.00 | 11.64 | 5.24 |
-| 10 | 10.81 | 9.60 | 9.35 | 12.08 | 5.45 |
-| 11 | 11.22 | 9.96 | 9.70 | 12.53 | 5.66 |
-| 12 | 11.62 | 10.32 | 10.05 | 12.98 | 5.87 |
-| 13 | 12.02 | 10.68 | 10.40 | 13.43 | 6.07 |
-| 14 | 12.43 | 11.04 | 10.74 | 13.88 | 6.28 |
-| 15 | 12.83 | 11.39 | 11.09 | 14.32 | 6.49 |
+| 0 | 6.70 | 5.94 | 5.77 | 7.52 | 3.33 |
+| 1 | 7.10 | 6.29 | 6.12 | 7.96 | 3.53 |
+| 2 | 7.50 | 6.64 | 6.46 | 8.40 | 3.74 |
+| 3 | 7.89 | 7.00 | 6.80 | 8.84 | 3.94 |
+| 4 | 8.29 | 7.35 | 7.15 | 9.28 | 4.15 |
+| 5 | 8.69 | 7.70 | 7.49 | 9.72 | 4.35 |
+| 6 | 9.08 | 8.06 | 7.83 | 10.16 | 4.55 |
+| 7 | 9.48 | 8.41 | 8.17 | 10.60 | 4.76 |
+| 8 | 9.87 | 8.76 | 8.51 | 11.04 | 4.96 |
+| 9 | 10.27 | 9.11 | 8.85 | 11.48 | 5.16 |
+| 10 | 10.66 | 9.46 | 9.19 | 11.92 | 5.36 |
+| 11 | 11.06 | 9.81 | 9.53 | 12.36 | 5.57 |
+| 12 | 11.45 | 10.16 | 9.87 | 12.80 | 5.77 |
+| 13 | 11.84 | 10.51 | 10.21 | 13.23 | 5.97 |
+| 14 | 12.24 | 10.86 | 10.55 | 13.67 | 6.17 |
+| 15 | 12.63 | 11.21 | 10.88 | 14.11 | 6.38 |
 
 ## Bank
 
@@ -144,20 +144,20 @@ Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-o
 
 | Cap code | tt (GHz) | ss_hot (GHz) | ss_cold (GHz) | ff_cold (GHz) |
 |---|---|---|---|---|
-| 0 | 2.594 | 2.528 | 2.523 | 2.634 |
-| 1 | 2.542 | 2.469 | 2.465 | 2.592 |
-| 2 | 2.489 | 2.411 | 2.408 | 2.549 |
+| 0 | 2.595 | 2.528 | 2.524 | 2.634 |
+| 1 | 2.542 | 2.469 | 2.466 | 2.593 |
+| 2 | 2.489 | 2.411 | 2.409 | 2.549 |
 | 3 | 2.443 | 2.361 | 2.359 | 2.510 |
-| 4 | 2.394 | 2.310 | 2.308 | 2.466 |
+| 4 | 2.395 | 2.310 | 2.308 | 2.467 |
 | 5 | 2.354 | 2.267 | 2.266 | 2.431 |
-| 6 | 2.314 | 2.225 | 2.224 | 2.394 |
-| 7 | 2.279 | 2.188 | 2.187 | 2.362 |
+| 6 | 2.314 | 2.226 | 2.224 | 2.395 |
+| 7 | 2.279 | 2.189 | 2.187 | 2.362 |
 
 ## Mismatch and crossings
 
-Thirty fixed-seed mismatch samples at tt (sign-off run) give these worst figures. Every bank code lowers the peak by 35.5 MHz or more, every bias code raises M1's current by 2.85 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.034. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`) all chose cap 3 and bias 8, with peaks from 2.4419 to 2.4443 GHz.
+Thirty fixed-seed mismatch samples at tt (sign-off run) give these worst figures. Every bank code lowers the peak by 35.5 MHz or more, every bias code raises M1's current by 2.82 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.034. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, run while MB's degeneration was 21.5 ohm) all chose cap 3 and bias 8, with peaks from 2.4419 to 2.4443 GHz.
 
-The shortest benches were run at the crossings of the ranges (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. Every row is met there except the mirror error at ff, 1.8 V and 27 C with resistors and MIMs high, which reads 3.33 % against 3 %.
+The shortest benches were run at the crossings of the ranges (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. Every row is met there. The mirror error comes closest to its row, 2.15 % against 3 % at ss, 1.62 V and -40 C.
 
 ## Behavioural model
 
@@ -185,29 +185,28 @@ echo "osdi lna.osdi" >> .spiceinit
 
 ```
 nlna rfin source tank out vdd vss lna_model
-.model lna_model cumin_lna_model rg=2.8 cin=80.7f cdc=10.59p gb=1.023m cpg=229.9f cgs=474.0f csb=387.0f
-+ g1=58.50m cm=-290.4f gsb=14.53m g3=-0.4402 acas=0.9871 tcas=9.009p cap_code=3 ct0=1.503p
-+ ctstep=88.79f gp0=4.549m gpstep=47.5u cc=1.595p ro=29.64 rout=1001 cout=0 gmix=236.2u
-+ cmix=150.6f gdec=73.38m cdec=24.93p
+.model lna_model cumin_lna_model rg=2.8 cin=80.7f cdc=10.59p gb=1.026m cpg=230.0f cgs=473.1f csb=387.2f
++ g1=57.94m cm=-289.2f gsb=14.39m g3=-0.4362 acas=0.9865 tcas=9.110p cap_code=3 ct0=1.503p
++ ctstep=88.79f gp0=4.546m gpstep=47.4u cc=1.595p ro=29.64 rout=1001 cout=0 gmix=236.2u
++ cmix=150.6f gdec=73.40m cdec=24.93p
 ```
 
 These are the tt parameters of the sign-off run. The `model` bench writes the card for each corner into its run folder as `model_card.spice`. Set `gmix` and `cmix` to 0 when a mixer is connected to `out`. The model is linear apart from g3, has no noise and no DC operating point of its own, and holds for inputs up to its compression point.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input 1 dB compression, transistors (dBm) | -8.25 | -7.86 | -8.77 |
-| input 1 dB compression, model (dBm) | -9.52 | -9.37 | -9.92 |
-| IIP3, transistors (dBm) | 1.35 | 1.42 | 1.01 |
-| IIP3, model (dBm) | 1.51 | 1.52 | 1.24 |
+| input 1 dB compression, transistors (dBm) | -8.22 | -7.83 | -8.75 |
+| input 1 dB compression, model (dBm) | -9.56 | -9.43 | -9.94 |
+| IIP3, transistors (dBm) | 1.29 | 1.38 | 0.95 |
+| IIP3, model (dBm) | 1.45 | 1.46 | 1.21 |
 | IM3 slope of the model (dB/dB) | 3.015 | 3.014 | 3.017 |
 
-These come from `make two-tone` (`runs/two_tone.txt`), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The two intercepts differ by 0.1 to 0.23 dB. The model compresses 1.3 to 1.5 dB early because its single cubic term, fitted 6 to 12 dB under compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression and agrees in the small-signal region where IIP3 is taken.
+These come from `make two-tone` (`runs/two_tone.txt`), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The two intercepts differ by 0.09 to 0.25 dB. The model compresses 1.2 to 1.6 dB early because its single cubic term, fitted 6 to 12 dB under compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression and agrees in the small-signal region where IIP3 is taken.
 
 ## Known limits
 
 | Limit | Reason |
 |---|---|
-| mirror error of 3.33 % at ff, 1.8 V, 27 C with resistors and MIMs high | MB's 21.5 ohm degeneration follows the resistor corner while Ls's series resistance does not; three attempts are in `doc/failures.rst` |
 | `lna_bias` is not drawn | its figures are on its schematic inside the extracted top cell |
 | extraction is capacitance only | coils stay lumped outside the macro |
 | the model holds one bias code | it is taken at the trimmed bias code of each corner |
