@@ -48,6 +48,25 @@ def tran(window):
     return f"tran {window['step']:.6e} {window['stop']:.6e} {window['start']:.6e} {window['step']:.6e}"
 
 
+def two_tone_control(dbm, name):
+    """Both tones at dbm each, over the two-tone window, written to name.txt."""
+    amplitude = model.available_amplitude(dbm)
+    return "\n".join([
+        "save v(out)",
+        f"alterparam tone_amp = {amplitude:.6e}",
+        f"alterparam tone_high = {amplitude:.6e}",
+        "reset",
+        tran(TWO_TONE),
+        "linearize v(out)",
+        f"wrdata {name}.txt v(out)",
+    ])
+
+
+def two_tone_result(folder, name, dbm):
+    time, (out,) = model.read_real(folder / f"{name}.txt", 1)
+    return model.two_tone_iip3(time, out, LOW_TONE, HIGH_TONE, dbm)
+
+
 def without_ramps(text, count=2):
     """Sources with their power-up ramps taken off, so that a transient starts from the operating point."""
     flat, found = re.subn(r" pwl\([^)]*\)", "", text)
@@ -104,27 +123,23 @@ class ModelBench(trim_bench.Bench):
         self.simulate(self.header, self.blocks_body, "\n".join(lines), "blocks")
 
     def power_sweep(self, cap, bias, levels=SWEEP_DBM):
-        lines = [trim_bench.code_alters(cap, bias), "save v(out) v(port) v(xdut.gate) v(source)"]
+        """Fundamentals of out and of M1's gate-source voltage at each level, in available dBm."""
+        lines = [trim_bench.code_alters(cap, bias), "save v(out) v(xdut.gate) v(source)"]
         for index, dbm in enumerate(levels):
             lines += [f"alterparam tone_amp = {model.available_amplitude(dbm):.6e}", "reset", tran(SINGLE),
-                      "linearize v(out) v(port) v(xdut.gate) v(source)",
-                      f"wrdata sweep_{index}.txt v(out) v(port) v(xdut.gate) v(source)", "destroy all"]
+                      "linearize v(out) v(xdut.gate) v(source)",
+                      f"wrdata sweep_{index}.txt v(out) v(xdut.gate) v(source)", "destroy all"]
         self.simulate(self.header, self.sweep_body, "\n".join(lines), "sweep")
         found = []
         for index, dbm in enumerate(levels):
-            time, (out, port, gate, source) = model.read_real(self.folder / f"sweep_{index}.txt", 4)
-            vgs = model.tone(time, gate - source, CENTRE)
-            found.append((dbm, model.tone(time, out, CENTRE), model.tone(time, port, CENTRE), vgs))
+            time, (out, gate, source) = model.read_real(self.folder / f"sweep_{index}.txt", 3)
+            found.append((dbm, model.tone(time, out, CENTRE), model.tone(time, gate - source, CENTRE)))
         return found
 
     def transistor_two_tone(self, cap, bias, dbm):
-        lines = [trim_bench.code_alters(cap, bias), "save v(out)",
-                 f"alterparam tone_amp = {model.available_amplitude(dbm):.6e}",
-                 f"alterparam tone_high = {model.available_amplitude(dbm):.6e}", "reset", tran(TWO_TONE),
-                 "linearize v(out)", "wrdata transistor_two_tone.txt v(out)"]
+        lines = [trim_bench.code_alters(cap, bias), two_tone_control(dbm, "transistor_two_tone")]
         self.simulate(self.header, self.sweep_body, "\n".join(lines), "transistor_two_tone")
-        time, (out,) = model.read_real(self.folder / "transistor_two_tone.txt", 1)
-        return model.two_tone_iip3(time, out, LOW_TONE, HIGH_TONE, dbm)
+        return two_tone_result(self.folder, "transistor_two_tone", dbm)
 
     # the model itself
 
@@ -288,19 +303,8 @@ def model_sweep(bench, parameters):
 
 
 def model_two_tone(bench, parameters, dbm, name):
-    amplitude = model.available_amplitude(dbm)
-    control = "\n".join([
-        "save v(out)",
-        f"alterparam tone_amp = {amplitude:.6e}",
-        f"alterparam tone_high = {amplitude:.6e}",
-        "reset",
-        tran(TWO_TONE),
-        "linearize v(out)",
-        f"wrdata {name}.txt v(out)",
-    ])
-    bench.simulate_model(parameters, control, name)
-    time, (out,) = model.read_real(bench.folder / f"{name}.txt", 1)
-    return model.two_tone_iip3(time, out, LOW_TONE, HIGH_TONE, dbm)
+    bench.simulate_model(parameters, two_tone_control(dbm, name), name)
+    return two_tone_result(bench.folder, name, dbm)
 
 
 def main(argv=None):
@@ -324,8 +328,8 @@ def main(argv=None):
     supply = decoupling(bench, parameters, report["chip"])
     parameters.update(gdec=supply.g, cdec=supply.c)
     sweep = bench.power_sweep(result.cap, result.bias)
-    reference = sweep[0][1] / sweep[0][3]
-    third = model.third_order([vgs for *_, vgs in sweep[1:]], [out / vgs for _, out, _, vgs in sweep[1:]],
+    reference = sweep[0][1] / sweep[0][2]
+    third = model.third_order([vgs for *_, vgs in sweep[1:]], [out / vgs for _, out, vgs in sweep[1:]],
                               abs(reference))
     parameters["g3"] = third.ratio * parameters["g1"]
 

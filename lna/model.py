@@ -289,7 +289,7 @@ def tone(time, signal, freq, tolerance=1e-3):
 @dataclass
 class ThirdOrder:
     ratio: float
-    levels: np.ndarray
+    amplitudes: np.ndarray
     compression: np.ndarray
 
     @property

@@ -113,7 +113,7 @@ Every bench reaches the macro through this package model (`benches/drivers.spice
 | `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) on 16.1 ohm, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 20 pF decoupling; not drawn |
 | top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm) and the wire loads of `lna_bias` |
 
-The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. In a schematic run at ss_cold, M1's current came within 0.01 % of its final value 450 ns after power-up, so the transients measure from 500 to 600 ns.
+The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. In a power-up transient on the schematic at ss_cold, M1's current came within 0.01 % of its final value 450 ns after power-up (`doc/failures.rst`), so the transients measure from 500 to 600 ns.
 
 ## Layout
 
@@ -134,7 +134,7 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors, where IIP3 reads 1.29, 1.38 and 0.95 dBm at tt, ss_hot and ff_cold against the model's 1.45, 1.46 and 1.21 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.29, 1.38 and 0.95 dBm at tt, ss_hot and ff_cold against the model's 1.45, 1.46 and 1.21 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
 
 ## Benches
 
@@ -156,7 +156,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner (configuration `lna`) |
-| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike, which moves the model's tank capacitance at every code | `bank_step` at every corner, 167 to 218 MHz against 80 MHz (configuration `lna`) |
+| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike, which moves the model's tank capacitance at every code | `bank_step` at every corner, 167 to 218 MHz against 80 MHz in the fault run of `make signoff`, extracted (configuration `lna`) |
 | `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
 
 ## Documents

@@ -41,10 +41,10 @@ The drawn top cell `lna_top` is 275 by 343 um and holds the core, the DAC and th
 | temperature | -40 to 85 C |
 | reference current | 100 uA, drawn from vdd |
 | largest in-band input | -20 dBm available |
-| start-up | bias within 0.01 % of its final value 450 ns after power-up at ss_cold (schematic) |
+| start-up | about 450 ns at ss_cold, where a power-up transient on the schematic put M1 within 0.01 % of its final current from 450 ns (`doc/failures.rst`); in the sign-off run (extracted) M1's current moves 0.002 % at most between the two halves of 500 to 600 ns |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um with gates at vdd |
 
-At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.762 V against its source or gate (ff_cold, `stress` bench).
+At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.762 V against its source or gate (ff_cold, `stress` bench of the sign-off run, extracted).
 
 ## Application circuit
 
@@ -96,7 +96,7 @@ Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF 
 
 ![M1's current against the bias code](bias_current.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt, with each tone at -29.5 dBm, 20 dB under the model's compression point.
+The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt in the sign-off run, with each tone at -29.5 dBm, 20 dB under the model's compression point.
 
 ## Trim
 
@@ -113,7 +113,7 @@ The tester reads gain through the receiver's own mixer and baseband at a fixed L
 | gain reading at 2.44 GHz | 12.5 dB or more after the bias step | part fails |
 | fit curvature of 1/\|G\|^2 | positive | fit refused, next code |
 
-The gain reading is taken against half the source's open-circuit voltage and reads about 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. A trim takes three to nine readings.
+The gain reading is taken against half the source's open-circuit voltage and in the sign-off run (extracted) it read 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. In the sign-off run a trim took three to nine readings.
 
 ## Power at each bias code
 
@@ -140,7 +140,7 @@ Supply power at each DAC code, cap code 3, no RF input, from the operating point
 
 ## Bank
 
-Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-off run. Codes are binary, cap0 the least significant bit.
+Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-off run (extracted). Codes are binary, cap0 the least significant bit.
 
 | Cap code | tt (GHz) | ss_hot (GHz) | ss_cold (GHz) | ff_cold (GHz) |
 |---|---|---|---|---|
@@ -155,9 +155,9 @@ Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-o
 
 ## Mismatch and crossings
 
-Thirty fixed-seed mismatch samples at tt (sign-off run) give these worst figures. Every bank code lowers the peak by 35.5 MHz or more, every bias code raises M1's current by 2.82 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.034. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, run while MB's degeneration was 21.5 ohm) all chose cap 3 and bias 8, with peaks from 2.4419 to 2.4443 GHz.
+Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 35.5 MHz or more, every bias code raises M1's current by 2.82 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.034. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, run while MB's degeneration was 21.5 ohm) all chose cap 3 and bias 8, with peaks from 2.4419 to 2.4443 GHz.
 
-The shortest benches were run at the crossings of the ranges (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. Every row is met there. The mirror error comes closest to its row, 2.15 % against 3 % at ss, 1.62 V and -40 C.
+The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. Every row is met there. The mirror error comes closest to its row, 2.15 % against 3 % at ss, 1.62 V and -40 C.
 
 ## Behavioural model
 
@@ -174,7 +174,7 @@ The shortest benches were run at the crossings of the ranges (`make crossings`, 
 | mixer | gmix, cmix | a detached copy of the mixer pair |
 | supply | gdec, cdec | a current between `vdd` and `vss`, less the bond wires and the model without decoupling |
 
-Every voltage is taken against the macro's own vss. The drain current is g1 vgs + cm dvgs/dt - gsb v(source) + g3 vgs^3, and it reaches the tank through a first-order lag. The fits explain the block runs to 1.5 to 3.1 % (input) and 2.6 to 3.0 % (supply), and the tank's capacitance lies within 5.2 fF of a straight line in the code.
+Every voltage is taken against the macro's own vss. The drain current is g1 vgs + cm dvgs/dt - gsb v(source) + g3 vgs^3, and it reaches the tank through a first-order lag. In the sign-off run the fits explain the block runs of the extraction to 1.5 to 3.1 % (input) and 2.6 to 3.0 % (supply), and the tank's capacitance lies within 5.2 fF of a straight line in the code.
 
 To use it, compile the model and load it before the netlist is read:
 
@@ -201,7 +201,7 @@ These are the tt parameters of the sign-off run. The `model` bench writes the ca
 | IIP3, model (dBm) | 1.45 | 1.46 | 1.21 |
 | IM3 slope of the model (dB/dB) | 3.015 | 3.014 | 3.017 |
 
-These come from `make two-tone` (`runs/two_tone.txt`), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The two intercepts differ by 0.09 to 0.25 dB. The model compresses 1.2 to 1.6 dB early because its single cubic term, fitted 6 to 12 dB under compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression and agrees in the small-signal region where IIP3 is taken.
+These come from `make two-tone` (`runs/two_tone.txt`), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The two intercepts differ by 0.09 to 0.25 dB. The model compresses 1.2 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression and agrees in the small-signal region where IIP3 is taken.
 
 ## Known limits
 
