@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -5,7 +6,9 @@ import numpy as np
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
-FIT_FREQUENCIES = (2.34e9, 2.44e9, 2.54e9)
+# 200 MHz either side halves the vertex's swing under a reading tilt against 100 MHz, and the fit
+# against ln f keeps its own offset from the true peak within a few MHz that far out
+FIT_FREQUENCIES = (2.24e9, 2.44e9, 2.64e9)
 CAP_STEP = 70e6
 SETTLED = 25e6
 MOVES = 2
@@ -13,6 +16,15 @@ START_CAP = 3
 START_BIAS = 8
 CAP_CODES = (0, 7)
 BIAS_CODES = (0, 15)
+MOST_FITS = 4
+
+# tester's reading tolerance that the verdict is built for
+TOLERANCE_DB = 0.2
+
+# the fit's own offset from the true peak, which stays within 2.7 MHz for tank Q 3.5, input Q 1.6
+# and input shifts to 2 %, and within 5.2 MHz for tank Q 3.0 to 4.1, input Q 1.3 to 2.0 and input
+# shifts to 3 %, over peaks from 2.37 to 2.51 GHz
+FIT_ALLOWANCE = 6e6
 
 # a flat response fits with a curvature at rounding level, which must not pass as a peak
 CURVATURE_FLOOR = 1e-9
@@ -27,10 +39,17 @@ class Fit:
     cap: int
     peak_hz: float
     reason: str = ""
+    low_hz: float = math.nan
+    high_hz: float = math.nan
 
     @property
     def usable(self):
         return not self.reason
+
+    @property
+    def certain(self):
+        """True when every peak that the readings allow lies in the band."""
+        return self.usable and BAND[0] <= self.low_hz and self.high_hz <= BAND[1]
 
 
 @dataclass
@@ -43,19 +62,46 @@ class TrimResult:
     ok: bool
     reason: str
     fits: dict = field(default_factory=dict)
+    peak_range: tuple = (math.nan, math.nan)
+
+
+def _parabola(frequency, gain):
+    """Curvature and slope of 1/|G|^2 against ln f, for one set of gains or for each row of several."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3 or gain.ndim not in (1, 2) or gain.shape[-1] != frequency.size:
+        raise TrimError(f"a peak fit needs a gain at each of three or more frequencies, got gains of shape "
+                        f"{gain.shape} at {frequency.size} frequencies")
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0) or np.any(frequency <= 0):
+        raise TrimError(f"gains {gain.tolist()} at {frequency.tolist()} Hz are not positive magnitudes")
+    offset = np.log(frequency / CENTRE)
+    inverse = 1 / gain ** 2
+    curvature, slope, _ = np.linalg.lstsq(np.vander(offset, 3), inverse.T, rcond=None)[0]
+    scale = np.max(inverse, axis=-1) / np.max(np.abs(offset)) ** 2
+    return curvature, slope, curvature > CURVATURE_FLOOR * scale
 
 
 def fit_peak(frequency, gain):
-    """Vertex of a parabola through 1/|G|^2 against frequency, and the reason when it is refused."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=float)
-    offset = (frequency - CENTRE) / 1e9
-    inverse = 1 / gain ** 2
-    curvature, slope, _ = np.polyfit(offset, inverse, 2)
-    scale = np.max(inverse) / np.max(np.abs(offset)) ** 2
-    if not curvature > CURVATURE_FLOOR * scale:
+    """Vertex of a parabola through 1/|G|^2 against ln f, and the reason when it is refused."""
+    curvature, slope, positive = _parabola(frequency, gain)
+    if not positive:
         return math.nan, f"curvature of 1/|G|^2 is {curvature:.3g}, not positive"
-    return CENTRE - 1e9 * slope / (2 * curvature), ""
+    return CENTRE * math.exp(-slope / (2 * curvature)), ""
+
+
+def peak_range(frequency, gain, tolerance_db=TOLERANCE_DB):
+    """Lowest and highest vertex when each reading may be off by up to tolerance_db.
+
+    The vertex is a ratio of two linear forms in the readings, so over the box of errors it takes
+    its extremes at the corners, provided the curvature stays positive at every corner.
+    """
+    gain = np.asarray(gain, dtype=float)
+    corners = np.array(list(itertools.product((-1, 1), repeat=gain.size))) * tolerance_db
+    curvature, slope, positive = _parabola(frequency, gain * 10 ** (corners / 20))
+    if not np.all(positive):
+        return -math.inf, math.inf
+    vertices = CENTRE * np.exp(-slope / (2 * curvature))
+    return float(vertices.min()), float(vertices.max())
 
 
 def _clamp(code, limits):
@@ -96,8 +142,17 @@ class _Tester:
         return 20 * math.log10(self.gains(cap, bias, [CENTRE])[0]) + self.correction_db
 
     def fit(self, cap):
-        peak_hz, reason = fit_peak(FIT_FREQUENCIES, self.gains(cap, START_BIAS, FIT_FREQUENCIES))
-        return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}" if reason else "")
+        gains = self.gains(cap, START_BIAS, FIT_FREQUENCIES)
+        peak_hz, reason = fit_peak(FIT_FREQUENCIES, gains)
+        if reason:
+            return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}")
+        low_hz, high_hz = peak_range(FIT_FREQUENCIES, gains, TOLERANCE_DB)
+        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE, high_hz + FIT_ALLOWANCE)
+
+
+def _nearest(fits):
+    usable = [fit for fit in fits.values() if fit.usable]
+    return min(usable, key=lambda fit: abs(fit.peak_hz - CENTRE)) if usable else None
 
 
 def _tune(tester):
@@ -115,12 +170,18 @@ def _tune(tester):
         fits[move] = tester.fit(move)
         code = move
 
-    # neighbour when still off
-    if fits[code].usable:
-        offset = fits[code].peak_hz - CENTRE
-        neighbour = _clamp(code + int(math.copysign(1, offset)), CAP_CODES)
-        if abs(offset) > SETTLED and neighbour not in fits:
-            fits[neighbour] = tester.fit(neighbour)
+    # neighbour toward the centre while still off or not certain to be in band
+    while len(fits) < MOST_FITS:
+        nearest = _nearest(fits)
+        if nearest is None:
+            break
+        offset = nearest.peak_hz - CENTRE
+        if abs(offset) <= SETTLED and nearest.certain:
+            break
+        neighbour = _clamp(nearest.cap + int(math.copysign(1, offset)), CAP_CODES)
+        if neighbour in fits:
+            break
+        fits[neighbour] = tester.fit(neighbour)
     return fits
 
 
@@ -155,7 +216,8 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0):
     measure(cap, bias, frequencies) returns linear voltage-gain magnitudes, and correction_db is
     added to every reading. Bias code 8 is kept while the reading lies from floor_db to ceiling_db.
     Under the floor the bias rises to the lowest code that reads the floor, and over the ceiling
-    it falls to the lowest code that still reads the ceiling.
+    it falls to the lowest code that still reads the ceiling. The part passes only when every peak
+    that its readings allow, each off by up to TOLERANCE_DB, lies in the band.
     """
     if not floor_db < ceiling_db:
         raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
@@ -170,19 +232,23 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0):
         return TrimResult(START_CAP, START_BIAS, math.nan, gain_db, tester.points, False,
                           "; ".join(refused), peaks)
 
-    best = min(usable, key=lambda fit: abs(fit.peak_hz - CENTRE))
+    # nearest the centre among the codes certain to be in band
+    certain = [fit for fit in usable if fit.certain]
+    best = min(certain or usable, key=lambda fit: abs(fit.peak_hz - CENTRE))
     bias = _bias(tester, best.cap, floor_db, ceiling_db)
     gain_db = tester.reading_db(best.cap, bias)
 
     # verdict
     reasons = []
-    if not BAND[0] <= best.peak_hz <= BAND[1]:
+    if not best.certain:
         reasons.append(f"no cap code puts the fitted peak within {BAND[0] / 1e9:.2f} to "
-                       f"{BAND[1] / 1e9:.2f} GHz, nearest is cap {best.cap} at "
-                       f"{best.peak_hz / 1e9:.4f} GHz")
+                       f"{BAND[1] / 1e9:.2f} GHz, allowing {TOLERANCE_DB:g} dB on every reading and "
+                       f"{FIT_ALLOWANCE / 1e6:g} MHz for the fit; nearest is cap {best.cap} at "
+                       f"{best.peak_hz / 1e9:.4f} GHz, which could lie from {best.low_hz / 1e9:.4f} to "
+                       f"{best.high_hz / 1e9:.4f} GHz")
         reasons += refused
     if gain_db < floor_db:
         reasons.append(f"gain reading of {gain_db:.2f} dB at cap {best.cap}, bias {bias} is under "
                        f"the {floor_db:.2f} dB floor")
     return TrimResult(best.cap, bias, best.peak_hz, gain_db, tester.points, not reasons,
-                      "; ".join(reasons), peaks)
+                      "; ".join(reasons), peaks, (best.low_hz, best.high_hz))

@@ -12,6 +12,9 @@ FIT_POINTS = np.array(trim.FIT_FREQUENCIES)
 FLOOR_DB = 16.0
 CEILING_DB = 24.0
 
+# fit points at the design review, where the dB fit misread
+REVIEW_POINTS = np.array([2.34e9, 2.44e9, 2.54e9])
+
 
 class TankPart:
     """Gain of a parallel tank times a series input resonance, tuned by a binary MIM bank."""
@@ -66,18 +69,26 @@ def assert_centred(part, result):
         f"cap {nearest} peaks at {part.peak_hz(nearest) / 1e9:.4f} GHz")
 
 
+def margin(frequency):
+    return min(frequency - trim.BAND[0], trim.BAND[1] - frequency)
+
+
 def db_parabola(part, cap):
-    gain_db = 20 * np.log10(part.response(cap, 8, FIT_POINTS))
-    curvature, slope, _ = np.polyfit((FIT_POINTS - CENTRE) / 1e9, gain_db, 2)
+    gain_db = 20 * np.log10(part.response(cap, 8, REVIEW_POINTS))
+    curvature, slope, _ = np.polyfit((REVIEW_POINTS - CENTRE) / 1e9, gain_db, 2)
     return curvature, CENTRE - 1e9 * slope / (2 * curvature)
 
 
 # tank sweep
 
 NEAR_TIES = {
-    (-0.02, 0.0725): "caps 5 and 6 peak 24.0 and 26.4 MHz from 2.44 GHz, both fits read 1.2 to 1.3 MHz high, so cap 6 is kept",
-    (0.0, -0.015): "caps 2 and 3 peak 28.9 and 30.3 MHz from 2.44 GHz, both fits read 1.5 MHz high, so cap 3 is kept",
+    (-0.02, -0.04): "caps 2 and 1 peak 31.5 MHz under and over 2.44 GHz, the fits read 1.9 and 1.1 MHz low, so cap 1 is kept",
+    (-0.02, -0.01): "caps 3 and 2 peak 28.6 MHz under and 30.7 MHz over 2.44 GHz, the fits read 1.9 and 1.2 MHz low, so cap 2 is kept",
 }
+
+# The fit's range reaches at most 24 MHz past its vertex at the band edges for these parts, and
+# the fit allowance adds 6 MHz, so a part is refused only when no code peaks this far inside.
+GUARD = 30e6
 
 
 def sweep_cases():
@@ -97,15 +108,27 @@ def test_sweep_centres_peak(input_shift, tank_shift):
     part = TankPart(tank_shift, input_shift)
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert_centred(part, result)
-    assert result.ok, result.reason
+    if result.ok:
+        assert margin(part.peak_hz(result.cap)) >= 0
+    else:
+        assert "allowing 0.2 dB on every reading" in result.reason
+        assert max(margin(part.peak_hz(cap)) for cap in range(8)) < GUARD, result.reason
     assert len(result.fits) <= 4
     assert result.points <= 12
     assert result.points == len({(cap, bias, freq) for cap, bias, freqs in part.calls for freq in freqs})
 
 
-def test_sweep_ends_put_peak_outside_measured_points():
-    assert TankPart(-0.065).peak_hz(3) < FIT_POINTS[0]
-    assert TankPart(0.08).peak_hz(3) > FIT_POINTS[-1]
+def test_sweep_ends_put_peak_a_step_outside_the_band():
+    assert TankPart(-0.065).peak_hz(3) < trim.BAND[0] - trim.CAP_STEP
+    assert TankPart(0.08).peak_hz(3) > trim.BAND[1] + trim.CAP_STEP
+
+
+def test_peak_outside_the_fit_points_is_reached():
+    part = TankPart(tank_shift=0.11)
+    assert part.peak_hz(3) > FIT_POINTS[-1]
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert result.cap == part.nearest_cap()[0]
+    assert result.ok, result.reason
 
 
 def test_step_direction_follows_code():
@@ -129,9 +152,12 @@ def test_ss_hot_case_that_a_db_fit_misreads():
     assert not reason
     assert abs(peak_hz - part.peak_hz(3)) < 5e6
 
+    # cap 2 peaks 6.9 MHz inside the band, closer than the reading tolerance can tell
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
-    assert result.cap == part.nearest_cap()[0]
-    assert result.ok, result.reason
+    assert result.cap == part.nearest_cap()[0] == 2
+    assert part.peak_hz(2) == pytest.approx(2.4069e9, abs=0.2e6)
+    assert not result.ok
+    assert "allowing 0.2 dB on every reading" in result.reason
 
 
 def test_q10_case_where_the_db_curvature_flips():
@@ -167,6 +193,50 @@ def test_offset_that_rounds_to_no_step_measures_the_neighbour(offset, neighbour)
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert sorted(result.fits) == sorted([3, neighbour])
     assert result.cap == part.nearest_cap()[0] == neighbour
+
+
+# reading tolerance
+
+def tilted(part, sign=1):
+    def measure(cap, bias, freqs):
+        error_db = sign * 0.2 * np.clip((np.asarray(freqs) - CENTRE) / 100e6, -1, 1)
+        return part.measure(cap, bias, freqs) * 10 ** (error_db / 20)
+    return measure
+
+
+def test_range_holds_the_true_peak_of_a_centred_part():
+    part = TankPart()
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    low, high = result.peak_range
+    assert low < part.peak_hz(3) < high
+    assert 30e6 < high - low < 2 * GUARD
+    assert result.ok and result.points == 3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tilted_readings_keep_the_true_peak_in_range(sign):
+    # the review's case: caps 2 and 1 peak at 2.383 and 2.446 GHz, and a tilt up once passed cap 2
+    part = TankPart(tank_shift=-0.06, input_shift=0.02)
+    result = trim.trim(tilted(part, sign), FLOOR_DB, CEILING_DB)
+    assert result.cap == part.nearest_cap()[0] == 1
+    low, high = result.peak_range
+    assert low <= part.peak_hz(1) <= high
+    assert margin(part.peak_hz(result.cap)) >= 0 or not result.ok
+
+
+def test_peak_near_the_band_edge_is_refused_for_the_reading_tolerance(monkeypatch):
+    shift = brentq(lambda tank_shift: TankPart(tank_shift).peak_hz(3) - 2.415e9, -0.05, 0.05)
+    part = TankPart(shift)
+    assert part.peak_hz(2) == pytest.approx(2.475e9, abs=2e6)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert not result.ok
+    assert "allowing 0.2 dB on every reading and 6 MHz for the fit" in result.reason
+
+    monkeypatch.setattr(trim, "TOLERANCE_DB", 0.0)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert result.ok, result.reason
+    assert result.cap == 3
+    assert result.peak_range[0] == pytest.approx(result.peak_hz - trim.FIT_ALLOWANCE, abs=1.0)
 
 
 # failing parts
@@ -301,14 +371,86 @@ def test_floor_over_ceiling_raises():
 
 @pytest.mark.parametrize("peak_hz", [2.38e9, 2.47e9])
 def test_fit_peak_finds_vertex_of_exact_parabola(peak_hz):
-    inverse = 0.01 + 0.3 * ((FIT_POINTS - peak_hz) / 1e9) ** 2
+    inverse = 0.01 + 0.3 * np.log(FIT_POINTS / peak_hz) ** 2
     found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
     assert not reason
     assert found == pytest.approx(peak_hz, abs=1.0)
 
 
 def test_fit_peak_refuses_a_dip():
-    inverse = 0.01 - 0.3 * ((FIT_POINTS - 2.44e9) / 1e9) ** 2
+    inverse = 0.01 - 0.3 * np.log(FIT_POINTS / 2.44e9) ** 2
     found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
     assert math.isnan(found)
     assert "not positive" in reason
+
+
+# range under the reading tolerance
+
+@pytest.mark.parametrize("low, high, certain", [
+    (2.41e9, 2.47e9, True),
+    (2.40e9, 2.48e9, True),
+    (2.39e9, 2.45e9, False),
+    (2.43e9, 2.49e9, False),
+    (2.39e9, 2.49e9, False),
+    (-math.inf, math.inf, False),
+])
+def test_fit_is_certain_only_with_its_whole_range_in_band(low, high, certain):
+    assert trim.Fit(3, 2.44e9, "", low, high).certain is certain
+    assert not trim.Fit(3, 2.44e9, "fit at cap 3 refused", low, high).certain
+
+
+STEP = 0.08
+GEOMETRIC_POINTS = CENTRE * np.exp([-STEP, 0.0, STEP])
+
+
+def parabola_gains(base, curvature, vertex=0.0):
+    return 1 / np.sqrt(base + curvature * (np.log(GEOMETRIC_POINTS / CENTRE) - vertex) ** 2)
+
+
+def test_range_of_a_centred_parabola_matches_the_worst_corner():
+    base, ends = 0.01, 0.0141
+    gains = parabola_gains(base, (ends - base) / STEP ** 2)
+    high, low = 10 ** 0.02, 10 ** -0.02
+    shift = STEP * ends * (high - low) / (2 * (ends * (high + low) - 2 * base * high))
+    found = trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
+    assert found == pytest.approx((CENTRE * math.exp(-shift), CENTRE * math.exp(shift)), rel=1e-9)
+    assert 15e6 < found[1] - CENTRE < 20e6
+
+
+def test_range_of_an_offset_parabola_mirrors():
+    gains = parabola_gains(0.01, 0.6, vertex=0.015)
+    vertex = trim.fit_peak(GEOMETRIC_POINTS, gains)[0]
+    low, high = trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
+    assert low < vertex < high
+    assert high - vertex > 1.2 * (vertex - low)
+
+    mirrored_low, mirrored_high = trim.peak_range(GEOMETRIC_POINTS, gains[::-1], 0.2)
+    assert mirrored_low == pytest.approx(CENTRE ** 2 / high, rel=1e-9)
+    assert mirrored_high == pytest.approx(CENTRE ** 2 / low, rel=1e-9)
+
+
+def test_raising_the_upper_reading_moves_the_peak_up():
+    gains = parabola_gains(0.01, 0.6)
+    assert trim.fit_peak(GEOMETRIC_POINTS, gains * [1.0, 1.0, 1.01])[0] > CENTRE
+    assert trim.fit_peak(GEOMETRIC_POINTS, gains * [1.01, 1.0, 1.0])[0] < CENTRE
+
+
+def test_range_without_tolerance_is_the_vertex():
+    gains = parabola_gains(0.01, 0.6, vertex=-0.01)
+    low, high = trim.peak_range(GEOMETRIC_POINTS, gains, 0.0)
+    assert low == pytest.approx(CENTRE * math.exp(-0.01), rel=1e-9)
+    assert high == pytest.approx(low, rel=1e-12)
+
+
+def test_range_is_unbounded_when_the_tolerance_can_flatten_the_curve():
+    gains = parabola_gains(0.01, 0.01 * 0.01 / STEP ** 2)
+    assert trim.peak_range(GEOMETRIC_POINTS, gains, 0.2) == (-math.inf, math.inf)
+    assert math.isfinite(trim.peak_range(GEOMETRIC_POINTS, gains, 0.01)[0])
+
+
+@pytest.mark.parametrize("gains", [[10.0, 10.0], [10.0, math.nan, 10.0], [10.0, 0.0, 10.0], [], 10.0])
+def test_range_of_garbled_gains_raises(gains):
+    with pytest.raises(trim.TrimError):
+        trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
+    with pytest.raises(trim.TrimError):
+        trim.fit_peak(GEOMETRIC_POINTS, gains)

@@ -93,3 +93,21 @@ def test_a_crash_in_the_procedure_is_raised(parts):
     with pytest.raises(trim.TrimError):
         trim_errors.count(types.SimpleNamespace(trim=procedure, FIT_FREQUENCIES=trim.FIT_FREQUENCIES),
                           parts[:1], "fixed")
+
+
+# the procedure over the swept parts, every error of every set
+
+@pytest.fixture(scope="module")
+def swept():
+    return trim_errors.parts()
+
+
+@pytest.mark.parametrize("error_set", trim_errors.ERROR_SETS)
+def test_no_reading_error_passes_a_part_out_of_band(swept, error_set):
+    counts = trim_errors.count(trim, swept, error_set)
+    print(f"\n{error_set}: {len(counts.cases)} cases, {len(counts.out_of_band)} passed out of band, "
+          f"{len(counts.refused)} good parts refused, {len(counts.far)} two or more codes off")
+    assert not counts.out_of_band, counts.out_of_band[0].describe()
+    assert not counts.outside_range, counts.outside_range[0].describe()
+    assert not counts.far, counts.far[0].describe()
+    assert counts.most_points <= 12

@@ -127,10 +127,12 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 
 `lna/trim.py` is the tester's procedure. It sees the part only through gain readings at a few frequencies, taken as v(out) over half the source's open-circuit voltage with the mixer in place, at 27 C and 1.8 V.
 
-1. At cap 3 and bias 8, gain is read at 2.34, 2.44 and 2.54 GHz and a parabola is fitted to 1/|G|^2. A fit whose curvature is not positive is refused.
-2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. Where the offset is still over 25 MHz, the neighbouring code is read too and the code whose peak is nearest 2.44 GHz is kept.
+1. At cap 3 and bias 8, gain is read at 2.24, 2.44 and 2.64 GHz and a parabola is fitted to 1/|G|^2 against ln f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when every reading is off by up to 0.2 dB, widened by 6 MHz for the fit's own offset from the true peak.
+2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
 3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.86 to 2.95 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
-4. The part fails, with its reason, when no cap code puts the peak within 2.40 to 2.48 GHz or when the reading stays under the floor.
+4. The part fails, with its reason, when no cap code puts the whole range within 2.40 to 2.48 GHz or when the reading stays under the floor.
+
+The gain curve is flat (tank loaded Q about 3.5, input Q about 1.6), so a 0.2 dB reading error moves the fitted peak by up to some 24 MHz at a band edge. Over the swept models of `tests/test_trim.py` with exact readings, every part passed peaks 22.5 MHz or more inside the band, and no part with a code peaking 29 MHz or more inside is refused. `python tests/trim_errors.py` counts the parts passed out of band, the good parts refused and the codes chosen two or more from the best over fixed, tilted and random reading errors (`runs/trim_reading_error.txt`).
 
 ## Model
 

@@ -102,18 +102,19 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of 
 
 The tester reads gain through the receiver's own mixer and baseband at a fixed LO offset, because an analyser on `out` would load the tank. Readings are taken at 27 C and 1.8 V. `lna/trim.py` holds the procedure.
 
-1. At cap 3 and bias 8, gain is read at 2.34, 2.44 and 2.54 GHz, and a parabola is fitted to 1/|G|^2 in linear units. A fit whose curvature is not positive is refused.
-2. The cap code moves by the fitted peak offset over the nominal 70 MHz step, at most twice. Where the offset is still over 25 MHz, the neighbouring code is read too, and the code whose peak is nearest 2.44 GHz is kept.
+1. At cap 3 and bias 8, gain is read at 2.24, 2.44 and 2.64 GHz, and a parabola is fitted to 1/|G|^2 in linear units against ln f. A fit whose curvature is not positive is refused. The peak range is the lowest to the highest vertex when every reading is off by up to 0.2 dB, widened by 6 MHz on each side.
+2. The cap code moves by the fitted peak offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
 3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time.
 4. The codes are written to the pins and held.
 
 | Test limit | Value | Result |
 |---|---|---|
-| fitted peak at the chosen cap code | 2.40 to 2.48 GHz | part fails |
+| peak range at the chosen cap code | within 2.40 to 2.48 GHz | part fails |
+| error of any gain reading | 0.2 dB or less | the peak range no longer holds |
 | gain reading at 2.44 GHz | 12.5 dB or more after the bias step | part fails |
 | fit curvature of 1/\|G\|^2 | positive | fit refused, next code |
 
-The gain reading is taken against half the source's open-circuit voltage and in the sign-off run (extracted) it read 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. In the sign-off run a trim took three to nine readings.
+The gain reading is taken against half the source's open-circuit voltage and in the sign-off run (extracted) it read 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. In the sign-off run, which used the earlier fit at 2.34, 2.44 and 2.54 GHz without the peak range, a trim took three to nine readings.
 
 ## Power at each bias code
 
