@@ -7,9 +7,9 @@ xdut rfin gate source tank out cascode vdd vss lna_core
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 
-xlg port rfin coil l={lg} q=15
-xls source_sense 0 coil l={ls} q=15
-xld vdd tank coil l={ld} q=10
+xlg port rfin coil l={lg} q=15 rdc={lg_rdc}
+xls source_sense 0 coil l={ls} q=15 rdc={ls_rdc}
+xld vdd tank coil l={ld} q=10 rdc={ld_rdc}
 vsense source source_sense 0
 xmixer out vdd vss mixer_load
 

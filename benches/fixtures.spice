@@ -8,3 +8,8 @@ rif2 drain2 vss 20k
 cif2 drain2 vss 50f
 .ends mixer_load
 .param lg=5.6n ls=0.8n ld=2.2n
+
+* coil dc resistance
+* An 0402 coil of a few nH reads about 0.1 ohm, and a gold bond wire of about a millimetre some
+* 0.05 ohm, so 0.1 ohm is taken for each. The bias holds for Ls from 0.05 to 1 ohm.
+.param lg_rdc=0.1 ls_rdc=0.1 ld_rdc=0.1

@@ -4,6 +4,7 @@ cumin-lna bias mirror and dac against code
 .include spice/cumin_lna.spice
 .include benches/lna_bench.spice
 .include benches/drivers.spice
+.include benches/codes.spice
 
 .control
 set num_threads=1
@@ -34,7 +35,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
 
   * m1 against 50 times the current in the pmos diode, which carries the dac output alone
-  let id_m1 = i(vsense)
+  let id_m1 = i(vdrain)
   let idac = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]
   let error_pct = 100*(id_m1/(50*idac) - 1)
   let id_m1_ma = 1e3*id_m1
@@ -61,9 +62,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
+* m1 at code 8 across the supply range
+alter rbias3_up = 1k
+alter rbias3_dn = 1g
+alter rbias2_up = 1g
+alter rbias2_dn = 1k
+alter rbias1_up = 1g
+alter rbias1_dn = 1k
+alter rbias0_up = 1g
+alter rbias0_dn = 1k
+alter @vsupply[dc] = 1.62
+op
+let id_low = i(vdrain)
+set low = "$&id_low"
+destroy all
+alter @vsupply[dc] = 1.98
+op
+let id_high = i(vdrain)
+let supply_sensitivity_pct_per_v = 100*(id_high - $low)/(0.18*(id_high + $low))
+
 let mirror_error_pct = $worst_error
 let least_code_step_pct = $least_step
 let id_m1_code8_ma = $code8
-print mirror_error_pct least_code_step_pct id_m1_code8_ma
+print mirror_error_pct least_code_step_pct id_m1_code8_ma supply_sensitivity_pct_per_v
 .endc
 .end

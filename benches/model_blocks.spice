@@ -1,11 +1,11 @@
 .param tone_amp=6.325m tone_high=0
 xdut rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss cumin_lna
 
-xlg port lg_end coil l={lg} q=15
+xlg port lg_end coil l={lg} q=15 rdc={lg_rdc}
 vin_sense lg_end rfin 0
-xls source_sense 0 coil l={ls} q=15
+xls source_sense 0 coil l={ls} q=15 rdc={ls_rdc}
 vsense source source_sense 0
-xld vdd tank coil l={ld} q=10
+xld vdd tank coil l={ld} q=10 rdc={ld_rdc}
 xmixer out vdd vss mixer_load
 
 * source: open-circuit ac 2, and a second tone in series for two-tone runs
@@ -25,7 +25,7 @@ rtank_short tank tank_short 1g
 ctank_short tank_short 0 1
 
 * detached copies of ld and of the mixer pair on their own supply, for their own admittance
-xld_copy ld_copy 0 coil l={ld} q=10
+xld_copy ld_copy 0 coil l={ld} q=10 rdc={ld_rdc}
 ild_copy 0 ld_copy dc 0 ac 1
 vmixer_supply mixer_vdd 0 dc {vdd}
 xmixer_copy mixer_copy mixer_vdd 0 mixer_load

@@ -1,6 +1,6 @@
 .subckt cumin_lna rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss
 xtop gate_in gate source tank out cascode iref idac bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss lna_top
-xbias idac gate cascode vdd vss lna_bias
+xbias idac gate cascode source vdd vss lna_bias
 
 * gate and input wiring resistance, kept beside the extraction because it is capacitance only
 * Drawn core: 150 fingers of 2.64 by 0.15 um contacted at their top end, 848 ohm of poly each over

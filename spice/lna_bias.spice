@@ -1,4 +1,4 @@
-.subckt lna_bias idac gate cascode vdd vss
+.subckt lna_bias idac gate cascode source vdd vss
 * pmos mirror, l 2 um, because the stack leg's drain sits up to 0.9 V below the diode's at ff and 1.98 V
 xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
@@ -14,9 +14,9 @@ xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.
 * same fingers apart
 
 * replica of m2, gate on the cascode node, so that mb's drain sits where m1's does
-* It has 11 fingers against mb's 6, so that its lower vgs drops mb's drain by the 30 to 40 mV that
-* m2's drain-induced barrier lowering lifts m1's. It must stay saturated with its drain at mb's vgs,
-* which caps the cascode node at about vgs + vth.
+* It has 13 fingers against mb's 6, so that its lower vgs lifts mb's drain towards m1's, which m2's
+* drain-induced barrier lowering holds 20 to 30 mV higher. It must stay saturated with its drain at
+* mb's vgs, which caps the cascode node at about vgs + vth.
 xm2r_1 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xm2r_2 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xm2r_3 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
@@ -28,27 +28,18 @@ xm2r_8 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.
 xm2r_9 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xm2r_10 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xm2r_11 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_12 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_13 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 
 * mb, W1/25 in fingers of m1 (N = 25), 6 fingers to halve the mirror's mismatch
-xmb_1 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xmb_2 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xmb_3 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xmb_4 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xmb_5 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xmb_6 master stack degenerate vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-
-* mb's source sits 16.1 ohm above vss, under the 20.5 ohm that 25 times ls's series resistance
-* (0.82 ohm) would give, because vss itself rides above the board ground by the die's current in
-* the vss bond wire while m1's source returns through ls. Six to nine resistors were run at the
-* corners and crossings, and eight centre the mirror error best.
-xrdegenerate1 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate2 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate3 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate4 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate5 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate6 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate7 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-xrdegenerate8 degenerate vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+* Its sources join m1's at the source pin inside the macro, so both see the same drop across Ls,
+* whatever the coil's dc resistance. Its 200 uA returns through Ls with m1's.
+xmb_1 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_2 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_3 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_4 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_5 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xmb_6 master stack source vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 
 * cascode node: a diode at mb's density lifted by the dac current through rc
 * rc of 4.7 kohm gives 0.47 V at code 8, so m1 and mb stay out of triode at code 0 with ff and 85 C,
@@ -59,11 +50,13 @@ xmc_3 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.
 xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 
 * decoupling on mb's gate, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
-* bottom plates on vss, where their substrate capacitance does no harm
-xcdec1 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec2 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec3 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec4 stack vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* It returns to mb's source, the source pin, and not to vss. mb then sees none of the pin's rf
+* swing, which it would rectify into a drop of m1's bias, and ls still holds the pin near ground
+* below the band. Bottom plates on the source pin, where ls swamps their substrate capacitance.
+xcdec1 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec2 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec3 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec4 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * rb, 1.2 kohm: its noise current enters the gate beside the source's, so it is as large as
 * |s11| at rfin allows at 0.1 GHz with the resistor corner high, where rb alone gives the port its loss
