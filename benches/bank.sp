@@ -4,11 +4,13 @@ cumin-lna gain peak against bank code
 .include spice/cumin_lna.spice
 .include benches/lna_bench.spice
 .include benches/drivers.spice
+.include benches/codes.spice
 
 .control
 set num_threads=1
 set widest = -1e9
 set narrowest = 1e9
+set nearest = 1e9
 
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code/4)
@@ -77,17 +79,27 @@ foreach code 0 1 2 3 4 5 6 7
   if $code eq 0
     set first = "$&peak"
   end
-  if $code eq 3
-    set default = "$&peak"
+  let distance = abs(peak - 2.44)
+  if distance lt $nearest
+    set nearest = "$&distance"
+    set centre = "$&peak"
+    set centre_code = $code
   end
   set previous = "$&peak"
 end
 
 let max_step_mhz = $widest
 let min_step_mhz = $narrowest
-let span_pct = 100*($first - $previous)/$default
-let reach_up_pct = 100*($first/$default - 1)
-let reach_down_pct = 100*(1 - $previous/$default)
-print max_step_mhz min_step_mhz span_pct reach_up_pct reach_down_pct
+* reach of the end codes beyond the code nearest 2.44 GHz, which a trim at this corner would take,
+* and beyond 2.44 GHz itself, which a coil that moves the tank must not use up
+let centre_code = $centre_code
+let span_pct = 100*($first - $previous)/$centre
+let reach_up_pct = 100*($first/$centre - 1)
+let reach_down_pct = 100*(1 - $previous/$centre)
+let centre_reach_up_pct = 100*($first/2.44 - 1)
+let centre_reach_down_pct = 100*(1 - $previous/2.44)
+let coil_margin_pct = min(centre_reach_up_pct, centre_reach_down_pct)
+print max_step_mhz min_step_mhz centre_code span_pct reach_up_pct reach_down_pct
+print centre_reach_up_pct centre_reach_down_pct coil_margin_pct
 .endc
 .end

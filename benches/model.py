@@ -9,9 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import trim as trim_bench  # noqa: E402
+from lna import bench as trim_bench  # noqa: E402
 from lna import model, trim  # noqa: E402
 from lna.spice import SimulationError, run  # noqa: E402
 
@@ -87,9 +86,10 @@ class ModelBench(trim_bench.Bench):
     def __init__(self, folder, header):
         super().__init__(folder, header)
         drivers = trim_bench.source("benches/drivers.spice")
+        codes = trim_bench.source("benches/codes.spice")
         blocks = trim_bench.source("benches/model_blocks.spice")
-        self.blocks_body = blocks + drivers
-        self.sweep_body = blocks + without_ramps(drivers)
+        self.blocks_body = blocks + drivers + codes
+        self.sweep_body = blocks + without_ramps(drivers) + codes
         self.package = package(drivers)
 
     # transistor block runs
@@ -154,9 +154,9 @@ class ModelBench(trim_bench.Bench):
             "rsource src port 50 noisy=0",
             "vsource src tone 0 dc 0 ac 2 sin(0 {tone_amp} 2.44g 0 0 0)",
             "vsecond tone 0 dc 0 sin(0 {tone_high} 2.445g 0 0 0)",
-            "xlg port rfin coil l={lg} q=15",
-            "xls source 0 coil l={ls} q=15",
-            "xld vdd tank coil l={ld} q=10",
+            "xlg port rfin coil l={lg} q=15 rdc={lg_rdc}",
+            "xls source 0 coil l={ls} q=15 rdc={ls_rdc}",
+            "xld vdd tank coil l={ld} q=10 rdc={ld_rdc}",
             card(parameters),
             "nlna rfin source tank out vdd vss lna_model",
             "isupply_test vss vdd dc 0 ac 0",

@@ -4,6 +4,7 @@ cumin-lna device voltages under the largest in-band input
 .include spice/cumin_lna.spice
 .include benches/lna_bench.spice
 .include benches/drivers.spice
+.include benches/codes.spice
 
 * -20 dBm available, the datasheet's largest in-band input
 .param tone_amp=63.25m

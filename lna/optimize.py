@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import trim as bench
-from lna import analytic, nsga2, rf, spice, trim
+from lna import analytic, bench, fingers, nsga2, rf, spice, trim
+from lna.fingers import junctions
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -37,9 +37,8 @@ MIRROR_FINGERS = 6
 DIODE_FINGERS = 3
 
 # the bias devices are written finger by finger, each instance one finger of M1
-BIAS_FINGERS = {"xmb": MIRROR_FINGERS, "xm2r": 11, "xmc": DIODE_FINGERS}
+BIAS_FINGERS = {"xmb": MIRROR_FINGERS, "xm2r": 13, "xmc": DIODE_FINGERS}
 FINGERS_PER_MA = MIRROR_FINGERS / 0.2
-STRIP_UM = 0.29
 
 # The gate resistor at rfin holds M1's poly, each finger contacted at one end, beside contacts and wiring.
 # Its poly share is typed again for every candidate, because few wide fingers cost NF.
@@ -94,6 +93,7 @@ FILES = (
     "spice/lna_core.spice", "spice/lna_bias.spice", "spice/lna_dac.spice", "spice/lna_bank.spice",
     "spice/lna_top.spice", "spice/cumin_lna.spice", "spice/coil.spice",
     "benches/fixtures.spice", "benches/lna_bench.spice", "benches/sp_bench.spice", "benches/drivers.spice",
+    "benches/codes.spice",
 )
 CELLS = ("lna_core", "lna_bias", "lna_dac", "lna_bank", "lna_top")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -176,14 +176,6 @@ def set_parameters(text, **values):
 
 
 # device geometry
-
-def junctions(finger, count):
-    """ad, as, pd, ps for 0.29 um strips shared by fingers, the drain on floor((nf+1)/2) of them."""
-    drains = (count + 1) // 2
-    sources = (count + 2) // 2
-    return {"ad": drains * finger * STRIP_UM, "as": sources * finger * STRIP_UM,
-            "pd": 2 * drains * (finger + STRIP_UM), "ps": 2 * sources * (finger + STRIP_UM)}
-
 
 def device(finger, count):
     return dict(w=finger * count, nf=count, **junctions(finger, count))
@@ -277,17 +269,16 @@ def product_files(root=spice.ROOT):
 
 def present_point(files, loaded_q=LOADED_Q):
     """W1, Ls, Lg, Ld, current and a loaded Q for the netlists as they stand."""
-    m1 = instance_values(files["spice/lna_core.spice"], "xm1")
+    count, finger, _ = fingers.read(files["spice/lna_core.spice"], "m1")
     coils = parameter_values(files["benches/fixtures.spice"])
-    return np.array([m1["w"], coils["ls"] * 1e9, coils["lg"] * 1e9, coils["ld"] * 1e9,
-                     m1["nf"] / FINGERS_PER_MA, loaded_q])
+    return np.array([count * finger, coils["ls"] * 1e9, coils["lg"] * 1e9, coils["ld"] * 1e9,
+                     count / FINGERS_PER_MA, loaded_q])
 
 
 def gate_wiring(files):
     """The part of the gate resistor at rfin that is not M1's poly."""
-    m1 = instance_values(files["spice/lna_core.spice"], "xm1")
-    count = round(m1["nf"])
-    return instance_value(files["spice/cumin_lna.spice"], "rgate") - gate_poly_resistance(m1["w"] / count, count)
+    count, finger, _ = fingers.read(files["spice/lna_core.spice"], "m1")
+    return instance_value(files["spice/cumin_lna.spice"], "rgate") - gate_poly_resistance(finger, count)
 
 
 def type_sizes(files, sizes):
@@ -297,8 +288,8 @@ def type_sizes(files, sizes):
         files["spice/cumin_lna.spice"], "rgate", gate_wiring(files) + gate_poly_resistance(sizes.finger, sizes.fingers))
 
     core = files["spice/lna_core.spice"]
-    for name in ("xm1", "xm2"):
-        core = set_instance(core, name, **device(sizes.finger, sizes.fingers))
+    for name in ("m1", "m2"):
+        core = fingers.retype(core, name, sizes.fingers, sizes.finger)
     files["spice/lna_core.spice"] = set_instance(core, "xrq", w=RQ_WIDTH_UM, l=sizes.rq_length)
 
     biasing = files["spice/lna_bias.spice"]
@@ -327,7 +318,8 @@ def write_tree(files, folder):
 def deck(files, body, control, fixture=""):
     """One run of the typed netlists, assembled by the trim bench's own deck."""
     netlist = "\n".join(files[f"spice/{cell}.spice"] for cell in CELLS)
-    bench_body = "\n".join([files[f"benches/{body}.spice"] + files["benches/drivers.spice"], fixture])
+    bench_body = "\n".join([files[f"benches/{body}.spice"] + files["benches/drivers.spice"] + files["benches/codes.spice"],
+                            fixture])
     return bench.deck(spice.header(CORNER), bench_body, control, netlist=netlist, read=files.__getitem__)
 
 
@@ -426,7 +418,7 @@ def measure_control(cap=CAP_CODE, bias=BIAS_CODE, bank_codes=(0, 1, 7)):
         bench.code_alters(cap, bias),
         "op",
         "let supply = -i(vsupply)*@vsupply[dc]",
-        "let drain = @m.xdut.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
+        "let drain = i(vdrain)",
         'echo "supply_w = $&supply"',
         'echo "id1_a = $&drain"',
         "ac lin 901 2.0g 2.9g",

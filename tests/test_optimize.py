@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lna import optimize, rf
+from lna import fingers, optimize, rf
 
 DEVICE = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=1.45 pd=12.9 ps=12.9"
 NETLIST = f"* two devices\nxm1 d g s vss {DEVICE}\nxm10 d g s vss {DEVICE}\nrgate rfin gate_in 5\n"
@@ -104,8 +104,11 @@ def test_junctions_of_shared_strips():
 def test_typing_the_product_sizes_reproduces_its_devices():
     files = optimize.product_files()
     typed = optimize.type_sizes(files, product_sizes(files))
-    for path, names in (("spice/lna_core.spice", ("xm1", "xm2", "xrq")),
-                        ("spice/lna_bias.spice", ("xmb_1", "xmb_6", "xm2r_11", "xmc_3")),
+    for name in ("m1", "m2"):
+        assert fingers.read(typed["spice/lna_core.spice"], name) == pytest.approx(
+            fingers.read(files["spice/lna_core.spice"], name), rel=2e-3), name
+    for path, names in (("spice/lna_core.spice", ("xrq",)),
+                        ("spice/lna_bias.spice", ("xmb_1", "xmb_6", "xm2r_13", "xmc_3")),
                         ("spice/lna_bank.spice", ("xfixed1", "xfixed4"))):
         for name in names:
             assert optimize.instance_values(typed[path], name) == pytest.approx(

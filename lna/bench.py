@@ -1,0 +1,169 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from lna import rf
+from lna.spice import ROOT, SimulationError, devices_on, run
+
+BAND = (2.40e9, 2.48e9)
+CENTRE = 2.44e9
+CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
+
+# bias deadband on the room-temperature reading
+# In the sign-off run on the extracted top cell the gain at a corner stood 1.85 to 2.94 dB over the room reading at
+# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.35 dB to spare. The ceiling is the
+# reading at tt (17.0 dB) plus 3 dB, over which the bias steps down to save power.
+FLOOR_DB = 12.5
+CEILING_DB = 20.0
+
+# noise contributions printed at every corner
+RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
+
+# a tester trims every part once, at room temperature and the nominal supply
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+
+
+def source(path):
+    return (ROOT / path).read_text()
+
+
+def room_header(header):
+    header = re.sub(r"^\.temp .*$", f".temp {TRIM_TEMP}", header, flags=re.M)
+    return re.sub(r"^\.param vdd=.*$", f".param vdd={TRIM_VDD}", header, flags=re.M)
+
+
+def deck(header, body, control, netlist=None, read=source):
+    """One run: the cells from signoff, or netlist where given, and the project files through read."""
+    return "\n".join([
+        "cumin-lna trim bench",
+        header,
+        Path(os.environ["SIGNOFF_NETLIST"]).read_text() if netlist is None else netlist,
+        read("spice/coil.spice"),
+        read("benches/fixtures.spice"),
+        read("spice/cumin_lna.spice"),
+        body,
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def code_alters(cap, bias):
+    lines = []
+    for name, code in (("cap", cap), ("bias", bias)):
+        pins = CODE_PINS[name]
+        for position, pin in enumerate(pins):
+            bit = (code >> (len(pins) - 1 - position)) & 1
+            lines.append(f"alter r{pin}_up = {'1k' if bit else '1g'}")
+            lines.append(f"alter r{pin}_dn = {'1g' if bit else '1k'}")
+    return "\n".join(lines)
+
+
+class Bench:
+    def __init__(self, folder, header):
+        self.folder = Path(folder)
+        self.header = header
+        self.trim_header = room_header(header)
+        drivers = source("benches/drivers.spice") + source("benches/codes.spice")
+        self.body = source("benches/lna_bench.spice") + drivers
+        self.sp_body = source("benches/sp_bench.spice") + drivers
+        self.points = 0
+        self.runs = 0
+
+    def simulate(self, header, body, control, name):
+        self.runs += 1
+        return run(deck(header, body, control), self.folder, f"{self.runs:02d}_{name}")
+
+    def measure(self, cap, bias, freqs):
+        """Gain against half the source's open-circuit voltage, as the tester reads it."""
+        lines = [code_alters(cap, bias)]
+        for index, freq in enumerate(freqs):
+            lines += [
+                f"ac lin 1 {freq:.6e} {freq:.6e}",
+                "let reading = mag(v(out))",
+                f'echo "reading_{index} = $&reading"',
+            ]
+        found = self.simulate(self.trim_header, self.body, "\n".join(lines), f"trim_c{cap}_b{bias}")
+        self.points += len(freqs)
+        try:
+            return np.array([found[f"reading_{index}"] for index in range(len(freqs))])
+        except KeyError as missing:
+            raise SimulationError(f"trim reading {missing} not printed") from None
+
+    def ac(self, cap, bias):
+        control = "\n".join([
+            code_alters(cap, bias),
+            "ac lin 901 2.0g 2.9g",
+            "wrdata ac_out.txt v(out) v(port)",
+            f"noise v(out) vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
+            "setplot noise1",
+            "let vn = inoise_spectrum",
+            'echo "vn_input = $&vn"',
+            "print all > noise_parts.txt",
+            "noise v(out) vsource lin 31 2.3g 2.6g",
+            "setplot previous",
+            "wrdata noise_band.txt inoise_spectrum",
+        ])
+        found = self.simulate(self.header, self.body, control, "ac_noise")
+        table = np.loadtxt(self.folder / "ac_out.txt")
+        parts = (self.folder / "noise_parts.txt").read_text()
+        shares = {name: rf.noise_share(parts, pattern, "noise_parts.txt")
+                  for name, pattern in (("rb", RB_NOISE), ("m1", m1_noise()))}
+        return table, found["vn_input"], shares
+
+    def sp(self, cap, bias, name):
+        path = self.folder / f"sp_{name}.s2p"
+        control = "\n".join([
+            code_alters(cap, bias),
+            "sp lin 496 0.1g 10g",
+            f"wrs2p {path.name}",
+        ])
+        self.simulate(self.header, self.sp_body, control, f"sp_{name}")
+        return rf.read_touchstone(path)
+
+    def transient(self, cap, bias):
+        control = "\n".join([
+            code_alters(cap, bias),
+            "save v(out) v(port) i(vsupply) i(vdrain)",
+            "tran 5p 600n 500n 25p",
+            "linearize v(out) v(port) i(vsupply) i(vdrain)",
+            "let phase = 2*pi*2.44e9*time",
+            "let out_re = 2*mean(v(out)*cos(phase))",
+            "let out_im = 2*mean(v(out)*sin(phase))",
+            "let port_re = 2*mean(v(port)*cos(phase))",
+            "let port_im = 2*mean(v(port)*sin(phase))",
+            "let tran_gain = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))",
+            "let supply = -mean(i(vsupply))*@vsupply[dc]",
+            "let half = floor(length(time)/2)",
+            "let early = mean(i(vdrain)[0,half-1])",
+            "let late = mean(i(vdrain)[half,length(time)-1])",
+            "let drift = 100*abs(late - early)/abs(early)",
+            'echo "tran_gain_db = $&tran_gain"',
+            'echo "supply_w = $&supply"',
+            'echo "settle_pct = $&drift"',
+        ])
+        found = self.simulate(self.header, self.body, control, "tran")
+        return found["tran_gain_db"], 1e3 * found["supply_w"], found["settle_pct"]
+
+
+def m1_noise():
+    """Noise entries of M1's fingers, found as the nfets whose gate is the gate net, so that an extraction's names work too."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + source("spice/cumin_lna.spice")
+    fingers = [path for path, model in devices_on(text, "cumin_lna", "gate", 1, "xdut") if "nfet" in model]
+    if not fingers:
+        raise SimulationError("no nfet has its gate on the gate net")
+    return r"onoise\.m\.(" + "|".join(re.escape(path) for path in fingers) + r")\.msky130_fd_pr__nfet_01v8"
+
+
+def complex_columns(table):
+    # wrdata writes frequency, real and imaginary parts for each complex vector
+    freq = table[:, 0]
+    out = table[:, 1] + 1j * table[:, 2]
+    port = table[:, 4] + 1j * table[:, 5]
+    return freq, out, port
