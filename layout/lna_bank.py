@@ -15,12 +15,17 @@ PULL = dict(width=0.35, length=150, segments=9)
 ROW = [None, 2, 1, 2, 0, 2, 1, 2, None]
 BRANCHES = (2, 1, 0)
 
+# code that the pulls hold with the code pins open, and the branch of each code pull from left to right
+DEFAULT_CODE = 3
+CODE_PULLS = (0, 2, 1)
+
 BUS_WIDTH = 500
 BUS_PITCH = 1000
 TAB_WIDTH = 1500
 STRAP_WIDTH = 800
 SIDE_WIDTH = 1200
 BRIDGE_WIDTH = 4000
+PULL_GAP = 1200
 
 
 def draw(layout):
@@ -121,7 +126,7 @@ def draw(layout):
         p.rect(top, "met1", db.Box(center - 250, low, center + 250, gate.top))
         p.via_stack(top, db.Box(center - 250, low, center + 250, high), "met1", "met2")
 
-    # pull-ups and pull-downs, each with its plate end straight below a lane between units
+    # pull-ups and pull-downs, each with its bus end straight below a lane between units
     pull_box = pull.box
     end2_offset = pull.pins["end2"][0].center().x
     first_lane = (len(gaps) - 2 * len(BRANCHES)) // 2
@@ -133,16 +138,23 @@ def draw(layout):
     p.rect(top, "met2", vdd_rail)
     p.pin(top, "met2", "vdd", db.Box(left_edge, vdd_rail.bottom, left_edge + 1000, vdd_rail.top))
 
-    roles = [(branch, role) for branch in BRANCHES for role in ("up", "down")]
-    for number, (branch, role) in enumerate(roles):
-        lane = gaps[first_lane + number]
+    # plate pulls under the middle lanes, code pulls under the outer lanes and one more beyond the last
+    pulls = [(plate_bus_y[branch], role, plate_reach[branch]) for branch in BRANCHES for role in ("up", "down")]
+    lanes = gaps[first_lane:first_lane + len(pulls)]
+    code_reach = {branch: [] for branch in BRANCHES}
+    for branch in CODE_PULLS:
+        role = "up" if DEFAULT_CODE >> branch & 1 else "down"
+        pulls.append((code_bus_y[branch], role, code_reach[branch]))
+    lanes += [gaps[0], gaps[-1], gaps[-1] + pull_box.width() + PULL_GAP]
+
+    for lane, (band, role, reach) in zip(lanes, pulls):
         placed = p.place(top, pull, lane - end2_offset, pulls_y)
         end1, end2 = placed["end1"][0], placed["end2"][0]
 
-        low, high = plate_bus_y[branch]
+        low, high = band
         riser = p.rect(top, "met1", db.Box(end2.left, end2.top - 300, end2.right, high))
         p.via_stack(top, db.Box(riser.left, low, riser.right, high), "met1", "met2")
-        plate_reach[branch].append(riser)
+        reach.append(riser)
 
         if role == "down":
             p.rect(top, "met1", db.Box(end1.left, vss_low.top - 300, end1.right, end1.bottom + 300))
@@ -159,6 +171,7 @@ def draw(layout):
     for branch in BRANCHES:
         low, high = code_bus_y[branch]
         right = max(centers[index] for index, b in enumerate(ROW) if b == branch) + 250
+        right = max([right] + [riser.right for riser in code_reach[branch]])
         p.rect(top, "met2", db.Box(left_edge, low, right, high))
         p.pin(top, "met2", f"cap{branch}", db.Box(left_edge, low, left_edge + 1000, high))
 

@@ -8,6 +8,10 @@ import parts as p
 
 MIRROR = dict(width=2, length=1, fingers=1)
 SWITCH = dict(width=1, length=0.15, fingers=1)
+PULL = dict(width=0.35, length=150, segments=9)
+
+# code that the pulls hold with the code pins open
+DEFAULT_CODE = 8
 
 # unit of each place, bottom row first: D diode, F fixed, digits the code bits
 ARRAY = [
@@ -44,6 +48,9 @@ TRUNK_WIDTH = 600
 TRUNK_PITCH = 1200
 IREF_TRUNK = 2000
 LABEL_LENGTH = 1000
+PULL_GAP = 1200
+BAR_WIDTH = 400
+BAR_PITCH = 1000
 
 VIA1 = ("via", 150)
 VIA2 = ("via2", 200)
@@ -210,6 +217,42 @@ def draw(layout):
             bus = p.rect(top, metal, db.Box(min(stubs[net]) - 100, center - half, right, center + half))
             cut(top, *(VIA2 if metal == "met3" else VIA1), (left + right) // 2, center)
             reach[net].append(bus)
+
+    # code pulls in a row above the array, bit 3 on the left, ending over the array's right edge
+    pull = p.res_high_po(layout, **PULL)
+    pull_box = pull.box
+    bits = (3, 2, 1, 0)
+    array_top = (rows - 1) * ROW_PITCH + unit.box.top
+    pitch = pull_box.width() + PULL_GAP
+    first_x = array_right - len(bits) * pitch + PULL_GAP - pull_box.left
+    pulls_y = array_top + 1000 + len(bits) * BAR_PITCH - pull_box.bottom
+    ends = []
+    for number, bit in enumerate(bits):
+        placed = p.place(top, pull, first_x + number * pitch, pulls_y)
+        ends.append((bit, placed["end1"][0], placed["end2"][0]))
+
+    # code ends drop to bars that step up from left to right, so that no drop crosses a bar
+    for number, (bit, end1, _) in enumerate(ends):
+        low = array_top + 1000 + number * BAR_PITCH
+        net = f"bias{bit}"
+        left, right = trunk_x[net]
+        p.rect(top, "met1", db.Box(end1.left, low, end1.right, end1.bottom + 300))
+        bar = p.rect(top, "met1", db.Box(end1.left, low, right, low + BAR_WIDTH))
+        p.via_stack(top, db.Box(left, low, right, low + BAR_WIDTH), "met1", "met2")
+        reach[net].append(bar)
+
+    # supply ends rise to a vss bar and a vdd bar above it, so the pull-ups must sit left of the pull-downs
+    ups = [end2 for bit, _, end2 in ends if DEFAULT_CODE >> bit & 1]
+    downs = [end2 for bit, _, end2 in ends if not DEFAULT_CODE >> bit & 1]
+    assert all(up.right < down.left for up in ups for down in downs)
+    supply_low = max(end2.top for _, _, end2 in ends) + 500
+    for net, group, low in (("vss", downs, supply_low), ("vdd", ups, supply_low + BAR_PITCH)):
+        left, right = trunk_x[net]
+        for end2 in group:
+            p.rect(top, "met1", db.Box(end2.left, end2.top - 300, end2.right, low + BAR_WIDTH))
+        bar = p.rect(top, "met1", db.Box(min(end2.left for end2 in group), low, right, low + BAR_WIDTH))
+        p.via_stack(top, db.Box(left, low, right, low + BAR_WIDTH), "met1", "met2")
+        reach[net].append(bar)
 
     # trunks
     for net, (left, right) in trunk_x.items():

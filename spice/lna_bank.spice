@@ -43,4 +43,10 @@ xswitch2_3 plate2 cap2 vss vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 nf=4 ad=4.205
 xswitch2_4 plate2 cap2 vss vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 nf=4 ad=4.205 as=6.31 pd=30.16 ps=45.24
 xpullup2 vdd plate2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 xpulldown2 plate2 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+
+* code pins held at code 3 when open, by the plate pulls' 150 kOhm
+* a 1k driver against a pull draws 9 to 16 uA over the corners and sits within 16 mV of its rail
+xcodedown2 cap2 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcodeup1 vdd cap1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcodeup0 vdd cap0 vss sky130_fd_pr__res_high_po w=0.35 l=150
 .ends lna_bank

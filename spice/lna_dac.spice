@@ -124,4 +124,11 @@ xswitch3_5 idac bias3 drain3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xswitch3_6 idac bias3 drain3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch3_7 idac bias3 drain3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch3_8 idac bias3 drain3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* code pins held at bias 8 when open, 150 um of 0.35 um high_po each (about 150 kOhm at tt)
+* a 1k driver against a pull draws 9 to 16 uA over the corners and sits within 16 mV of its rail
+xcodeup3 vdd bias3 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcodedown2 bias2 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcodedown1 bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcodedown0 bias0 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 .ends lna_dac
