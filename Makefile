@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 
-.PHONY: all test signoff check optimize crossings trim-samples two-tone plots layout clean
+.PHONY: all test signoff check optimize crossings trim-samples two-tone plots results layout clean
 
 all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
@@ -62,6 +62,11 @@ two-tone: all layout
 # the datasheet's curves, from the last make signoff
 plots: all
 	$(PYTHON) doc/plots.py
+
+# the README's and the datasheet's tables of results, from the last make signoff
+LABEL ?= $(shell git describe --always --dirty)
+results: all
+	$(PYTHON) doc/results.py --label "$(LABEL)"
 
 clean:
 	rm -rf build

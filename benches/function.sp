@@ -1,10 +1,9 @@
-cumin-lna power-up transient at the default codes
+cumin-lna power-up transient with the code pins left open
 .include spice/coil.spice
 .include benches/fixtures.spice
 .include spice/cumin_lna.spice
 .include benches/lna_bench.spice
 .include benches/drivers.spice
-.include benches/codes.spice
 
 .control
 set num_threads=1

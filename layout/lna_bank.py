@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts as p
 
 UNIT = 7.15
-FIXED = 10.6
+FIXED = 10.35
 SWITCH = dict(width=7.25, length=0.15, fingers=4)
 PULL = dict(width=0.35, length=150, segments=9)
 

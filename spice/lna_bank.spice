@@ -2,15 +2,17 @@
 * sized for a 1.92 pF tank at code 3 (Ld 2.2 nH), 0.45 pF of it in the core and wiring
 * switched unit 0.0487 x 1.92 pF = 94 fF, which is 5.7 % of the tank at code 0
 * drawn unit 94 fF + 8 fF left in series with an open switch = 102 fF, 2 fF/um2 x 7.15 um x 7.15 um
-* fixed 1.47 pF - 3 x 102 fF on - 4 x 10 fF off = 1.08 pF planned, 0.90 pF drawn
+* fixed 1.47 pF - 3 x 102 fF on - 4 x 10 fF off = 1.08 pF planned, 0.86 pF drawn
 * The extracted core and bank hang some 0.2 pF more on the tank than planned (tank wiring, and
-* metal4 over metal3 that the extraction counts beside each mim), so the four units are 10.6 um.
+* metal4 over metal3 that the extraction counts beside each mim). The coils' loss, which rises
+* through the band, pulls the gain peak some 1 % under the tank's resonance, so the four units are
+* 10.35 um, which puts code 3 at 2.44 GHz at tt.
 
 * fixed part, bottom plates on vss
-xfixed1 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xfixed2 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xfixed3 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xfixed4 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xfixed1 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xfixed2 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xfixed3 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+xfixed4 tank vss sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
 * each unit has its own 29 um switch (branch q about 26 at tt, 14 at ss_hot), scaled with the unit
 * the pull-up and pull-down hold an open plate at vdd/2, so the switch's drain junction stays
