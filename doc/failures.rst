@@ -146,8 +146,12 @@ Mirror error on the extraction
 The first sign-off run on the extracted top cell read a mirror error of 3.2 %
 at tt and 10.2 % at ss_cold, where the schematic had read 1.6 % and 1.7 %.
 The extraction simulates M1 and M2 as 150 single-finger devices, and the
-kit's model gives a 150-finger device some 5 % more current at ss_cold than
-the same fingers apart, so MB (one 6-finger device) no longer matched.
+kit shifts a device's threshold at the corners by its total width, so one
+150-finger device does not carry what the same fingers apart carry. In scratch
+ngspice runs of one nf=150 device against 150 single fingers at 5 mA and
+0.4 V of drain voltage, the one device carried 5.9 % more at ss_hot, 7.3 % more
+at ss_cold and 7.2 % less at ff_cold, and the same at tt. MB, one 6-finger
+device, therefore no longer matched M1's fingers.
 With MB, its replica and MC also written finger by finger, two errors were
 left: M1's source sits 4 mV up on Ls's series resistance, and M2's higher
 drain voltage lifts M1's drain 30 to 40 mV over MB's. MB's source now sits on

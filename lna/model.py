@@ -97,13 +97,12 @@ def input_network(freq, v_rfin, v_gate_in, v_gate, v_source, i_in, i_device):
     (cin, cdc), misfit_block = real_fit([jw * v_gi, jw * (v_gi - v_g)], data["i_in"], relative=True)
 
     # gate node
-    # rb's decoupling returns to the source pin, so rb sits from gate to source in the band
     i_gate = jw * cdc * (v_gi - v_g)
-    (gb, cpg, cgs), misfit_gate = real_fit([vgs, jw * v_g, jw * vgs], i_gate, relative=True)
+    (gb, cpg, cgs), misfit_gate = real_fit([v_g, jw * v_g, jw * vgs], i_gate, relative=True)
 
     # source node: the gate current and the channel current leave by the pin and csb
     # cm is the channel's own lag, g1 delayed by -cm/g1, and gsb its body and output conductance
-    residue = data["i_device"] - (gb + jw * cgs) * vgs
+    residue = data["i_device"] - jw * cgs * vgs
     (g1, cm, gsb, csb), misfit_source = real_fit([vgs, jw * vgs, -v_s, -jw * v_s], residue, relative=True)
 
     found = Input(rg, cin, cdc, gb, cpg, cgs, g1, cm, gsb, csb,

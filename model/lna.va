@@ -12,7 +12,7 @@ module cumin_lna_model(rfin, source, tank, out, vdd, vss);
     parameter real rg = 2.8 from [0:inf);        // rgate, rfin to the dc block
     parameter real cin = 0.1e-12 from (-inf:inf);   // wiring and cdc bottom plate on the block's input side
     parameter real cdc = 10e-12 from (0:inf);    // dc block to m1's gate
-    parameter real gb = 8.3e-4 from [0:inf);     // rb, whose decoupling returns to the source, plus gate loss
+    parameter real gb = 8.3e-4 from [0:inf);     // rb to the decoupled bias node, plus gate loss
     parameter real cpg = 0.1e-12 from (-inf:inf);   // gate to vss: wiring and m1's gate-drain share
     parameter real cgs = 0.45e-12 from (0:inf);  // m1's gate-source, which sets wt with g1
     parameter real csb = 0.3e-12 from (-inf:inf);   // m1's source junctions and wiring
@@ -53,8 +53,8 @@ module cumin_lna_model(rfin, source, tank, out, vdd, vss);
         I(rfin, gate_in) <+ V(rfin, gate_in) / rg;
         I(gate_in, vss) <+ cin * ddt(V(gate_in, vss));
         I(gate_in, gate) <+ cdc * ddt(V(gate_in, gate));
-        I(gate, vss) <+ cpg * ddt(V(gate, vss));
-        I(gate, source) <+ gb * V(gate, source) + cgs * ddt(V(gate, source));
+        I(gate, vss) <+ gb * V(gate, vss) + cpg * ddt(V(gate, vss));
+        I(gate, source) <+ cgs * ddt(V(gate, source));
         I(source, vss) <+ csb * ddt(V(source, vss));
 
         // m1 about its operating point

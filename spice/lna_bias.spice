@@ -9,9 +9,8 @@ xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.
 * cascode leg, once the dac current
 xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
-* mb, its replica of m2 and mc are written finger by finger, as the drawn m1 and m2 extract,
-* because the kit's model gives a multi-finger device some 5 % more current at ss_cold than the
-* same fingers apart
+* mb, its replica of m2 and mc are written finger by finger, as m1 and m2 are, because the kit
+* shifts a device's threshold at the corners by its total width
 
 * replica of m2, gate on the cascode node, so that mb's drain sits where m1's does
 * It has 13 fingers against mb's 6, so that its lower vgs lifts mb's drain towards m1's, which m2's
@@ -49,16 +48,21 @@ xmc_2 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.
 xmc_3 low low vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 
-* decoupling on mb's gate, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
-* It returns to mb's source, the source pin, and not to vss. mb then sees none of the pin's rf
-* swing, which it would rectify into a drop of m1's bias, and ls still holds the pin near ground
-* below the band. Bottom plates on the source pin, where ls swamps their substrate capacitance.
-xcdec1 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec2 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec3 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec4 stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* mb's gate follows its source at rf
+* mb's source is the source pin, which swings with the input. With its gate held to vss, mb would
+* rectify that swing and the mirror would pull m1's bias down, so 5 pF ties the gate to the pin
+* and 1.2 kohm parts it from the quiet node that rb hangs on. Bottom plate on the source pin.
+xcfollow stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrfollow stack hold vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+
+* decoupling at rb's far end, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
+* bottom plates on vss, where their substrate capacitance does no harm
+xcdec1 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec2 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec3 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec4 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * rb, 1.2 kohm: its noise current enters the gate beside the source's, so it is as large as
 * |s11| at rfin allows at 0.1 GHz with the resistor corner high, where rb alone gives the port its loss
-xrb stack gate vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+xrb hold gate vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 .ends lna_bias

@@ -183,12 +183,12 @@ def input_runs(element=INPUT):
             source = 1 / (50 + jw * 5.6e-9)
             coil = 1 / (0.8 + jw * 0.8e-9)
             channel = element["g1"] + jw * element["cm"]
-            rg, cdc, cgs, gb = element["rg"], element["cdc"], element["cgs"], element["gb"]
+            rg, cdc, cgs = element["rg"], element["cdc"], element["cgs"]
             nodes = np.array([
                 [source + 1 / rg, -1 / rg, 0, 0],
                 [-1 / rg, 1 / rg + jw * (element["cin"] + cdc), -jw * cdc, 0],
-                [0, -jw * cdc, jw * (cdc + element["cpg"] + cgs) + gb, -jw * cgs - gb],
-                [0, 0, -jw * cgs - channel - gb, jw * (cgs + element["csb"]) + coil + channel + element["gsb"] + gb],
+                [0, -jw * cdc, jw * (cdc + element["cpg"] + cgs) + element["gb"], -jw * cgs],
+                [0, 0, -jw * cgs - channel, jw * (cgs + element["csb"]) + coil + channel + element["gsb"]],
             ])
             v_rfin, v_gate_in, v_gate, v_source = np.linalg.solve(nodes, [source * drive, 0, 0, test_current])
             for name, value in zip(columns, (freq, v_rfin, v_gate_in, v_gate, v_source,
