@@ -6,9 +6,9 @@ import numpy as np
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
-# 200 MHz either side halves the vertex's swing under a reading tilt against 100 MHz, and the fit
-# against ln f keeps its own offset from the true peak within a few MHz that far out
-FIT_FREQUENCIES = (2.24e9, 2.44e9, 2.64e9)
+# 125 MHz either side of the centre. Nearer in, a reading error moves the vertex further, and
+# further out the fit's own offset from the true peak grows with the skew of the response.
+FIT_FREQUENCIES = (2.315e9, 2.44e9, 2.565e9)
 CAP_STEP = 70e6
 SETTLED = 25e6
 MOVES = 2
@@ -18,13 +18,15 @@ CAP_CODES = (0, 7)
 BIAS_CODES = (0, 15)
 MOST_FITS = 4
 
-# tester's reading tolerance that the verdict is built for
-TOLERANCE_DB = 0.2
+# Each reading of a fit may lie this far either side of an error common to the three, once the
+# tester has calibrated its fixture at the fit frequencies. The common error can be of any size,
+# because scaling every reading leaves the vertex where it is.
+TOLERANCE_DB = 0.02
 
-# the fit's own offset from the true peak, which stays within 2.7 MHz for tank Q 3.5, input Q 1.6
-# and input shifts to 2 %, and within 5.2 MHz for tank Q 3.0 to 4.1, input Q 1.3 to 2.0 and input
-# shifts to 3 %, over peaks from 2.37 to 2.51 GHz
-FIT_ALLOWANCE = 6e6
+# The range is widened under and over for the fit's own offset from the true peak. Over peaks from
+# 2.36 to 2.52 GHz the fit reads the design shape up to 4.1 MHz high, and the extracted shape up to
+# 7.7 MHz low over its swept tanks and inputs and 5.3 MHz low on the extracted curves.
+FIT_ALLOWANCE = (4.5e6, 8e6)
 
 # a flat response fits with a curvature at rounding level, which must not pass as a peak
 CURVATURE_FLOOR = 1e-9
@@ -66,7 +68,7 @@ class TrimResult:
 
 
 def _parabola(frequency, gain):
-    """Curvature and slope of 1/|G|^2 against ln f, for one set of gains or for each row of several."""
+    """Curvature and slope of 1/|G|^2 against f, for one set of gains or for each row of several."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=float)
     if frequency.ndim != 1 or frequency.size < 3 or gain.ndim not in (1, 2) or gain.shape[-1] != frequency.size:
@@ -74,7 +76,7 @@ def _parabola(frequency, gain):
                         f"{gain.shape} at {frequency.size} frequencies")
     if not np.all(np.isfinite(gain)) or np.any(gain <= 0) or np.any(frequency <= 0):
         raise TrimError(f"gains {gain.tolist()} at {frequency.tolist()} Hz are not positive magnitudes")
-    offset = np.log(frequency / CENTRE)
+    offset = (frequency - CENTRE) / 1e9
     inverse = 1 / gain ** 2
     curvature, slope, _ = np.linalg.lstsq(np.vander(offset, 3), inverse.T, rcond=None)[0]
     scale = np.max(inverse, axis=-1) / np.max(np.abs(offset)) ** 2
@@ -82,25 +84,26 @@ def _parabola(frequency, gain):
 
 
 def fit_peak(frequency, gain):
-    """Vertex of a parabola through 1/|G|^2 against ln f, and the reason when it is refused."""
+    """Vertex of a parabola through 1/|G|^2 against f, and the reason when it is refused."""
     curvature, slope, positive = _parabola(frequency, gain)
     if not positive:
         return math.nan, f"curvature of 1/|G|^2 is {curvature:.3g}, not positive"
-    return CENTRE * math.exp(-slope / (2 * curvature)), ""
+    return float(CENTRE - 1e9 * slope / (2 * curvature)), ""
 
 
 def peak_range(frequency, gain, tolerance_db=TOLERANCE_DB):
     """Lowest and highest vertex when each reading may be off by up to tolerance_db.
 
     The vertex is a ratio of two linear forms in the readings, so over the box of errors it takes
-    its extremes at the corners, provided the curvature stays positive at every corner.
+    its extremes at the corners, provided the curvature stays positive at every corner. An error
+    common to every reading scales 1/|G|^2 and leaves the vertex alone, so the box is taken about it.
     """
     gain = np.asarray(gain, dtype=float)
     corners = np.array(list(itertools.product((-1, 1), repeat=gain.size))) * tolerance_db
     curvature, slope, positive = _parabola(frequency, gain * 10 ** (corners / 20))
     if not np.all(positive):
         return -math.inf, math.inf
-    vertices = CENTRE * np.exp(-slope / (2 * curvature))
+    vertices = CENTRE - 1e9 * slope / (2 * curvature)
     return float(vertices.min()), float(vertices.max())
 
 
@@ -147,7 +150,7 @@ class _Tester:
         if reason:
             return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}")
         low_hz, high_hz = peak_range(FIT_FREQUENCIES, gains, TOLERANCE_DB)
-        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE, high_hz + FIT_ALLOWANCE)
+        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE[0], high_hz + FIT_ALLOWANCE[1])
 
 
 def _nearest(fits):
@@ -217,7 +220,8 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0):
     added to every reading. Bias code 8 is kept while the reading lies from floor_db to ceiling_db.
     Under the floor the bias rises to the lowest code that reads the floor, and over the ceiling
     it falls to the lowest code that still reads the ceiling. The part passes only when every peak
-    that its readings allow, each off by up to TOLERANCE_DB, lies in the band.
+    that its readings allow, each off by up to TOLERANCE_DB about an error common to the readings
+    of its fit, lies in the band.
     """
     if not floor_db < ceiling_db:
         raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
@@ -242,8 +246,9 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0):
     reasons = []
     if not best.certain:
         reasons.append(f"no cap code puts the fitted peak within {BAND[0] / 1e9:.2f} to "
-                       f"{BAND[1] / 1e9:.2f} GHz, allowing {TOLERANCE_DB:g} dB on every reading and "
-                       f"{FIT_ALLOWANCE / 1e6:g} MHz for the fit; nearest is cap {best.cap} at "
+                       f"{BAND[1] / 1e9:.2f} GHz, allowing {TOLERANCE_DB:g} dB between readings and "
+                       f"{FIT_ALLOWANCE[0] / 1e6:g} MHz under and {FIT_ALLOWANCE[1] / 1e6:g} MHz over "
+                       f"the fit; nearest is cap {best.cap} at "
                        f"{best.peak_hz / 1e9:.4f} GHz, which could lie from {best.low_hz / 1e9:.4f} to "
                        f"{best.high_hz / 1e9:.4f} GHz")
         reasons += refused

@@ -62,6 +62,20 @@ class TankPart:
         return 20 * math.log10(self.response(cap, bias, [CENTRE])[0])
 
 
+# TankPart fitted to the extracted macro, by least squares in dB from 2.2 to 2.7 GHz, with a level
+# and a tank position for each curve: the trim bench's gain at tt (cap 2, bias 8) and the bank
+# bench's gain at every cap code at the ss corner at -40 C
+EXTRACTED = {"tank_q": 2.92, "input_q": 2.11, "unit": 0.0499, "gain_db": 23.0}
+EXTRACTED_TANK = 0.0573
+EXTRACTED_INPUT = -0.163
+
+
+def extracted_part(tank_shift=0.0, input_shift=0.0, **options):
+    """TankPart of the extracted shape, its tank and input shifted from their places at tt."""
+    return TankPart((1 + EXTRACTED_TANK) * (1 + tank_shift) - 1, EXTRACTED_INPUT + input_shift,
+                    **EXTRACTED, **options)
+
+
 def assert_centred(part, result):
     nearest, errors = part.nearest_cap()
     assert result.cap == nearest or errors[result.cap] <= 25e6, (
@@ -79,16 +93,65 @@ def db_parabola(part, cap):
     return curvature, CENTRE - 1e9 * slope / (2 * curvature)
 
 
+# extracted shape
+
+def test_extracted_part_reads_as_the_extracted_macro():
+    # trim bench at tt, cap 2: 16.645, 17.323 and 16.743 dB at 2.24, 2.44 and 2.64 GHz, peak 2.458 GHz
+    part = extracted_part()
+    readings_db = 20 * np.log10(part.response(2, 8, [2.24e9, 2.44e9, 2.64e9]))
+    assert readings_db - readings_db[1] == pytest.approx([-0.678, 0.0, -0.580], abs=0.02)
+    assert part.peak_hz(2) == pytest.approx(2.458e9, abs=6e6)
+
+    # bank bench at ss and -40 C, caps 0 to 3, with the tank 4.02 % under its place at tt
+    part = extracted_part(-0.0402)
+    peaks = [part.peak_hz(cap) for cap in range(4)]
+    assert peaks == pytest.approx([2.492e9, 2.436e9, 2.379e9, 2.331e9], abs=5e6)
+
+
+# cap 3 peaks of the bank bench in the sign-off run, as the datasheet's Bank section gives them
+SIGNOFF_CAP3 = {"tt": 2.443e9, "ss_hot": 2.361e9, "ss_cold": 2.359e9, "ff_cold": 2.510e9}
+
+
+@pytest.mark.parametrize("corner", sorted(SIGNOFF_CAP3))
+def test_extracted_part_passes_at_the_signoff_tank_positions(corner):
+    shift = brentq(lambda tank_shift: extracted_part(tank_shift).peak_hz(3) - SIGNOFF_CAP3[corner], -0.15, 0.15)
+    part = extracted_part(shift)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert result.ok, result.reason
+    assert result.cap == part.nearest_cap()[0]
+    low, high = result.peak_range
+    assert trim.BAND[0] <= low <= part.peak_hz(result.cap) <= high <= trim.BAND[1]
+    assert result.points <= 12
+
+
+@pytest.mark.parametrize("offset_db", [-3.0, 2.0])
+def test_error_common_to_every_reading_moves_nothing(offset_db):
+    part = extracted_part(-0.03)
+    exact = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    result = trim.trim(lambda cap, bias, freqs: part.measure(cap, bias, freqs) * 10 ** (offset_db / 20),
+                       FLOOR_DB, CEILING_DB)
+    assert (result.cap, result.ok) == (exact.cap, exact.ok)
+    assert result.peak_hz == pytest.approx(exact.peak_hz, abs=1.0)
+    assert result.peak_range == pytest.approx(exact.peak_range, abs=1.0)
+
+
 # tank sweep
 
 NEAR_TIES = {
-    (-0.02, -0.04): "caps 2 and 1 peak 31.5 MHz under and over 2.44 GHz, the fits read 1.9 and 1.1 MHz low, so cap 1 is kept",
-    (-0.02, -0.01): "caps 3 and 2 peak 28.6 MHz under and 30.7 MHz over 2.44 GHz, the fits read 1.9 and 1.2 MHz low, so cap 2 is kept",
+    (-0.02, +0.0175): "caps 3 and 4 peak 26.7 MHz over and 29.3 MHz under 2.44 GHz, both fits read 2.1 and 2.0 MHz high, so cap 4 is kept",
+    (-0.02, +0.0450): "caps 4 and 5 peak 24.6 MHz over and 28.5 MHz under 2.44 GHz, both fits read 2.2 and 2.0 MHz high, so cap 5 is kept",
+    (-0.02, +0.0725): "caps 5 and 6 peak 24.0 MHz over and 26.4 MHz under 2.44 GHz, both fits read 2.2 and 2.0 MHz high, so cap 6 is kept",
+    (+0.00, -0.0450): "caps 1 and 2 peak 29.4 MHz over and 33.5 MHz under 2.44 GHz, both fits read 2.7 and 2.6 MHz high, so cap 2 is kept",
+    (+0.00, -0.0150): "caps 2 and 3 peak 28.9 MHz over and 30.3 MHz under 2.44 GHz, both fits read 2.8 and 2.7 MHz high, so cap 3 is kept",
+    (+0.00, +0.0125): "caps 3 and 4 peak 25.2 MHz over and 30.7 MHz under 2.44 GHz, both fits read 2.9 and 2.7 MHz high, so cap 4 is kept",
+    (+0.00, +0.0675): "caps 5 and 6 peak 23.0 MHz over and 27.3 MHz under 2.44 GHz, both fits read 3.0 and 2.8 MHz high, so cap 6 is kept",
+    (+0.02, -0.0200): "caps 2 and 3 peak 26.9 MHz over and 32.3 MHz under 2.44 GHz, both fits read 3.5 and 3.3 MHz high, so cap 3 is kept",
+    (+0.02, +0.0625): "caps 5 and 6 peak 21.9 MHz over and 28.5 MHz under 2.44 GHz, both fits read 3.7 and 3.5 MHz high, so cap 6 is kept",
 }
 
-# The fit's range reaches at most 24 MHz past its vertex at the band edges for these parts, and
-# the fit allowance adds 6 MHz, so a part is refused only when no code peaks this far inside.
-GUARD = 30e6
+# With exact readings the range of these parts reaches at most 7.5 MHz under and 14.6 MHz over
+# the true peak, so a part is refused only when no code peaks this far inside the band.
+GUARD = (8e6, 15e6)
 
 
 def sweep_cases():
@@ -111,8 +174,9 @@ def test_sweep_centres_peak(input_shift, tank_shift):
     if result.ok:
         assert margin(part.peak_hz(result.cap)) >= 0
     else:
-        assert "allowing 0.2 dB on every reading" in result.reason
-        assert max(margin(part.peak_hz(cap)) for cap in range(8)) < GUARD, result.reason
+        assert f"allowing {trim.TOLERANCE_DB:g} dB between readings" in result.reason
+        assert not any(trim.BAND[0] + GUARD[0] <= part.peak_hz(cap) <= trim.BAND[1] - GUARD[1]
+                       for cap in range(8)), result.reason
     assert len(result.fits) <= 4
     assert result.points <= 12
     assert result.points == len({(cap, bias, freq) for cap, bias, freqs in part.calls for freq in freqs})
@@ -152,12 +216,12 @@ def test_ss_hot_case_that_a_db_fit_misreads():
     assert not reason
     assert abs(peak_hz - part.peak_hz(3)) < 5e6
 
-    # cap 2 peaks 6.9 MHz inside the band, closer than the reading tolerance can tell
+    # cap 2 peaks 6.9 MHz inside the band, and 0.02 dB between readings moves this sharp a peak under 1 MHz
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert result.cap == part.nearest_cap()[0] == 2
     assert part.peak_hz(2) == pytest.approx(2.4069e9, abs=0.2e6)
-    assert not result.ok
-    assert "allowing 0.2 dB on every reading" in result.reason
+    assert trim.BAND[0] < result.peak_range[0] < part.peak_hz(2) < result.peak_range[1]
+    assert result.ok, result.reason
 
 
 def test_q10_case_where_the_db_curvature_flips():
@@ -197,9 +261,15 @@ def test_offset_that_rounds_to_no_step_measures_the_neighbour(offset, neighbour)
 
 # reading tolerance
 
-def tilted(part, sign=1):
+WIDE_ERRORS = ("at 0.2 dB between readings the vertex of a response 0.6 dB down 200 MHz either side "
+               "can move some 50 MHz, more than the 80 MHz band can hold, so a procedure on gain "
+               "magnitudes either passes parts out of band or refuses every part, and this one is "
+               f"built for {trim.TOLERANCE_DB:g} dB")
+
+
+def tilted(part, sign=1, tilt_db=0.2):
     def measure(cap, bias, freqs):
-        error_db = sign * 0.2 * np.clip((np.asarray(freqs) - CENTRE) / 100e6, -1, 1)
+        error_db = sign * tilt_db * np.clip((np.asarray(freqs) - CENTRE) / 100e6, -1, 1)
         return part.measure(cap, bias, freqs) * 10 ** (error_db / 20)
     return measure
 
@@ -209,34 +279,48 @@ def test_range_holds_the_true_peak_of_a_centred_part():
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     low, high = result.peak_range
     assert low < part.peak_hz(3) < high
-    assert 30e6 < high - low < 2 * GUARD
+    assert sum(trim.FIT_ALLOWANCE) < high - low < sum(GUARD)
     assert result.ok and result.points == 3
 
 
+@pytest.mark.parametrize("tilt_db", [pytest.param(0.2, marks=pytest.mark.xfail(strict=True, reason=WIDE_ERRORS)),
+                                     trim.TOLERANCE_DB])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_tilted_readings_keep_the_true_peak_in_range(sign):
+def test_tilted_readings_keep_the_true_peak_in_range(sign, tilt_db):
     # the review's case: caps 2 and 1 peak at 2.383 and 2.446 GHz, and a tilt up once passed cap 2
     part = TankPart(tank_shift=-0.06, input_shift=0.02)
-    result = trim.trim(tilted(part, sign), FLOOR_DB, CEILING_DB)
+    result = trim.trim(tilted(part, sign, tilt_db), FLOOR_DB, CEILING_DB)
     assert result.cap == part.nearest_cap()[0] == 1
     low, high = result.peak_range
     assert low <= part.peak_hz(1) <= high
     assert margin(part.peak_hz(result.cap)) >= 0 or not result.ok
 
 
-def test_peak_near_the_band_edge_is_refused_for_the_reading_tolerance(monkeypatch):
+def test_peak_15_mhz_inside_the_band_passes():
     shift = brentq(lambda tank_shift: TankPart(tank_shift).peak_hz(3) - 2.415e9, -0.05, 0.05)
     part = TankPart(shift)
     assert part.peak_hz(2) == pytest.approx(2.475e9, abs=2e6)
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert result.ok, result.reason
+    assert result.cap == 3
+    assert trim.BAND[0] < result.peak_range[0] < part.peak_hz(3)
+
+
+def test_peak_near_the_band_edge_is_refused_for_the_reading_tolerance(monkeypatch):
+    # steps of about 84 MHz, so cap 2 peaks over the band
+    shift = brentq(lambda tank_shift: TankPart(tank_shift, unit=0.08).peak_hz(3) - 2.4035e9, -0.05, 0.05)
+    part = TankPart(shift, unit=0.08)
+    assert part.peak_hz(2) > trim.BAND[1]
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert not result.ok
-    assert "allowing 0.2 dB on every reading and 6 MHz for the fit" in result.reason
+    assert result.cap == 3
+    assert "allowing 0.02 dB between readings and 4.5 MHz under and 8 MHz over the fit" in result.reason
 
     monkeypatch.setattr(trim, "TOLERANCE_DB", 0.0)
     result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
     assert result.ok, result.reason
     assert result.cap == 3
-    assert result.peak_range[0] == pytest.approx(result.peak_hz - trim.FIT_ALLOWANCE, abs=1.0)
+    assert result.peak_range[0] == pytest.approx(result.peak_hz - trim.FIT_ALLOWANCE[0], abs=1.0)
 
 
 # failing parts
@@ -371,14 +455,14 @@ def test_floor_over_ceiling_raises():
 
 @pytest.mark.parametrize("peak_hz", [2.38e9, 2.47e9])
 def test_fit_peak_finds_vertex_of_exact_parabola(peak_hz):
-    inverse = 0.01 + 0.3 * np.log(FIT_POINTS / peak_hz) ** 2
+    inverse = 0.01 + 0.3 * ((FIT_POINTS - peak_hz) / 1e9) ** 2
     found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
     assert not reason
     assert found == pytest.approx(peak_hz, abs=1.0)
 
 
 def test_fit_peak_refuses_a_dip():
-    inverse = 0.01 - 0.3 * np.log(FIT_POINTS / 2.44e9) ** 2
+    inverse = 0.01 - 0.3 * ((FIT_POINTS - 2.44e9) / 1e9) ** 2
     found, reason = trim.fit_peak(FIT_POINTS, 1 / np.sqrt(inverse))
     assert math.isnan(found)
     assert "not positive" in reason
@@ -399,12 +483,13 @@ def test_fit_is_certain_only_with_its_whole_range_in_band(low, high, certain):
     assert not trim.Fit(3, 2.44e9, "fit at cap 3 refused", low, high).certain
 
 
-STEP = 0.08
-GEOMETRIC_POINTS = CENTRE * np.exp([-STEP, 0.0, STEP])
+# offsets from 2.44 GHz in GHz
+STEP = 0.2
+EVEN_POINTS = CENTRE + 1e9 * np.array([-STEP, 0.0, STEP])
 
 
 def parabola_gains(base, curvature, vertex=0.0):
-    return 1 / np.sqrt(base + curvature * (np.log(GEOMETRIC_POINTS / CENTRE) - vertex) ** 2)
+    return 1 / np.sqrt(base + curvature * ((EVEN_POINTS - CENTRE) / 1e9 - vertex) ** 2)
 
 
 def test_range_of_a_centred_parabola_matches_the_worst_corner():
@@ -412,45 +497,45 @@ def test_range_of_a_centred_parabola_matches_the_worst_corner():
     gains = parabola_gains(base, (ends - base) / STEP ** 2)
     high, low = 10 ** 0.02, 10 ** -0.02
     shift = STEP * ends * (high - low) / (2 * (ends * (high + low) - 2 * base * high))
-    found = trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
-    assert found == pytest.approx((CENTRE * math.exp(-shift), CENTRE * math.exp(shift)), rel=1e-9)
+    found = trim.peak_range(EVEN_POINTS, gains, 0.2)
+    assert found == pytest.approx((CENTRE - 1e9 * shift, CENTRE + 1e9 * shift), rel=1e-9)
     assert 15e6 < found[1] - CENTRE < 20e6
 
 
 def test_range_of_an_offset_parabola_mirrors():
-    gains = parabola_gains(0.01, 0.6, vertex=0.015)
-    vertex = trim.fit_peak(GEOMETRIC_POINTS, gains)[0]
-    low, high = trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
+    gains = parabola_gains(0.01, 0.1, vertex=0.035)
+    vertex = trim.fit_peak(EVEN_POINTS, gains)[0]
+    low, high = trim.peak_range(EVEN_POINTS, gains, 0.2)
     assert low < vertex < high
     assert high - vertex > 1.2 * (vertex - low)
 
-    mirrored_low, mirrored_high = trim.peak_range(GEOMETRIC_POINTS, gains[::-1], 0.2)
-    assert mirrored_low == pytest.approx(CENTRE ** 2 / high, rel=1e-9)
-    assert mirrored_high == pytest.approx(CENTRE ** 2 / low, rel=1e-9)
+    mirrored_low, mirrored_high = trim.peak_range(EVEN_POINTS, gains[::-1], 0.2)
+    assert mirrored_low == pytest.approx(2 * CENTRE - high, rel=1e-9)
+    assert mirrored_high == pytest.approx(2 * CENTRE - low, rel=1e-9)
 
 
 def test_raising_the_upper_reading_moves_the_peak_up():
-    gains = parabola_gains(0.01, 0.6)
-    assert trim.fit_peak(GEOMETRIC_POINTS, gains * [1.0, 1.0, 1.01])[0] > CENTRE
-    assert trim.fit_peak(GEOMETRIC_POINTS, gains * [1.01, 1.0, 1.0])[0] < CENTRE
+    gains = parabola_gains(0.01, 0.1)
+    assert trim.fit_peak(EVEN_POINTS, gains * [1.0, 1.0, 1.01])[0] > CENTRE
+    assert trim.fit_peak(EVEN_POINTS, gains * [1.01, 1.0, 1.0])[0] < CENTRE
 
 
 def test_range_without_tolerance_is_the_vertex():
-    gains = parabola_gains(0.01, 0.6, vertex=-0.01)
-    low, high = trim.peak_range(GEOMETRIC_POINTS, gains, 0.0)
-    assert low == pytest.approx(CENTRE * math.exp(-0.01), rel=1e-9)
+    gains = parabola_gains(0.01, 0.1, vertex=-0.01)
+    low, high = trim.peak_range(EVEN_POINTS, gains, 0.0)
+    assert low == pytest.approx(CENTRE - 10e6, rel=1e-9)
     assert high == pytest.approx(low, rel=1e-12)
 
 
 def test_range_is_unbounded_when_the_tolerance_can_flatten_the_curve():
     gains = parabola_gains(0.01, 0.01 * 0.01 / STEP ** 2)
-    assert trim.peak_range(GEOMETRIC_POINTS, gains, 0.2) == (-math.inf, math.inf)
-    assert math.isfinite(trim.peak_range(GEOMETRIC_POINTS, gains, 0.01)[0])
+    assert trim.peak_range(EVEN_POINTS, gains, 0.2) == (-math.inf, math.inf)
+    assert math.isfinite(trim.peak_range(EVEN_POINTS, gains, 0.01)[0])
 
 
 @pytest.mark.parametrize("gains", [[10.0, 10.0], [10.0, math.nan, 10.0], [10.0, 0.0, 10.0], [], 10.0])
 def test_range_of_garbled_gains_raises(gains):
     with pytest.raises(trim.TrimError):
-        trim.peak_range(GEOMETRIC_POINTS, gains, 0.2)
+        trim.peak_range(EVEN_POINTS, gains, 0.2)
     with pytest.raises(trim.TrimError):
-        trim.fit_peak(GEOMETRIC_POINTS, gains)
+        trim.fit_peak(EVEN_POINTS, gains)

@@ -5,6 +5,7 @@ import pytest
 
 import trim_errors
 from lna import trim
+from test_trim import WIDE_ERRORS
 
 PEAKS = np.array([2.50e9, 2.47e9, 2.45e9, 2.44e9, 2.43e9, 2.41e9, 2.39e9, 2.37e9])
 
@@ -60,8 +61,8 @@ def test_unknown_error_set_raises():
 
 @pytest.fixture
 def parts():
-    good = trim_errors.Part(0, 0.0, 0.0, PEAKS)
-    bad = trim_errors.Part(1, 0.1, 0.0, PEAKS + 0.2e9)
+    good = trim_errors.Part(0, "design", 0.0, 0.0, PEAKS)
+    bad = trim_errors.Part(1, "design", 0.1, 0.0, PEAKS + 0.2e9)
     return good, bad
 
 
@@ -95,19 +96,48 @@ def test_a_crash_in_the_procedure_is_raised(parts):
                           parts[:1], "fixed")
 
 
+def test_unknown_shape_raises():
+    with pytest.raises(trim_errors.ErrorSetError, match="round"):
+        trim_errors.parts("round")
+
+
 # the procedure over the swept parts, every error of every set
 
 @pytest.fixture(scope="module")
 def swept():
-    return trim_errors.parts()
+    return {shape: trim_errors.parts(shape) for shape in trim_errors.SHAPES}
 
 
+@pytest.mark.parametrize("shape", sorted(trim_errors.SHAPES))
+def test_fit_allowance_holds_the_fit_offset(swept, shape):
+    points = np.array(trim.FIT_FREQUENCIES)
+    offsets = []
+    for part in swept[shape]:
+        model = part.model()
+        for cap, peak_hz in enumerate(part.peaks):
+            if 2.36e9 <= peak_hz <= 2.52e9:
+                offsets.append(trim.fit_peak(points, model.response(cap, 8, points))[0] - peak_hz)
+    print(f"\n{shape}: the fit reads {len(offsets)} peaks from {min(offsets) / 1e6:+.1f} to "
+          f"{max(offsets) / 1e6:+.1f} MHz off")
+    assert len(offsets) > 500
+    assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
+
+
+def tolerances():
+    return [pytest.param(trim.TOLERANCE_DB, id="built-for"),
+            pytest.param(0.2, id="0.2dB", marks=pytest.mark.xfail(strict=True, reason=WIDE_ERRORS))]
+
+
+@pytest.mark.parametrize("tolerance_db", tolerances())
+@pytest.mark.parametrize("shape", sorted(trim_errors.SHAPES))
 @pytest.mark.parametrize("error_set", trim_errors.ERROR_SETS)
-def test_no_reading_error_passes_a_part_out_of_band(swept, error_set):
-    counts = trim_errors.count(trim, swept, error_set)
-    print(f"\n{error_set}: {len(counts.cases)} cases, {len(counts.out_of_band)} passed out of band, "
-          f"{len(counts.refused)} good parts refused, {len(counts.far)} two or more codes off")
+def test_no_reading_error_passes_a_part_out_of_band(swept, shape, error_set, tolerance_db):
+    counts = trim_errors.count(trim, swept[shape], error_set, tolerance_db)
+    print(f"\n{shape}, {error_set} at {tolerance_db:g} dB: {len(counts.cases)} cases, "
+          f"{len(counts.out_of_band)} passed out of band, {len(counts.refused)} good parts refused, "
+          f"{len(counts.far)} two or more codes off, at most {counts.most_points} points")
     assert not counts.out_of_band, counts.out_of_band[0].describe()
     assert not counts.outside_range, counts.outside_range[0].describe()
     assert not counts.far, counts.far[0].describe()
     assert counts.most_points <= 12
+    assert len(counts.refused) <= len(counts.cases) // 10, counts.refused[0].describe()
