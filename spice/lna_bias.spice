@@ -51,16 +51,16 @@ xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 * mb's gate follows its source at rf
 * mb's source is the source pin, which swings with the input. With its gate held to vss, mb would
 * rectify that swing and the mirror would pull m1's bias down, so 5 pF ties the gate to the pin
-* and 1.2 kohm parts it from the quiet node that rb hangs on. Bottom plate on the source pin.
+* and about 450 ohm parts it from the quiet node that rb hangs on. More resistance slows the
+* start-up, because the decoupling then charges through it. Bottom plate on the source pin.
 xcfollow stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrfollow stack hold vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+xrfollow stack hold vss sky130_fd_pr__res_high_po w=1.41 l=1.0
 
-* decoupling at rb's far end, 20 pF, so that rb ends on a low impedance down to 0.1 GHz
-* bottom plates on vss, where their substrate capacitance does no harm
+* decoupling at rb's far end, 10 pF, so that rb ends on a low impedance down to 0.1 GHz
+* 20 pF, charged through the 450 ohm by the stack leg, left M1 0.47 % short of its final current
+* at 500 ns at ss_cold. Bottom plates on vss, where their substrate capacitance does no harm.
 xcdec1 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdec2 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec3 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcdec4 hold vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * rb, 1.2 kohm: its noise current enters the gate beside the source's, so it is as large as
 * |s11| at rfin allows at 0.1 GHz with the resistor corner high, where rb alone gives the port its loss
