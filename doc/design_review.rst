@@ -192,3 +192,92 @@ sign-off run. Each case below was fixed at its cause, and no limit moved.
      - iip3
      - The ``trim`` bench's transient prints ``settle_pct`` at every corner.
      - ``settle`` row at every corner.
+
+Review of the landed macro
+--------------------------
+
+The macro signed off at four corners on its extracted core was reviewed from
+its netlists, benches, trim procedure and the logs of a sign-off run. Each
+case below was fixed at its cause or is listed in ``signoff/pending``, and no
+limit moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim passed parts whose true peak was out of band when the
+       tester's readings were 0.2 dB off: 318 of 6195 swept cases over fixed,
+       tilted and random errors, one of them two codes from the best.
+     - peak, yield
+     - A verdict on the range of peaks that the readings allow, with the
+       neighbouring code read while the range reaches out of the band. It is
+       built for 0.02 dB between readings, because at 0.2 dB it refused a third
+       of the good parts. At 0.2 dB it still passes 129 cases of the design
+       shape and 931 of the extracted shape out of band (still open), and at
+       0.02 dB it refuses parts between two codes, the two ss corners among
+       them (still open).
+     - ``tests/test_trim_errors.py`` and ``python tests/trim_errors.py``, which
+       print the three counts (``runs/trim_reading_error.txt``, before and
+       after), the 0.2 dB cases as listed misses, ``trim_points`` and
+       ``trim_pass`` printed by the ``trim`` bench, and the items
+       ``trim_reading_error`` and ``trim_yield`` in ``signoff/pending``.
+   * - The code pins had no state in silicon. With the pins at mid-rail the
+       extraction peaked at 2.255 GHz with M1 at 5.96 mA.
+     - every row
+     - Pulls of about 150 kOhm of high_po in ``lna_dac`` and ``lna_bank``,
+       drawn, to bias 8 and cap 3. The ``function`` bench leaves the pins
+       open.
+     - ``function_typical`` with open pins, ``pin_default`` (open pins within
+       0.3 uV of their levels) and ``pin_override`` (a 1 kOhm driver against
+       each pull within 14.5 mV of its rail) at every corner, and the pulls'
+       201 uW printed by the ``pins`` bench.
+   * - MB's degeneration copied a DC drop that the coil model invented (0.82
+       ohm in Ls). With 0.05 ohm the mirror error read 3.7 to 5.9 % at
+       ss_cold.
+     - power, gain
+     - Coils with their Q at 2.44 GHz and 0.1 ohm at DC, and MB's source on
+       the ``source`` pin beside M1's, with its gate following the pin at RF
+       through 5 pF.
+     - ``mirror_error`` at every corner with Ls's DC resistance at 0.05 and
+       1 ohm (1.65 % at most), M1's supply sensitivity printed by the
+       ``mirror`` bench (12.3 to 18.1 %/V), and ``runs/crossings.txt``.
+   * - The guard ring around M1 and M2 is strapped in metal on one bar.
+     - mu, noise
+     - Still open, for the drawn-macro work.
+     - ``lna_top_guard_ring`` in ``signoff/pending``.
+   * - The RF pins sit 71 to 98 um inside the cell and their routes are in no
+       bench.
+     - nf, s11
+     - Still open, for the drawn-macro work.
+     - ``lna_top_pins_at_edge`` in ``signoff/pending``.
+   * - The multi-finger sentence said that one nf=150 device carries more
+       current at the slow and fast corners; it carries less at ff_cold.
+     - documents
+     - The README and ``doc/failures.rst`` give both signs, and M1 and M2 are
+       written finger by finger, typed out by ``spice/fingers.py``.
+     - every schematic run beside the extracted ones.
+   * - No planted fault was caught by a figure of the model.
+     - model
+     - A row on the model's own assumption, ``model_tank_linearity``: the
+       tank's capacitance at each bank code within 58 fF of the line in the
+       code that the model assumes.
+     - the ``[[fault]]`` entry ``bank_bit_order_model``, caught at every
+       corner with 211 to 283 fF in the fault run of ``make signoff``.
+   * - The pending list held items that were done and left out the undrawn
+       ``lna_bias``.
+     - CI
+     - The done items were removed, and every open part is listed, the bias
+       layout among them.
+     - ``signoff/pending``, printed by ``make check``.
+   * - The bank spans +-6.4 to +-6.9 % over the crossings against the
+       specification's about +-11 %.
+     - peak
+     - The steps are kept at 43 to 61 MHz for the trimmed peak's margin, the
+       span is stated beside the specification's figure, and the end codes'
+       reach beyond 2.44 GHz is judged against a +-3 % Ld.
+     - ``bank_reach`` at every corner (3.5 % at least, 1.5 % needed) and in
+       ``runs/crossings.txt`` (2.25 % at least).

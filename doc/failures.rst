@@ -150,7 +150,9 @@ kit shifts a device's threshold at the corners by its total width, so one
 150-finger device does not carry what the same fingers apart carry. In scratch
 ngspice runs of one nf=150 device against 150 single fingers at 5 mA and
 0.4 V of drain voltage, the one device carried 5.9 % more at ss_hot, 7.3 % more
-at ss_cold and 7.2 % less at ff_cold, and the same at tt. MB, one 6-finger
+at ss_cold and 7.2 % less at ff_cold, and the same at tt. The design review's
+run read 8.3 % more, 13.7 % more and 10.4 % less at the same corners. M1 and M2
+are now written finger by finger too, typed out by ``spice/fingers.py``. MB, one 6-finger
 device, therefore no longer matched M1's fingers.
 With MB, its replica and MC also written finger by finger, two errors were
 left: M1's source sits 4 mV up on Ls's series resistance, and M2's higher
@@ -223,3 +225,70 @@ without decoupling, and the tank's loss returns to vss as extracted. The
 errors fell to 0.15, 0.07, 0.04 and 0.24 dB. The model's swing between vdd
 and vss is still 1.9 dB under the transistors' at tt, which the gain does not
 see.
+
+Mirror fitted to the coil model's DC resistance
+-----------------------------------------------
+
+The coil model put its whole loss of 2 pi f L / Q in series, so Ls carried
+0.82 ohm at DC, and MB's 16.1 ohm of degeneration copied 25 times that drop.
+With Ls's DC resistance at 0.05 ohm the mirror error read 3.7 to 5.9 % at
+ss_cold in the design review's run, over the 3 % limit. The coils now carry a
+stated DC resistance of 0.1 ohm with the rest of their loss in a skin-effect
+branch, and MB's source joins M1's at the ``source`` pin, so both see the same
+drop whatever the coil. In the sign-off run the mirror error reads 0.11 to
+1.65 % over the corners with Ls's DC resistance at 0.05 and at 1 ohm.
+
+MB rectifying the source pin's swing
+------------------------------------
+
+With its source on the ``source`` pin and its gate on the decoupled node, MB
+saw the input's swing on its source and rectified it, which pulled M1's bias
+down under a tone. A 5 pF MIM from MB's gate to the source pin makes the
+gate follow. Taken from the decoupled node itself, that capacitor returned
+Rb's loss to the source pin instead of vss, and mu_source fell to 1.047, so
+MB's gate is parted from the decoupled node by a resistor.
+
+Bias too slow with MB's gate behind a resistor
+----------------------------------------------
+
+That resistor sits in the path that charges the decoupling at power-up. At
+1.2 kOhm the ``trim`` bench read a drift of 3.9 % between the two halves of
+500 to 600 ns at ss_cold, and at 450 ohm 0.47 %, against 0.1 %. In scratch
+runs of the same transient at ss_cold (extracted ``lna_top``), 150 ohm read
+0.20 %, and 1 ohm read 0.005 % but raised the transient gain from 19.7 to
+22.8 dB, because the decoupling then hangs on the source pin through the 5 pF
+and changes the degeneration. The decoupling went from 20 to 10 pF with the
+resistor at 450 ohm, which reads 0.030 % at ss_cold and keeps mu_source at
+1.063 or more in the sign-off run.
+
+Gain peak under the tank's resonance with the new coil model
+-----------------------------------------------------------
+
+With the coils' loss rising through the band as skin effect does, the gain
+peak sits some 1 % under the tank's resonance. The bank's fixed units were
+set to 10.35 um, which puts code 3 at 2.44 GHz at tt.
+
+Trim passing parts out of band under 0.2 dB reading errors
+----------------------------------------------------------
+
+The first procedure, fitted at 2.34, 2.44 and 2.54 GHz, passed 318 of 6195
+swept cases with the true peak out of band when the readings were off by
+0.2 dB (``runs/trim_reading_error.txt``). A verdict on the range of peaks that
+the readings allow at 0.2 dB, with the fit at 2.24 and 2.64 GHz, passed none
+but refused 2031 good cases, a third, because the flat gain curve leaves a
+window of some 20 MHz in the band against 53 MHz steps. The procedure is now
+built for readings that agree within 0.02 dB about their common error, with
+the fit at 2.315, 2.44 and 2.565 GHz. It passes none out of band at 0.02 dB,
+and at 0.2 dB it still passes 129 cases of the design shape and 931 of the
+extracted shape. Those cases stay as listed misses in the tests, and the item
+stands in ``signoff/pending``.
+
+Trim refusing the ss parts
+--------------------------
+
+At 0.02 dB the range of a fit is about 26 MHz wide, so about 54 MHz of the
+band is left against a step of about 70 MHz at 27 C. In the sign-off run both
+ss corners trim to cap 1, fitted at 2.4692 GHz with a range to 2.4844 GHz, and
+are refused, while the ``trim`` bench reads their peaks in band at 2.4713 and
+2.4663 GHz. Smaller steps or a further reading at the band edge would be
+needed. The item stands in ``signoff/pending``.

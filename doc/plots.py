@@ -199,15 +199,18 @@ def two_tone(spec):
 
 
 def bias_current(spec):
+    # the mirror row runs at both ends of Ls's dc resistance
     names = [f"id_m1_ma_{code}" for code in BIAS_CODES]
     currents = {}
     for corner in CORNERS:
-        found = rf.read_printout(spec / "mirror" / corner / "run.log", names)
-        currents[corner] = [found[name] for name in names]
+        for resistance, style in (("0.05", "o-"), ("1.0", "x--")):
+            found = rf.read_printout(spec / "mirror" / f"{corner}_ls_rdc_{resistance}" / "run.log", names)
+            currents[corner, resistance, style] = [found[name] for name in names]
 
     fig, (axis,) = figure("mirror", CORNERS)
-    for corner, values in currents.items():
-        axis.plot(list(BIAS_CODES), values, "o-", color=COLOURS[corner], lw=1, ms=3, label=corner)
+    for (corner, resistance, style), values in currents.items():
+        axis.plot(list(BIAS_CODES), values, style, color=COLOURS[corner], lw=1, ms=3,
+                  label=f"{corner}, Ls {resistance} ohm")
     axis.set_xticks(list(BIAS_CODES))
     axis.set_xlabel("bias code")
     axis.set_ylabel("M1 current (mA)")

@@ -89,7 +89,8 @@ def cells(row, table):
         netlists.add(entry["netlist"])
     if not found:
         raise ResultsError(f"row {row['name']}: no value in the run")
-    wanted = row.get("corners", CORNERS)
+    # mismatch samples run at tt alone
+    wanted = row.get("corners", ("tt",) if "samples" in row else CORNERS)
     missing = [corner for corner in wanted if corner not in found]
     if missing:
         raise ResultsError(f"row {row['name']}: no value at {', '.join(missing)}")
@@ -104,7 +105,7 @@ def table_lines(table, with_source):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows():
         values, netlists = cells(row, table)
-        text = [row["about"].split(",")[0], limit_text(row)]
+        text = [row["about"].removesuffix(", after trim"), limit_text(row)]
         text += [number(values[corner]) if corner in values else "" for corner in CORNERS]
         if with_source:
             bench = row["figure"].split(".")[0]

@@ -22,34 +22,39 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` (`make signoff`) on the circuits of this commit. The binding rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels these figures 'on the schematic'. The figure in parentheses comes from `signoff sim signoff/lna.toml BENCH --schematic --samples 0` at the same corner, where the three blocks are their schematics with no wire loads. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
+The table is written by `doc/results.py` (`make results`) from `spec/values.csv` of the last `signoff run signoff/lna.toml` (`make signoff`), which ended `SIGNOFF PASS`. Each cell is the worst figure at that corner over its samples and bench parameters. The transistor rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic beside it and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels every figure 'on the schematic'. The IIP3 and model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the same extraction. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
 
+<!-- results: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 2.44 GHz (dB) | 13 min | 19.41 (16.62) | 19.46 (17.00) | 19.86 (17.48) | 19.15 (16.33) |
-| NF at 2.44 GHz (dB) | 4.5 max | 2.50 (2.43) | 2.97 (2.82) | 1.95 (1.86) | 2.00 (1.96) |
-| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.04 (-11.24) | -12.50 (-10.38) | -12.98 (-10.66) | -11.72 (-11.21) |
-| least mu_load, 0.1 to 10 GHz | 1.05 min | 1.109 (1.108) | 1.095 (1.095) | 1.100 (1.099) | 1.128 (1.128) |
-| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.070 (1.075) | 1.062 (1.066) | 1.064 (1.070) | 1.078 (1.085) |
-| gain peak (GHz) | 2.40 to 2.48 | 2.443 (2.426) | 2.411 (2.462) | 2.409 (2.460) | 2.467 (2.543) |
-| widest bank step (MHz) | 80 max | 53.0 (71.9) | 59.4 (75.5) | 58.0 (74.9) | 44.0 (64.5) |
-| supply power (mW) | 16 max at tt | 9.88 (9.89) |  |  |  |
-| transient gain after trim (dB) | 13 min | 19.28 (16.64) | 19.28 (17.09) | 19.68 (17.56) | 19.06 (16.54) |
-| mirror error, codes 0, 8, 15 (%) | 3 max | 0.61 (0.61) | 0.97 (5.73) | 1.32 (6.93) | 1.01 (6.81) |
-| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 (0.0006) | 0.0020 (0.0013) | 0.0018 (0.0012) | 0.0004 (0.0005) |
-| M1's noise share less Rb's (%) | 0 min at tt, ss_hot | 5.78 (6.51) | 12.36 (12.42) |  |  |
-| largest device voltage at 1.98 V (V) | 1.98 max | 1.713 | 1.658 | 1.719 | 1.762 |
-| trim codes (cap, bias) | | 3, 8 | 2, 8 | 2, 8 | 4, 8 |
-| NF at typical, stretch (dB) | 3.0 max | 2.50 (2.43) | | | |
-| narrowest bank step, 30 mismatch samples (MHz) | 0 min | 35.5 | | | |
-| least bias code step, 30 mismatch samples (%) | 0 min | 2.82 | | | |
-| spread of M1's current at code 8, 30 samples (sigma/mean) | 0.05 max | 0.034 | | | |
-| transient gain, default codes (dB) | 13 min | 19.28 (16.65) | | | |
-| IIP3 from the model (dBm) | -14 min | 1.45 | 1.46 | 1.72 | 1.21 |
-| IIP3 from the model, stretch (dBm) | -10 min | 1.45 | 1.46 | 1.72 | 1.21 |
-| model gain error at 2.44 GHz (dB) | 1.0 max | 0.151 | 0.075 | 0.039 | 0.239 |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.15 | 19.37 | 19.78 | 18.94 |
+| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.579 | 3.053 | 2.028 | 2.058 |
+| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.579 |  |  |  |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.58 | -11.33 | -11.62 | -11.29 |
+| least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
+| least mu_source from 0.1 to 10 GHz | 1.05 min | 1.070 | 1.063 | 1.065 | 1.077 |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.439 | 2.471 | 2.466 | 2.456 |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.23 | 61.06 | 59.00 | 42.84 |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.77 |  |  |  |
+| supply power with bias, DAC and reference current | 16 mW max | 9.907 |  |  |  |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.828 | 2.011 | 2.178 | 1.164 |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.828 | 2.011 | 2.178 | 1.164 |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.418 | 0.419 | 0.344 | 0.531 |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.08 |  |  |  |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.07 | 19.34 | 19.74 | 18.88 |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.173 | 3.784 | 3.497 | 3.644 |
+| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.910 | 5.040 | 5.070 | 4.760 |
+| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.112 | 1.294 | 1.427 | 1.647 |
+| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.878 |  |  |  |
+| spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  |
+| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0017 | 0.0202 | 0.0303 | 0.0004 |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.300 | 11.61 |  |  |
+| largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 |
+| largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.718 | 1.665 | 1.723 | 1.768 |
+<!-- end of results -->
 
-The extraction of `lna_top` (Magic) puts 288 fF of wiring on the tank against 60 fF that the schematic had estimated, and the bank's fixed part was cut for it, so the schematic peaks high and trims to code 7 at tt with less gain. The stress bench reads inner nets by their extracted names, so it has no schematic figure here. The model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the extraction, and have no schematic figure either. The mirror misses on the schematic, where M1 is one 150-finger device, because the kit's model gives such a device more current at the slow and fast corners than the same fingers apart, as the extraction and `lna_bias` have them (`doc/failures.rst`). Every part keeps bias code 8. `runs/crossings.txt` holds the crossings of the ranges, where every row is met.
+The trim chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, and bias code 8 at every corner. At the two ss corners the tester's procedure refuses the part, although the peak lies in the band (see Trim). The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`).
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -85,8 +90,8 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `tank` | inout | cascode drain and tank node, to Ld and vdd |
 | `out` | output | mixer input, AC-coupled, held at vss through Rout |
 | `iref` | input | 100 uA reference current into the pin |
-| `bias3` to `bias0` | input | bias DAC code, static CMOS levels, default 8 |
-| `cap2` to `cap0` | input | bank code, static CMOS levels, default 3 |
+| `bias3` to `bias0` | input | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
+| `cap2` to `cap0` | input | bank code, static CMOS levels, held at 3 by pulls of about 150 kOhm when open |
 
 The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.98 V against its source or gate (the `device_voltage` row); a `stress` run on the schematic at ff_cold with a -10 dBm tone, before the bias was reworked, gave 2.27 V on M2.
 
@@ -94,30 +99,36 @@ The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M
 
 | Part | Value | Note |
 |---|---|---|
-| Lg | 5.6 nH, Q 15 at 2.44 GHz | from the RF port to `rfin` |
-| Ls | 0.8 nH, Q 15 | from `source` to the board ground |
-| Ld | 2.2 nH, Q 10 | from `vdd` to `tank` |
+| Lg | 5.6 nH, Q 15 at 2.44 GHz, 0.1 ohm at DC | from the RF port to `rfin` |
+| Ls | 0.8 nH, Q 15, 0.1 ohm at DC | from `source` to the board ground |
+| Ld | 2.2 nH, Q 10, 0.1 ohm at DC | from `vdd` to `tank` |
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um | gates at vdd |
 
-Every bench reaches the macro through this package model (`benches/drivers.spice`). The coils are modelled as an inductor with a series resistor of 2 pi f L / Q at 2.44 GHz (`spice/coil.spice`), so Ls's 0.82 ohm also carries M1's DC current.
+Every bench reaches the macro through this package model (`benches/drivers.spice`). A coil (`spice/coil.spice`) has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.py` | Cdc 10 pF, M1 and M2 at 396 um in 150 fingers of 2.64 um, Rq 260 ohm, Cc 1.5 pF, Ro 30 ohm, Rout 1 kOhm, 5 pF on `cascode`, 20 pF and a damped 40 pF of supply decoupling |
-| `lna_dac` | `spice/lna_dac.spice`, `layout/lna_dac.py` | diode of 24 units, fixed 16 units, binary cells of 1, 2, 4 and 8 units at Iref/24, in a common-centroid array with a dummy ring |
-| `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.90 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches, each plate held at vdd/2 by 150 kOhm to each rail |
+| `lna_dac` | `spice/lna_dac.spice`, `layout/lna_dac.py` | diode of 24 units, fixed 16 units, binary cells of 1, 2, 4 and 8 units at Iref/24, in a common-centroid array with a dummy ring, and a 150 kOhm high_po pull on each code pin |
+| `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.86 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches, each plate held at vdd/2 by 150 kOhm to each rail, and a 150 kOhm pull on each code pin |
 | `lna_top` | `spice/lna_top.spice`, `layout/lna_top.py` | the three drawn blocks, joined |
-| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) on 16.1 ohm, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 20 pF decoupling; not drawn |
+| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) with its source on the `source` pin, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 10 pF decoupling, and 5 pF from MB's gate to the `source` pin behind 450 ohm; not drawn |
 | top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm) and the wire loads of `lna_bias` |
 
-The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. In a power-up transient on the schematic at ss_cold, M1's current came within 0.01 % of its final value 450 ns after power-up (`doc/failures.rst`), so the transients measure from 500 to 600 ns.
+The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. MB's source joins M1's at the `source` pin, so both see the same drop across Ls whatever the coil's DC resistance, and no resistor is fitted to it. The source pin swings with the input, so MB's gate is tied to it through 5 pF and follows it at RF, and MB does not rectify the swing. In the sign-off run the bias settles within 0.031 % between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench).
+
+M1 and M2 in `lna_core`, and MB, its replica and the cascode diode in `lna_bias`, are written finger by finger, as the extraction has them. M1 and M2 are typed out by `spice/fingers.py`. The kit shifts a device's threshold at the corners by its total width, so one nf=150 device does not carry what 150 single fingers carry. In the design review's run it carried 8.3 % more at ss_hot and 13.7 % more at ss_cold, but 10.4 % less at ff_cold.
+
+The code pulls hold an open pin at its default level to well under a millivolt (`pins` bench, `pin_default` row). A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail at every corner (`pin_override` row), drawing 14.5 uA at ff_cold. With every pin driven against its pull the pulls draw 201 uW at ff_cold and 1.98 V, which the power budget carries on top of the 9.9 mW at tt.
+
+The bank spans +-6.2 to +-7.0 % about its centre code at tt, against the specification's span of about +-11 %. Its steps are 43 to 61 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 6.2 % above 2.44 GHz at tt, 3.8 % at ss_hot and 3.5 % at ss_cold, where the tank sits low, and code 7 reaches 3.6 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 2.0 % to spare.
 
 ## Layout
 
-The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic.
+The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic.
 
 ## Sizing
 
@@ -125,27 +136,43 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 
 ## Trim
 
-`lna/trim.py` is the tester's procedure. It sees the part only through gain readings at a few frequencies, taken as v(out) over half the source's open-circuit voltage with the mixer in place, at 27 C and 1.8 V.
+`lna/trim.py` is the tester's procedure. It sees the part only through gain readings at a few frequencies, taken as v(out) over half the source's open-circuit voltage with the mixer in place, at 27 C and 1.8 V. It is built for a tester whose readings at the three fit frequencies agree within 0.02 dB once its fixture is calibrated there. An error common to the three readings, of any size, leaves the fitted peak where it is.
 
-1. At cap 3 and bias 8, gain is read at 2.24, 2.44 and 2.64 GHz and a parabola is fitted to 1/|G|^2 against ln f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when every reading is off by up to 0.2 dB, widened by 6 MHz for the fit's own offset from the true peak.
+1. At cap 3 and bias 8, gain is read at 2.315, 2.44 and 2.565 GHz and a parabola is fitted to 1/|G|^2 against f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when each reading is off by up to 0.02 dB about an error common to the three, widened by 4.5 MHz under and 8 MHz over for the fit's own offset from the true peak.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run on the extraction, a corner's gain stands 1.86 to 2.95 dB over the room reading, so the floor keeps 13 dB. The ceiling is the reading at tt plus 3 dB.
+3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 2.24 to 3.11 dB over the room reading, so the floor keeps 13 dB.
 4. The part fails, with its reason, when no cap code puts the whole range within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
-The gain curve is flat (tank loaded Q about 3.5, input Q about 1.6), so a 0.2 dB reading error moves the fitted peak by up to some 24 MHz at a band edge. Over the swept models of `tests/test_trim.py` with exact readings, every part passed peaks 22.5 MHz or more inside the band, and no part with a code peaking 29 MHz or more inside is refused. `python tests/trim_errors.py` counts the parts passed out of band, the good parts refused and the codes chosen two or more from the best over fixed, tilted and random reading errors (`runs/trim_reading_error.txt`).
+The `trim` bench prints the number of readings (`trim_points`), the fitted peak and its range, and the verdict (`trim_pass`). In the sign-off run the trim took 3 readings at tt, 6 at ff_cold and 9 at each ss corner.
+
+`python tests/trim_errors.py` counts, over swept tank models, the parts passed with the true peak out of band, the good parts refused and the cases ending two or more codes from the best, for every fixed pattern of 0 or +-0.02 dB (or 0.2 dB) over the three points, a tilt both ways and seeded random errors (`runs/trim_reading_error.txt`). The swept parts have about 53 MHz steps, tanks shifted from -6.5 to +8 % and inputs by +-2 %, in the design's shape and in the extracted shape. These are the counts in the record.
+
+| Procedure | Errors | Shape | Passed out of band | Good parts refused | Two or more codes off |
+|---|---|---|---|---|---|
+| first procedure, fit at 2.34, 2.44 and 2.54 GHz | 0.2 dB | design | 318 of 6195 | 457 | 129 |
+| peak range for 0.2 dB | 0.2 dB | design | 0 of 6195 | 2031 | 0 |
+| peak range for 0.02 dB (this procedure) | 0.02 dB | design | 0 of 6195 | 0 | 0 |
+| peak range for 0.02 dB (this procedure) | 0.02 dB | extracted | 0 of 6195 | 285 | 0 |
+| peak range for 0.02 dB (this procedure) | 0.2 dB | design | 129 of 6195 | 274 | 6 |
+| peak range for 0.02 dB (this procedure) | 0.2 dB | extracted | 931 of 6195 | 1912 | 527 |
+
+The gain curve is flat (tank loaded Q about 3, input Q about 2), so a relative error of 0.2 dB between the readings moves the fitted peak by some 24 MHz at a band edge. A verdict that holds at 0.2 dB leaves a window of about 20 MHz for the peak, narrower than a step, and refused a third of the good parts. The procedure is therefore built for 0.02 dB, and with readings that agree to 0.2 dB it still passes parts out of band. Those cases stay in the tests as listed misses, and the item stands in `signoff/pending`.
+
+At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. The two ss corners are such parts. In the sign-off run both trim to cap 1 at 2.4692 GHz, whose range runs to 2.4844 GHz, and the tester refuses them, while the `trim` bench reads their peaks at 2.4713 and 2.4663 GHz at the corner's temperature and supply. This yield loss also stands in `signoff/pending`.
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.29, 1.38 and 0.95 dBm at tt, ss_hot and ff_cold against the model's 1.45, 1.46 and 1.21 dBm (`runs/two_tone.txt`). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, on this design). The datasheet gives the parameters and how to load them.
 
 ## Benches
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| `function` | deck `benches/function.sp` | power-up transient at the default codes with a -40 dBm tone, gain, power, settling |
+| `function` | deck `benches/function.sp` | power-up transient with the code pins left open, so at the codes that the pulls hold, with a -40 dBm tone, gain, power, settling |
 | `bank` | deck `benches/bank.sp` | gain peak at each cap code, widest and narrowest step, span |
 | `trim` | command `benches/trim.py` | the trim, then AC, noise with Rb's and M1's shares, S-parameters and a power-up transient at the chosen codes |
-| `mirror` | deck `benches/mirror.sp` | M1's current at every bias code against 50 times the DAC output read in the PMOS diode |
+| `mirror` | deck `benches/mirror.sp` | M1's current at every bias code against 50 times the DAC output read in the PMOS diode, at Ls DC resistances of 0.05 and 1 ohm, and M1's supply sensitivity |
+| `pins` | deck `benches/pins.sp` | every code pin driven through 1 kOhm against its pull (bias 7, cap 4), each pin's distance from its rail, the pull current and power, and the open pins' distance from their default levels with M1's current |
 | `stress` | deck `benches/stress.sp` | largest drain-source and drain-gate voltages of M1, M2 and the bank switches with a -20 dBm tone |
 | `model` | command `benches/model.py` | the trim, block runs at the chosen codes, the Verilog-A model's parameters, its gain against the transistors' and its compression and two-tone runs |
 
@@ -153,13 +180,15 @@ The S-parameter ports sit at the `rfin` and `out` pins with Ls and Ld in place. 
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, and each must fail its check.
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must fail its check. The figures are from the fault runs of the last `make signoff`, on the extraction.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner (configuration `lna`) |
-| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike, which moves the model's tank capacitance at every code | `bank_step` at every corner, 167 to 218 MHz against 80 MHz in the fault run of `make signoff`, extracted (configuration `lna`) |
+| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner and both Ls DC resistances, 17.4 to 20.5 % against 3 % (configuration `lna`) |
+| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike | `bank_step` at every corner, 158 to 226 MHz against 80 MHz (entry `bank_bit_order_steps`), and `model_tank_linearity` at every corner, 211 to 283 fF against 58 fF (entry `bank_bit_order_model`, a figure of the `model` bench) |
 | `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
+
+The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 5.1 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
 
 ## Documents
 

@@ -30,8 +30,10 @@ The drawn top cell `lna_top` is 275 by 343 um and holds the core, the DAC and th
 | `tank` | inout | cascode drain and tank node, to Ld and vdd |
 | `out` | output | mixer input, AC-coupled, held at vss through 1 kOhm |
 | `iref` | input | 100 uA reference current into the pin |
-| `bias3` to `bias0` | input | bias DAC code, static CMOS levels, default 8 |
-| `cap2` to `cap0` | input | bank code, static CMOS levels, default 3 |
+| `bias3` to `bias0` | input | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
+| `cap2` to `cap0` | input | bank code, static CMOS levels, held at 3 by pulls of about 150 kOhm when open |
+
+A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail at every corner, drawing up to 14.5 uA (ff_cold). An open pin sits within 0.3 uV of its default level (`pins` bench of the sign-off run, extracted `lna_top`).
 
 ## Operating conditions
 
@@ -41,46 +43,57 @@ The drawn top cell `lna_top` is 275 by 343 um and holds the core, the DAC and th
 | temperature | -40 to 85 C |
 | reference current | 100 uA, drawn from vdd |
 | largest in-band input | -20 dBm available |
-| start-up | about 450 ns at ss_cold, where a power-up transient on the schematic put M1 within 0.01 % of its final current from 450 ns (`doc/failures.rst`); in the sign-off run (extracted) M1's current moves 0.002 % at most between the two halves of 500 to 600 ns |
+| start-up | M1's current moves 0.031 % at most between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench of the sign-off run, extracted `lna_top` with `lna_bias` on its schematic) |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um with gates at vdd |
 
-At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.762 V against its source or gate (ff_cold, `stress` bench of the sign-off run, extracted).
+At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.768 V against its source or gate (ff_cold, `stress` bench of the sign-off run, extracted).
 
 ## Application circuit
 
 | Part | Value | Note |
 |---|---|---|
-| Lg | 5.6 nH, Q 15 at 2.44 GHz | from the RF port to `rfin` |
-| Ls | 0.8 nH, Q 15 | from `source` to the board ground |
-| Ld | 2.2 nH, Q 10 | from `vdd` to `tank` |
+| Lg | 5.6 nH, Q 15 at 2.44 GHz, 0.1 ohm at DC | from the RF port to `rfin` |
+| Ls | 0.8 nH, Q 15 at 2.44 GHz, 0.05 to 1 ohm at DC | from `source` to the board ground |
+| Ld | 2.2 nH, Q 10 at 2.44 GHz, 0.1 ohm at DC, +-3 % | from `vdd` to `tank` |
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
+
+The benches model each coil with its Q at 2.44 GHz, 0.1 ohm at DC and a skin-effect branch between the two. M1's bias holds its mirror error under 3 % for any DC resistance of Ls from 0.05 to 1 ohm. The bank's end codes leave a reach of 3.5 % or more beyond 2.44 GHz at every corner, which covers +-3 % on Ld.
 
 The tank current returns to the board through the `vss` bond wire, so at 2.44 GHz the macro's vss moves by about half of M1's gate voltage. Every figure below includes that package.
 
 ## Performance
 
-The figures come from `make signoff` (`signoff run signoff/lna.toml`) on this design. The transistor rows run on the extraction of `lna_top` (Magic, capacitance only) with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm, which signoff labels "on the schematic" because `lna_bias` is not drawn. The IIP3 rows come from the Verilog-A model, whose parameters the `model` bench takes from the same extraction at each corner. Every row is after the trim, at the codes that the trim chose.
+The table is written by `doc/results.py` (`make results`) from the last `make signoff` (`signoff run signoff/lna.toml`), and each cell is the worst figure at its corner. The transistor rows run on the extraction of `lna_top` (Magic, capacitance only) with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm, which signoff labels "on the schematic" because `lna_bias` is not drawn. The IIP3 rows come from the Verilog-A model, whose parameters the `model` bench takes from the same extraction at each corner. Every row is after the trim, at the codes that the trim chose: cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, with bias 8 at every corner. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Mismatch rows run 30 fixed-seed samples at tt.
 
+<!-- performance: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| corner (process, supply, temperature) | | tt, 1.8 V, 27 C | ss, 1.62 V, 85 C | ss, 1.62 V, -40 C | ff, 1.98 V, -40 C | |
-| trim codes (cap, bias) | | 3, 8 | 2, 8 | 2, 8 | 4, 8 | `trim` |
-| voltage gain at 2.44 GHz (dB) | 13 min | 19.41 | 19.46 | 19.86 | 19.15 | extracted, `trim` |
-| NF at 2.44 GHz (dB) | 4.5 max | 2.50 | 2.97 | 1.95 | 2.00 | extracted, `trim` |
-| NF at typical, stretch (dB) | 3.0 max | 2.50 | | | | extracted, `trim` |
-| worst S11, 2.40 to 2.48 GHz (dB) | -8 max | -12.04 | -12.50 | -12.98 | -11.72 | extracted, `trim` |
-| least mu_load, 0.1 to 10 GHz | 1.05 min | 1.109 | 1.095 | 1.100 | 1.128 | extracted, `trim` |
-| least mu_source, 0.1 to 10 GHz | 1.05 min | 1.070 | 1.062 | 1.064 | 1.078 | extracted, `trim` |
-| gain peak (GHz) | 2.40 to 2.48 | 2.443 | 2.411 | 2.409 | 2.467 | extracted, `trim` |
-| widest bank step (MHz) | 80 max | 53.0 | 59.4 | 58.0 | 44.0 | extracted, `bank` |
-| supply power (mW) | 16 max at tt | 9.88 | | | | extracted, `trim` |
-| IIP3, tones at 2.440 and 2.445 GHz (dBm) | -14 min | 1.45 | 1.46 | 1.72 | 1.21 | model, `model` |
-| IIP3, stretch (dBm) | -10 min | 1.45 | 1.46 | 1.72 | 1.21 | model, `model` |
-| model gain error at 2.44 GHz (dB) | 1.0 max | 0.151 | 0.075 | 0.039 | 0.239 | model against extracted, `model` |
-| transient gain after trim (dB) | 13 min | 19.28 | 19.28 | 19.68 | 19.06 | extracted, `trim` |
-| M1's current against 50 times the DAC output (%) | 3 max | 0.61 | 0.97 | 1.32 | 1.01 | extracted, `mirror` |
-| bias settling, 500 to 600 ns (%) | 0.1 max | 0.0008 | 0.0020 | 0.0018 | 0.0004 | extracted, `trim` |
-| largest device voltage at 1.98 V (V) | 1.98 max | 1.713 | 1.658 | 1.719 | 1.762 | extracted, `stress` |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.15 | 19.37 | 19.78 | 18.94 | extracted lna_top, lna_bias on its schematic, `trim` |
+| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.579 | 3.053 | 2.028 | 2.058 | extracted lna_top, lna_bias on its schematic, `trim` |
+| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.579 |  |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.58 | -11.33 | -11.62 | -11.29 | extracted lna_top, lna_bias on its schematic, `trim` |
+| least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | extracted lna_top, lna_bias on its schematic, `trim` |
+| least mu_source from 0.1 to 10 GHz | 1.05 min | 1.070 | 1.063 | 1.065 | 1.077 | extracted lna_top, lna_bias on its schematic, `trim` |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.439 | 2.471 | 2.466 | 2.456 | extracted lna_top, lna_bias on its schematic, `trim` |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.23 | 61.06 | 59.00 | 42.84 | extracted lna_top, lna_bias on its schematic, `bank` |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.77 |  |  |  | extracted lna_top, lna_bias on its schematic, `bank` |
+| supply power with bias, DAC and reference current | 16 mW max | 9.907 |  |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.828 | 2.011 | 2.178 | 1.164 | model, `model` |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.828 | 2.011 | 2.178 | 1.164 | model, `model` |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.418 | 0.419 | 0.344 | 0.531 | model, `model` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.08 |  |  |  | extracted lna_top, lna_bias on its schematic, `function` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.07 | 19.34 | 19.74 | 18.88 | extracted lna_top, lna_bias on its schematic, `trim` |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.173 | 3.784 | 3.497 | 3.644 | extracted lna_top, lna_bias on its schematic, `bank` |
+| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.910 | 5.040 | 5.070 | 4.760 | model, `model` |
+| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.112 | 1.294 | 1.427 | 1.647 | extracted lna_top, lna_bias on its schematic, `mirror` |
+| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.878 |  |  |  | extracted lna_top, lna_bias on its schematic, `mirror` |
+| spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  | extracted lna_top, lna_bias on its schematic, `mirror` |
+| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0017 | 0.0202 | 0.0303 | 0.0004 | extracted lna_top, lna_bias on its schematic, `trim` |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.300 | 11.61 |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
+| largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 | extracted lna_top, lna_bias on its schematic, `pins` |
+| largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 | extracted lna_top, lna_bias on its schematic, `pins` |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.718 | 1.665 | 1.723 | 1.768 | extracted lna_top, lna_bias on its schematic, `stress` |
+<!-- end of performance -->
 
 Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
 
@@ -96,13 +109,13 @@ Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF 
 
 ![M1's current against the bias code](bias_current.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt in the sign-off run, with each tone at -29.5 dBm, 20 dB under the model's compression point.
+The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt in the sign-off run, with each tone at -29.1 dBm, 20 dB under the model's compression point.
 
 ## Trim
 
-The tester reads gain through the receiver's own mixer and baseband at a fixed LO offset, because an analyser on `out` would load the tank. Readings are taken at 27 C and 1.8 V. `lna/trim.py` holds the procedure.
+The tester reads gain through the receiver's own mixer and baseband at a fixed LO offset, because an analyser on `out` would load the tank. Readings are taken at 27 C and 1.8 V. `lna/trim.py` holds the procedure. It needs readings at the three fit frequencies that agree within 0.02 dB once the fixture is calibrated there, and an error common to the three, of any size, does not move the fitted peak.
 
-1. At cap 3 and bias 8, gain is read at 2.24, 2.44 and 2.64 GHz, and a parabola is fitted to 1/|G|^2 in linear units against ln f. A fit whose curvature is not positive is refused. The peak range is the lowest to the highest vertex when every reading is off by up to 0.2 dB, widened by 6 MHz on each side.
+1. At cap 3 and bias 8, gain is read at 2.315, 2.44 and 2.565 GHz, and a parabola is fitted to 1/|G|^2 in linear units against f. A fit whose curvature is not positive is refused. The peak range is the lowest to the highest vertex when each reading is off by up to 0.02 dB about an error common to the three, widened by 4.5 MHz under and 8 MHz over.
 2. The cap code moves by the fitted peak offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
 3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time.
 4. The codes are written to the pins and held.
@@ -110,55 +123,65 @@ The tester reads gain through the receiver's own mixer and baseband at a fixed L
 | Test limit | Value | Result |
 |---|---|---|
 | peak range at the chosen cap code | within 2.40 to 2.48 GHz | part fails |
-| error of any gain reading | 0.2 dB or less | the peak range no longer holds |
+| spread of the three readings of a fit about their common error | 0.02 dB or less | the peak range no longer holds |
 | gain reading at 2.44 GHz | 12.5 dB or more after the bias step | part fails |
 | fit curvature of 1/\|G\|^2 | positive | fit refused, next code |
 
-The gain reading is taken against half the source's open-circuit voltage and in the sign-off run (extracted) it read 2.4 dB under the gain of the Performance table at tt. In the sign-off run the gain at every corner stood 1.86 to 2.95 dB over the room reading at the same codes, so the floor holds 13 dB. In the sign-off run, which used the earlier fit at 2.34, 2.44 and 2.54 GHz without the peak range, a trim took three to nine readings.
+A trim takes three readings a fit and up to four fits, and more readings when the bias steps. In the sign-off run (extracted) it took 3 at tt, 6 at ff_cold and 9 at each ss corner, and the corner's gain stood 2.24 to 3.11 dB over the room reading at the same codes, so the floor holds 13 dB.
+
+The range of a fit is about 26 MHz wide, which leaves about 54 MHz of the band against a step of about 70 MHz at 27 C. A part whose tank falls between two codes is refused, although one of its codes peaks in the band. Both ss corners of the sign-off run are such parts: they trim to cap 1, fitted at 2.4692 GHz with a range up to 2.4844 GHz, and are refused, while their peaks lie at 2.4713 GHz (ss_hot) and 2.4663 GHz (ss_cold). Over swept tank models with about 53 MHz steps and readings that agree within 0.02 dB, no part passes with its peak out of band, and 285 of 6195 cases of the extracted shape are refused. With readings that agree only to 0.2 dB the procedure passes 129 of 6195 cases of the design shape and 931 of the extracted shape with the true peak out of band (`python tests/trim_errors.py`, `runs/trim_reading_error.txt`).
 
 ## Power at each bias code
 
-Supply power at each DAC code, cap code 3, no RF input, from the operating point of the `mirror` bench in the sign-off run (extracted `lna_top`), reference current included. The DAC gives Iref (16 + code)/24 into the mirror, and M1 carries 50 times the DAC output.
+Supply power at each DAC code, cap code 3, no RF input, from the operating point of the `mirror` bench in the sign-off run (extracted `lna_top`, Ls at 0.05 ohm DC), reference current included. The code pulls draw nothing at the default codes, and up to 201 uW (ff_cold, 1.98 V) with every pin driven against its pull. The DAC gives Iref (16 + code)/24 into the mirror, and M1 carries 50 times the DAC output.
 
+<!-- power: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
 | Bias code | tt (mW) | ss_hot (mW) | ss_cold (mW) | ff_cold (mW) | M1 at tt (mA) |
 |---|---|---|---|---|---|
-| 0 | 6.70 | 5.94 | 5.77 | 7.52 | 3.33 |
-| 1 | 7.10 | 6.29 | 6.12 | 7.96 | 3.53 |
-| 2 | 7.50 | 6.64 | 6.46 | 8.40 | 3.74 |
-| 3 | 7.89 | 7.00 | 6.80 | 8.84 | 3.94 |
-| 4 | 8.29 | 7.35 | 7.15 | 9.28 | 4.15 |
-| 5 | 8.69 | 7.70 | 7.49 | 9.72 | 4.35 |
-| 6 | 9.08 | 8.06 | 7.83 | 10.16 | 4.55 |
-| 7 | 9.48 | 8.41 | 8.17 | 10.60 | 4.76 |
-| 8 | 9.87 | 8.76 | 8.51 | 11.04 | 4.96 |
-| 9 | 10.27 | 9.11 | 8.85 | 11.48 | 5.16 |
-| 10 | 10.66 | 9.46 | 9.19 | 11.92 | 5.36 |
-| 11 | 11.06 | 9.81 | 9.53 | 12.36 | 5.57 |
-| 12 | 11.45 | 10.16 | 9.87 | 12.80 | 5.77 |
-| 13 | 11.84 | 10.51 | 10.21 | 13.23 | 5.97 |
-| 14 | 12.24 | 10.86 | 10.55 | 13.67 | 6.17 |
-| 15 | 12.63 | 11.21 | 10.88 | 14.11 | 6.38 |
+| 0 | 6.72 | 5.92 | 5.77 | 7.58 | 3.33 |
+| 1 | 7.14 | 6.29 | 6.13 | 8.06 | 3.53 |
+| 2 | 7.54 | 6.65 | 6.48 | 8.51 | 3.74 |
+| 3 | 7.96 | 7.01 | 6.83 | 8.99 | 3.94 |
+| 4 | 8.34 | 7.35 | 7.16 | 9.42 | 4.15 |
+| 5 | 8.76 | 7.72 | 7.52 | 9.90 | 4.36 |
+| 6 | 9.16 | 8.07 | 7.87 | 10.35 | 4.56 |
+| 7 | 9.59 | 8.44 | 8.22 | 10.83 | 4.77 |
+| 8 | 9.90 | 8.74 | 8.50 | 11.16 | 4.97 |
+| 9 | 10.32 | 9.10 | 8.86 | 11.64 | 5.18 |
+| 10 | 10.72 | 9.45 | 9.20 | 12.10 | 5.39 |
+| 11 | 11.14 | 9.82 | 9.56 | 12.58 | 5.59 |
+| 12 | 11.52 | 10.16 | 9.89 | 13.00 | 5.80 |
+| 13 | 11.94 | 10.52 | 10.24 | 13.48 | 6.00 |
+| 14 | 12.34 | 10.87 | 10.58 | 13.93 | 6.21 |
+| 15 | 12.76 | 11.23 | 10.94 | 14.41 | 6.41 |
+<!-- end of power -->
 
 ## Bank
 
-Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-off run (extracted). Codes are binary, cap0 the least significant bit.
+Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-off run (extracted). Codes are binary, cap0 the least significant bit. The bank spans about +-6.5 % against the specification's about +-11 %, because its steps are held at 43 to 61 MHz so that a trimmed peak stays in the band over temperature and supply. The last row is the reach that the end codes leave beyond 2.44 GHz, which covers +-3 % on Ld (1.5 % on the tank) at every corner.
 
+<!-- bank: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
 | Cap code | tt (GHz) | ss_hot (GHz) | ss_cold (GHz) | ff_cold (GHz) |
 |---|---|---|---|---|
-| 0 | 2.595 | 2.528 | 2.524 | 2.634 |
-| 1 | 2.542 | 2.469 | 2.466 | 2.593 |
-| 2 | 2.489 | 2.411 | 2.409 | 2.549 |
-| 3 | 2.443 | 2.361 | 2.359 | 2.510 |
-| 4 | 2.395 | 2.310 | 2.308 | 2.467 |
-| 5 | 2.354 | 2.267 | 2.266 | 2.431 |
-| 6 | 2.314 | 2.226 | 2.224 | 2.395 |
-| 7 | 2.279 | 2.189 | 2.187 | 2.362 |
+| 0 | 2.591 | 2.532 | 2.525 | 2.614 |
+| 1 | 2.539 | 2.471 | 2.466 | 2.577 |
+| 2 | 2.486 | 2.411 | 2.408 | 2.536 |
+| 3 | 2.439 | 2.360 | 2.357 | 2.499 |
+| 4 | 2.389 | 2.306 | 2.304 | 2.456 |
+| 5 | 2.348 | 2.261 | 2.259 | 2.421 |
+| 6 | 2.307 | 2.218 | 2.216 | 2.384 |
+| 7 | 2.270 | 2.179 | 2.177 | 2.351 |
+| code nearest 2.44 GHz | 3 | 2 | 1 | 4 |
+| reach above it, code 0 (%) | 6.20 | 5.02 | 2.39 | 6.42 |
+| reach below it, code 7 (%) | 6.96 | 9.65 | 11.73 | 4.28 |
+| end codes' reach beyond 2.44 GHz (%) | 6.17 | 3.78 | 3.50 | 3.64 |
+<!-- end of bank -->
 
 ## Mismatch and crossings
 
-Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 35.5 MHz or more, every bias code raises M1's current by 2.82 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.034. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, run while MB's degeneration was 21.5 ohm) all chose cap 3 and bias 8, with peaks from 2.4419 to 2.4443 GHz.
+Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 36.8 MHz or more, every bias code raises M1's current by 2.88 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.043. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, on this design) all chose cap 3 and bias 8 and passed, with peaks from 2.4349 to 2.4405 GHz.
 
-The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. Every row is met there. The mirror error comes closest to its row, 2.15 % against 3 % at ss, 1.62 V and -40 C.
+The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. The mirror bench runs there at Ls DC resistances of 0.05 and 1 ohm. Every row is met. The mirror error comes closest to its row, 1.66 % against 3 % at ff, 1.98 V and 85 C, and the bank's reach, 2.25 % against 1.5 % with the resistors low and the capacitors high.
 
 ## Behavioural model
 
@@ -175,7 +198,7 @@ The shortest benches were run at the crossings of the ranges on the extraction (
 | mixer | gmix, cmix | a detached copy of the mixer pair |
 | supply | gdec, cdec | a current between `vdd` and `vss`, less the bond wires and the model without decoupling |
 
-Every voltage is taken against the macro's own vss. The drain current is g1 vgs + cm dvgs/dt - gsb v(source) + g3 vgs^3, and it reaches the tank through a first-order lag. In the sign-off run the fits explain the block runs of the extraction to 1.5 to 3.1 % (input) and 2.6 to 3.0 % (supply), and the tank's capacitance lies within 5.2 fF of a straight line in the code.
+Every voltage is taken against the macro's own vss. The drain current is g1 vgs + cm dvgs/dt - gsb v(source) + g3 vgs^3, and it reaches the tank through a first-order lag. In the sign-off run the fits explain the block runs of the extraction to 1.3 to 2.4 % (input), 0.7 to 0.9 % (output) and 3.0 to 3.7 % (supply), and the tank's capacitance lies within 5.1 fF of a straight line in the code (`model_tank_linearity` row, 58 fF max).
 
 To use it, compile the model and load it before the netlist is read:
 
@@ -186,28 +209,31 @@ echo "osdi lna.osdi" >> .spiceinit
 
 ```
 nlna rfin source tank out vdd vss lna_model
-.model lna_model cumin_lna_model rg=2.8 cin=80.7f cdc=10.59p gb=1.026m cpg=230.0f cgs=473.1f csb=387.2f
-+ g1=57.94m cm=-289.2f gsb=14.39m g3=-0.4362 acas=0.9865 tcas=9.110p cap_code=3 ct0=1.503p
-+ ctstep=88.79f gp0=4.546m gpstep=47.4u cc=1.595p ro=29.64 rout=1001 cout=0 gmix=236.2u
-+ cmix=150.6f gdec=73.40m cdec=24.93p
+.model lna_model cumin_lna_model rg=2.8 cin=80.7f cdc=10.59p gb=1.005m cpg=230.5f cgs=472.9f csb=666.0f
++ g1=57.80m cm=-217.6f gsb=16.45m g3=-0.4433 acas=0.9686 tcas=11.22p cap_code=3 ct0=1.467p
++ ctstep=87.38f gp0=4.255m gpstep=55.1u cc=1.595p ro=29.58 rout=1001 cout=0 gmix=236.2u
++ cmix=150.6f gdec=60.90m cdec=24.45p
 ```
 
 These are the tt parameters of the sign-off run. The `model` bench writes the card for each corner into its run folder as `model_card.spice`. Set `gmix` and `cmix` to 0 when a mixer is connected to `out`. The model is linear apart from g3, has no noise and no DC operating point of its own, and holds for inputs up to its compression point.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input 1 dB compression, transistors (dBm) | -8.22 | -7.83 | -8.75 |
-| input 1 dB compression, model (dBm) | -9.56 | -9.43 | -9.94 |
-| IIP3, transistors (dBm) | 1.29 | 1.38 | 0.95 |
-| IIP3, model (dBm) | 1.45 | 1.46 | 1.21 |
+| input 1 dB compression, transistors (dBm) | -7.77 | -7.28 | -8.40 |
+| input 1 dB compression, model (dBm) | -9.10 | -8.81 | -9.95 |
+| IIP3, transistors (dBm) | 1.44 | 1.75 | 0.71 |
+| IIP3, model (dBm) | 1.83 | 2.01 | 1.16 |
 | IM3 slope of the model (dB/dB) | 3.015 | 3.014 | 3.017 |
 
-These come from `make two-tone` (`runs/two_tone.txt`), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The two intercepts differ by 0.09 to 0.25 dB. The model compresses 1.2 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression and agrees in the small-signal region where IIP3 is taken.
+These come from `make two-tone` (`runs/two_tone.txt`, on this design), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The model's intercept lies 0.26 to 0.45 dB above the transistors', and its small-signal gain 0.42 to 0.53 dB under theirs. The model compresses 1.3 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression, and its IIP3 should be read with the 0.45 dB above.
 
 ## Known limits
 
 | Limit | Reason |
 |---|---|
 | `lna_bias` is not drawn | its figures are on its schematic inside the extracted top cell |
+| the trim refuses a part whose tank lies between two codes | at 0.02 dB the fit's range leaves about 54 MHz of the band against a 70 MHz step, and both ss corners are refused with their peaks in band |
+| the trim needs readings that agree within 0.02 dB | with 0.2 dB between readings it can pass parts whose peak is out of band |
+| M1's current moves with the supply | 12.3 to 18.1 %/V over the corners (`mirror` bench), after the trim at 1.8 V |
 | extraction is capacitance only | coils stay lumped outside the macro |
 | the model holds one bias code | it is taken at the trimmed bias code of each corner |
