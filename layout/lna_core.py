@@ -148,21 +148,23 @@ def device_row(layout, device):
                              "even": [pads[k] for k in sorted(pads) if k % 2 == 0]})
 
 
-def tap_bar(cell, shape, inner=None, metal=False):
-    """p+ tap strip under li, contacted within inner, with met1 over it when asked"""
+def tap_bar(cell, shape, inner=None, strap=None):
+    """p+ tap strip under li, contacted within inner, with a met1 strap over it when given"""
     rect(cell, "tap", shape)
     rect(cell, "psdm", grow(shape, 125))
     area = inner or shape
-    if shape.width() >= shape.height():
+    across = shape.width() >= shape.height()
+    if across:
         cut_area = box(area.left + 120, shape.bottom + 120, area.right - 120, shape.top - 120)
     else:
         cut_area = box(shape.left + 120, area.bottom + 120, shape.right - 120, area.top - 120)
     parts.cuts(cell, "licon", cut_area, 170, 170)
     li = rect(cell, "li", shape)
-    if not metal:
+    if strap is None:
         return li
-    mcons = parts.cuts(cell, "mcon", li, 170, 190)
-    return rect(cell, "met1", box(mcons.left - 60, mcons.bottom - 60, mcons.right + 60, mcons.top + 60))
+    ends = (60, 30) if across else (30, 60)
+    parts.cuts(cell, "mcon", cut_area & grow(strap, -ends[0], -ends[1]), 170, 190)
+    return rect(cell, "met1", strap)
 
 
 def device_block(layout):
@@ -186,7 +188,7 @@ def device_block(layout):
         "c": box(BUS_LEFT, bottoms[3][2] + width + BUS_MARGIN, BUS_LEFT, bottoms[4][2] - BUS_MARGIN),
         "d": box(BUS_LEFT, top_row + BUS_MARGIN, BUS_LEFT, top_row + BUS_MARGIN + BUS_HEIGHT),
     }
-    gate_x = (-3000, -200)
+    gate_x = (-3000, -1100)
     drain_x = (23800, 24600)
     cascode_x = (24900, 26100)
     source_x = (26600, 29600)
@@ -229,8 +231,14 @@ def device_block(layout):
     rect(cell, "met4", box(drain_x[0], gap_bars[0].bottom, drain_x[1], gap_bars[-1].top))
 
     # gate straps reach the gate trunk on the left, cascode straps the cascode trunk on the right
+    # The gate straps cross the ring's left bar on met2, because the bar's own met1 runs up the
+    # whole side. Their met2 stops short of the first drain pad that passes the strap at x 895.
+    ring_left, ring_right = -900, 26610
     for strap in gate_straps:
-        rect(cell, "met1", box(gate_x[0], strap.bottom, strap.left, strap.top))
+        hop = box(ring_left + 500, strap.bottom, 600, strap.top)
+        rect(cell, "met1", box(hop.left, strap.bottom, strap.left, strap.top))
+        via_stack(cell, hop, "met1", "met2")
+        rect(cell, "met2", box(gate_x[0], strap.bottom, hop.right, strap.top))
     for strap in cascode_straps:
         rect(cell, "met1", box(strap.right, strap.bottom, cascode_x[1], strap.top))
     gate_low = min(s.bottom for s in gate_straps)
@@ -254,17 +262,22 @@ def device_block(layout):
     source = via_stack(cell, box(source_x[0], buses["a"].bottom, source_x[1], buses["c"].top), "met3", "met4")
     tank = via_stack(cell, box(tank_x[0], buses["b"].bottom, tank_x[1], buses["d"].top), "met3", "met4")
 
-    # tap ring with bars through the two bus gaps, met1 on the bottom side for vss
-    ring_left, ring_right = -900, 25500
-    ring_top = top_row + BUS_MARGIN + BUS_HEIGHT + 300
+    # tap ring with bars through the two bus gaps, strapped in met1 all round and down to vss
+    # The right bar lies beyond the cascode trunk, and the middle bars' met1 stops short of the
+    # trunk, so they reach vss through the left bar. The top bar clears bus d's met2.
+    ring_top = top_row + BUS_MARGIN + BUS_HEIGHT + 700
     inner = box(ring_left + 510, 0, ring_right - 510, 0)
-    bottom_bar = tap_bar(cell, box(ring_left, -700, ring_right, -290), inner, metal=True)
-    tap_bar(cell, box(ring_left, ring_top - 410, ring_right, ring_top), inner)
-    tap_bar(cell, box(ring_left, -700, ring_left + 410, ring_top))
-    tap_bar(cell, box(ring_right - 410, -700, ring_right, ring_top))
+    strap_left, strap_right = ring_left + 60, ring_right - 60
+    bottom_bar = tap_bar(cell, box(ring_left, -700, ring_right, -290), inner,
+                         box(strap_left, -640, strap_right, -350))
+    tap_bar(cell, box(ring_left, ring_top - 410, ring_right, ring_top), inner,
+            box(strap_left, ring_top - 350, strap_right, ring_top - 60))
+    tap_bar(cell, box(ring_left, -700, ring_left + 410, ring_top), strap=box(strap_left, -640, ring_left + 350, ring_top - 60))
+    tap_bar(cell, box(ring_right - 410, -700, ring_right, ring_top), strap=box(ring_right - 350, -640, strap_right, ring_top - 60))
     for upper, lower in ((bottoms[2][2], bottoms[1][2] + width), (bottoms[4][2], bottoms[3][2] + width)):
         middle = (upper + lower) // 2
-        tap_bar(cell, box(ring_left, middle - 205, ring_right, middle + 205), inner)
+        tap_bar(cell, box(ring_left, middle - 205, ring_right, middle + 205), inner,
+                box(strap_left, middle - 145, cascode_x[0] - 140, middle + 145))
     rect(cell, "met1", box(2000, -2000, 20000, bottom_bar.top))
     via_stack(cell, box(2000, -1500, 20000, -800), "met1", "met3")
     vss = rect(cell, "met3", box(2000, -2000, 20000, -800))
