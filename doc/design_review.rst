@@ -245,10 +245,12 @@ limit moved.
      - ``mirror_error`` at every corner with Ls's DC resistance at 0.05 and
        1 ohm (1.65 % at most), M1's supply sensitivity printed by the
        ``mirror`` bench (12.3 to 18.1 %/V), and ``runs/crossings.txt``.
-   * - The guard ring around M1 and M2 is strapped in metal on one bar.
+   * - The guard ring around M1 and M2 was strapped in metal on one bar.
      - mu, noise
-     - Still open, for the drawn-macro work.
-     - ``lna_top_guard_ring`` in ``signoff/pending``.
+     - Every bar is strapped in met1 and tied to the vss strap. The gate
+       straps cross the left bar on met2, and the right bar is placed beyond
+       the cascode trunk. The farthest bar is some 17 ohm from vss.
+     - DRC and LVS in ``signoff/lna_core.toml`` and ``signoff/lna_top.toml``.
    * - The RF pins sit 71 to 98 um inside the cell and their routes are in no
        bench.
      - nf, s11
