@@ -4,6 +4,7 @@ WORKERS ?= 8
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
+ABSTRACTS := build/lef/lna_top.lef
 
 .PHONY: all test signoff check optimize crossings trim-samples two-tone plots results layout clean
 
@@ -22,11 +23,16 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # klayout.db scripts, one a block, each importing the cells it places
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(ABSTRACTS)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py)
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# the hard macro's abstract, read back from its GDS
+build/lef/%.lef: build/gds/%.gds spice/%.spice lna/lef.py | $(VENV)/done
+	mkdir -p build/lef
+	$(PYTHON) -m lna.lef $< spice/$*.spice $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

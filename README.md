@@ -60,7 +60,7 @@ Open items, with their reasons, are listed in `signoff/pending`.
 
 ## Setting up and running
 
-The project needs ngspice 45, OpenVAF (`openvaf`, which compiles `model/lna.va` into `build/osdi/lna.osdi`), Magic, Netgen and KLayout with its Python module, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off tool. The Python packages are pinned in `requirements.txt` and are installed into `.venv` by the first `make` call. The layouts are drawn by `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which must import `klayout.db`.
+The project needs ngspice 45, OpenVAF (`openvaf`, which compiles `model/lna.va` into `build/osdi/lna.osdi`), Magic, Netgen and KLayout with its Python module, the SKY130 kit under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off tool. The Python packages are pinned in `requirements.txt` and are installed into `.venv` by the first `make` call. The layouts are drawn by `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which must import `klayout.db`. The LEF abstract is read back from the GDS by `lna/lef.py`, which runs in `.venv` with the pinned `klayout` package.
 
 ```
 make signoff    # the main job: the layouts, then signoff run signoff/lna.toml
@@ -78,7 +78,7 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `make trim-samples` | the trim over five fixed-seed mismatch samples at tt | `runs/trim_samples.txt` |
 | `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 20 min | `runs/two_tone.txt` |
 | `make plots` | the datasheet's curves from the last `make signoff` | `doc/*.png` |
-| `make layout` | the GDS of every drawn cell into `build/gds` | |
+| `make layout` | the GDS of every drawn cell into `build/gds`, and the LEF abstract of `lna_top` into `build/lef` | |
 
 ## Ports
 
