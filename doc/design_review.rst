@@ -250,12 +250,15 @@ limit moved.
      - Every bar is strapped in met1 and tied to the vss strap. The gate
        straps cross the left bar on met2, and the right bar is placed beyond
        the cascode trunk. The farthest bar is some 17 ohm from vss.
-     - DRC and LVS in ``signoff/lna_core.toml`` and ``signoff/lna_top.toml``.
+     - DRC and LVS in ``signoff/lna_core.toml`` and ``signoff/lna_top.toml``,
+       and every row of ``signoff/lna.toml`` on the new extraction.
    * - The RF pins sit 71 to 98 um inside the cell and their routes are in no
        bench.
      - nf, s11
-     - Still open, for the drawn-macro work.
-     - ``lna_top_pins_at_edge`` in ``signoff/pending``.
+     - A LEF abstract of ``lna_top`` is written from its GDS by
+       ``lna/lef.py``. The pins are not yet on the edge (still open).
+     - the lef check of ``signoff/lna_top.toml``, and
+       ``lna_top_pins_at_edge`` in ``signoff/pending``.
    * - The multi-finger sentence said that one nf=150 device carries more
        current at the slow and fast corners; it carries less at ff_cold.
      - documents

@@ -288,7 +288,7 @@ Trim refusing the ss parts
 
 At 0.02 dB the range of a fit is about 26 MHz wide, so about 54 MHz of the
 band is left against a step of about 70 MHz at 27 C. In the sign-off run both
-ss corners trim to cap 1, fitted at 2.4692 GHz with a range to 2.4844 GHz, and
-are refused, while the ``trim`` bench reads their peaks in band at 2.4713 and
-2.4663 GHz. Smaller steps or a further reading at the band edge would be
+ss corners trim to cap 1, fitted at 2.4682 GHz with a range to 2.4832 GHz, and
+are refused, while the ``trim`` bench reads their peaks in band at 2.4703 and
+2.4654 GHz. Smaller steps or a further reading at the band edge would be
 needed. The item stands in ``signoff/pending``.

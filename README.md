@@ -24,37 +24,37 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 The table is written by `doc/results.py` (`make results`) from `spec/values.csv` of the last `signoff run signoff/lna.toml` (`make signoff`), which ended `SIGNOFF PASS`. Each cell is the worst figure at that corner over its samples and bench parameters. The transistor rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic beside it and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels every figure 'on the schematic'. The IIP3 and model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the same extraction. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
 
-<!-- results: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
+<!-- results: written by doc/results.py from signoff run signoff/lna.toml at fd24a3c; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.15 | 19.37 | 19.78 | 18.94 |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.18 | 19.40 | 19.81 | 18.97 |
 | noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.579 | 3.053 | 2.028 | 2.058 |
 | noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.579 |  |  |  |
-| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.58 | -11.33 | -11.62 | -11.29 |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.55 | -11.29 | -11.58 | -11.26 |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
 | least mu_source from 0.1 to 10 GHz | 1.05 min | 1.070 | 1.063 | 1.065 | 1.077 |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.439 | 2.471 | 2.466 | 2.456 |
-| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.23 | 61.06 | 59.00 | 42.84 |
-| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.77 |  |  |  |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.438 | 2.470 | 2.465 | 2.455 |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.18 | 60.95 | 58.93 | 42.84 |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.74 |  |  |  |
 | supply power with bias, DAC and reference current | 16 mW max | 9.907 |  |  |  |
-| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.828 | 2.011 | 2.178 | 1.164 |
-| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.828 | 2.011 | 2.178 | 1.164 |
-| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.418 | 0.419 | 0.344 | 0.531 |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.08 |  |  |  |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.07 | 19.34 | 19.74 | 18.88 |
-| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.173 | 3.784 | 3.497 | 3.644 |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.795 | 2.033 | 2.176 | 1.160 |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.795 | 2.033 | 2.176 | 1.160 |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.421 | 0.421 | 0.347 | 0.534 |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.11 |  |  |  |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.09 | 19.37 | 19.77 | 18.91 |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.137 | 3.741 | 3.458 | 3.668 |
 | largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.910 | 5.040 | 5.070 | 4.760 |
 | M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.112 | 1.294 | 1.427 | 1.647 |
 | least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.878 |  |  |  |
 | spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  |
 | drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0017 | 0.0202 | 0.0303 | 0.0004 |
-| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.300 | 11.61 |  |  |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.310 | 11.62 |  |  |
 | largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 |
 | largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
-| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.718 | 1.665 | 1.723 | 1.768 |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.719 | 1.665 | 1.724 | 1.768 |
 <!-- end of results -->
 
-The trim chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, and bias code 8 at every corner. At the two ss corners the tester's procedure refuses the part, although the peak lies in the band (see Trim). The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`).
+The trim chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, and bias code 8 at every corner. At the two ss corners the tester's procedure refuses the part, although the peak lies in the band (see Trim). The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`, at 939c26b, before the guard ring was strapped), where every row is met.
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -124,11 +124,11 @@ M1 and M2 in `lna_core`, and MB, its replica and the cascode diode in `lna_bias`
 
 The code pulls hold an open pin at its default level to well under a millivolt (`pins` bench, `pin_default` row). A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail at every corner (`pin_override` row), drawing 14.5 uA at ff_cold. With every pin driven against its pull the pulls draw 201 uW at ff_cold and 1.98 V, which the power budget carries on top of the 9.9 mW at tt.
 
-The bank spans +-6.2 to +-7.0 % about its centre code at tt, against the specification's span of about +-11 %. Its steps are 43 to 61 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 6.2 % above 2.44 GHz at tt, 3.8 % at ss_hot and 3.5 % at ss_cold, where the tank sits low, and code 7 reaches 3.6 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 2.0 % to spare.
+The bank spans +-6.1 to +-7.0 % about its centre code at tt, against the specification's span of about +-11 %. Its steps are 43 to 61 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 6.1 % above 2.44 GHz at tt, 3.7 % at ss_hot and 3.5 % at ss_cold, where the tank sits low, and code 7 reaches 3.7 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 2.0 % to spare.
 
 ## Layout
 
-The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic.
+The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. A p+ tap ring with two middle bars surrounds M1 and M2, and every bar carries met1 with contacts along its length, tied to the vss strap. M1's gate straps cross the ring's left bar on met2, and the right bar lies beyond the cascode trunk. A met1 network estimate puts the farthest point of the ring about 17 ohm from the strap. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic. `lna/lef.py` writes a LEF abstract of `lna_top` from its GDS at `make layout` (`build/lef/lna_top.lef`), with each pin on the labelled metal of its net and all other metal as obstruction, and the lef check of `signoff/lna_top.toml` judges it. The pins still lie where the blocks have them, so `source`, `tank`, `gate` and `out` sit inside the cell (`signoff/pending`).
 
 ## Sizing
 
@@ -140,7 +140,7 @@ The top cell is 275 by 343 um (94,135 um2 in `signoff run signoff/lna_top.toml`)
 
 1. At cap 3 and bias 8, gain is read at 2.315, 2.44 and 2.565 GHz and a parabola is fitted to 1/|G|^2 against f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when each reading is off by up to 0.02 dB about an error common to the three, widened by 4.5 MHz under and 8 MHz over for the fit's own offset from the true peak.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 2.24 to 3.11 dB over the room reading, so the floor keeps 13 dB.
+3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 2.24 to 3.12 dB over the room reading, so the floor keeps 13 dB.
 4. The part fails, with its reason, when no cap code puts the whole range within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
 The `trim` bench prints the number of readings (`trim_points`), the fitted peak and its range, and the verdict (`trim_pass`). In the sign-off run the trim took 3 readings at tt, 6 at ff_cold and 9 at each ss corner.
@@ -158,11 +158,11 @@ The `trim` bench prints the number of readings (`trim_points`), the fitted peak 
 
 The gain curve is flat (tank loaded Q about 3, input Q about 2), so a relative error of 0.2 dB between the readings moves the fitted peak by some 24 MHz at a band edge. A verdict that holds at 0.2 dB leaves a window of about 20 MHz for the peak, narrower than a step, and refused a third of the good parts. The procedure is therefore built for 0.02 dB, and with readings that agree to 0.2 dB it still passes parts out of band. Those cases stay in the tests as listed misses, and the item stands in `signoff/pending`.
 
-At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. The two ss corners are such parts. In the sign-off run both trim to cap 1 at 2.4692 GHz, whose range runs to 2.4844 GHz, and the tester refuses them, while the `trim` bench reads their peaks at 2.4713 and 2.4663 GHz at the corner's temperature and supply. This yield loss also stands in `signoff/pending`.
+At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. The two ss corners are such parts. In the sign-off run both trim to cap 1 at 2.4682 GHz, whose range runs to 2.4832 GHz, and the tester refuses them, while the `trim` bench reads their peaks at 2.4703 and 2.4654 GHz at the corner's temperature and supply. This yield loss also stands in `signoff/pending`.
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, on this design). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, at 939c26b, before the guard ring was strapped). The datasheet gives the parameters and how to load them.
 
 ## Benches
 

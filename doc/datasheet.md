@@ -18,7 +18,7 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 ![lna_top layout](lna_top.png)
 
-The drawn top cell `lna_top` is 275 by 343 um and holds the core, the DAC and the bank. The bias mirror `lna_bias` is used as its schematic.
+The drawn top cell `lna_top` is 275 by 342 um and holds the core, the DAC and the bank. The bias mirror `lna_bias` is used as its schematic. A LEF abstract of `lna_top` is written into `build/lef/lna_top.lef` by `make layout`.
 
 ## Pins
 
@@ -65,34 +65,34 @@ The tank current returns to the board through the `vss` bond wire, so at 2.44 GH
 
 The table is written by `doc/results.py` (`make results`) from the last `make signoff` (`signoff run signoff/lna.toml`), and each cell is the worst figure at its corner. The transistor rows run on the extraction of `lna_top` (Magic, capacitance only) with `lna_bias` on its schematic and M1's calculated gate resistance of 2.8 ohm, which signoff labels "on the schematic" because `lna_bias` is not drawn. The IIP3 rows come from the Verilog-A model, whose parameters the `model` bench takes from the same extraction at each corner. Every row is after the trim, at the codes that the trim chose: cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, with bias 8 at every corner. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). Mismatch rows run 30 fixed-seed samples at tt.
 
-<!-- performance: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
+<!-- performance: written by doc/results.py from signoff run signoff/lna.toml at fd24a3c; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.15 | 19.37 | 19.78 | 18.94 | extracted lna_top, lna_bias on its schematic, `trim` |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.18 | 19.40 | 19.81 | 18.97 | extracted lna_top, lna_bias on its schematic, `trim` |
 | noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.579 | 3.053 | 2.028 | 2.058 | extracted lna_top, lna_bias on its schematic, `trim` |
 | noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.579 |  |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
-| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.58 | -11.33 | -11.62 | -11.29 | extracted lna_top, lna_bias on its schematic, `trim` |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.55 | -11.29 | -11.58 | -11.26 | extracted lna_top, lna_bias on its schematic, `trim` |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | extracted lna_top, lna_bias on its schematic, `trim` |
 | least mu_source from 0.1 to 10 GHz | 1.05 min | 1.070 | 1.063 | 1.065 | 1.077 | extracted lna_top, lna_bias on its schematic, `trim` |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.439 | 2.471 | 2.466 | 2.456 | extracted lna_top, lna_bias on its schematic, `trim` |
-| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.23 | 61.06 | 59.00 | 42.84 | extracted lna_top, lna_bias on its schematic, `bank` |
-| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.77 |  |  |  | extracted lna_top, lna_bias on its schematic, `bank` |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.438 | 2.470 | 2.465 | 2.455 | extracted lna_top, lna_bias on its schematic, `trim` |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.18 | 60.95 | 58.93 | 42.84 | extracted lna_top, lna_bias on its schematic, `bank` |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.74 |  |  |  | extracted lna_top, lna_bias on its schematic, `bank` |
 | supply power with bias, DAC and reference current | 16 mW max | 9.907 |  |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
-| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.828 | 2.011 | 2.178 | 1.164 | model, `model` |
-| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.828 | 2.011 | 2.178 | 1.164 | model, `model` |
-| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.418 | 0.419 | 0.344 | 0.531 | model, `model` |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.08 |  |  |  | extracted lna_top, lna_bias on its schematic, `function` |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.07 | 19.34 | 19.74 | 18.88 | extracted lna_top, lna_bias on its schematic, `trim` |
-| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.173 | 3.784 | 3.497 | 3.644 | extracted lna_top, lna_bias on its schematic, `bank` |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.795 | 2.033 | 2.176 | 1.160 | model, `model` |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.795 | 2.033 | 2.176 | 1.160 | model, `model` |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.421 | 0.421 | 0.347 | 0.534 | model, `model` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.11 |  |  |  | extracted lna_top, lna_bias on its schematic, `function` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.09 | 19.37 | 19.77 | 18.91 | extracted lna_top, lna_bias on its schematic, `trim` |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.137 | 3.741 | 3.458 | 3.668 | extracted lna_top, lna_bias on its schematic, `bank` |
 | largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.910 | 5.040 | 5.070 | 4.760 | model, `model` |
 | M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.112 | 1.294 | 1.427 | 1.647 | extracted lna_top, lna_bias on its schematic, `mirror` |
 | least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.878 |  |  |  | extracted lna_top, lna_bias on its schematic, `mirror` |
 | spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  | extracted lna_top, lna_bias on its schematic, `mirror` |
 | drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0017 | 0.0202 | 0.0303 | 0.0004 | extracted lna_top, lna_bias on its schematic, `trim` |
-| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.300 | 11.61 |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.310 | 11.62 |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
 | largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 | extracted lna_top, lna_bias on its schematic, `pins` |
 | largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 | extracted lna_top, lna_bias on its schematic, `pins` |
-| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.718 | 1.665 | 1.723 | 1.768 | extracted lna_top, lna_bias on its schematic, `stress` |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.719 | 1.665 | 1.724 | 1.768 | extracted lna_top, lna_bias on its schematic, `stress` |
 <!-- end of performance -->
 
 Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
@@ -127,15 +127,15 @@ The tester reads gain through the receiver's own mixer and baseband at a fixed L
 | gain reading at 2.44 GHz | 12.5 dB or more after the bias step | part fails |
 | fit curvature of 1/\|G\|^2 | positive | fit refused, next code |
 
-A trim takes three readings a fit and up to four fits, and more readings when the bias steps. In the sign-off run (extracted) it took 3 at tt, 6 at ff_cold and 9 at each ss corner, and the corner's gain stood 2.24 to 3.11 dB over the room reading at the same codes, so the floor holds 13 dB.
+A trim takes three readings a fit and up to four fits, and more readings when the bias steps. In the sign-off run (extracted) it took 3 at tt, 6 at ff_cold and 9 at each ss corner, and the corner's gain stood 2.24 to 3.12 dB over the room reading at the same codes, so the floor holds 13 dB.
 
-The range of a fit is about 26 MHz wide, which leaves about 54 MHz of the band against a step of about 70 MHz at 27 C. A part whose tank falls between two codes is refused, although one of its codes peaks in the band. Both ss corners of the sign-off run are such parts: they trim to cap 1, fitted at 2.4692 GHz with a range up to 2.4844 GHz, and are refused, while their peaks lie at 2.4713 GHz (ss_hot) and 2.4663 GHz (ss_cold). Over swept tank models with about 53 MHz steps and readings that agree within 0.02 dB, no part passes with its peak out of band, and 285 of 6195 cases of the extracted shape are refused. With readings that agree only to 0.2 dB the procedure passes 129 of 6195 cases of the design shape and 931 of the extracted shape with the true peak out of band (`python tests/trim_errors.py`, `runs/trim_reading_error.txt`).
+The range of a fit is about 26 MHz wide, which leaves about 54 MHz of the band against a step of about 70 MHz at 27 C. A part whose tank falls between two codes is refused, although one of its codes peaks in the band. Both ss corners of the sign-off run are such parts: they trim to cap 1, fitted at 2.4682 GHz with a range up to 2.4832 GHz, and are refused, while their peaks lie at 2.4703 GHz (ss_hot) and 2.4654 GHz (ss_cold). Over swept tank models with about 53 MHz steps and readings that agree within 0.02 dB, no part passes with its peak out of band, and 285 of 6195 cases of the extracted shape are refused. With readings that agree only to 0.2 dB the procedure passes 129 of 6195 cases of the design shape and 931 of the extracted shape with the true peak out of band (`python tests/trim_errors.py`, `runs/trim_reading_error.txt`).
 
 ## Power at each bias code
 
 Supply power at each DAC code, cap code 3, no RF input, from the operating point of the `mirror` bench in the sign-off run (extracted `lna_top`, Ls at 0.05 ohm DC), reference current included. The code pulls draw nothing at the default codes, and up to 201 uW (ff_cold, 1.98 V) with every pin driven against its pull. The DAC gives Iref (16 + code)/24 into the mirror, and M1 carries 50 times the DAC output.
 
-<!-- power: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
+<!-- power: written by doc/results.py from signoff run signoff/lna.toml at fd24a3c; edit the script, not the table -->
 | Bias code | tt (mW) | ss_hot (mW) | ss_cold (mW) | ff_cold (mW) | M1 at tt (mA) |
 |---|---|---|---|---|---|
 | 0 | 6.72 | 5.92 | 5.77 | 7.58 | 3.33 |
@@ -160,28 +160,28 @@ Supply power at each DAC code, cap code 3, no RF input, from the operating point
 
 Gain peak at each cap code with bias code 8, from the `bank` bench of the sign-off run (extracted). Codes are binary, cap0 the least significant bit. The bank spans about +-6.5 % against the specification's about +-11 %, because its steps are held at 43 to 61 MHz so that a trimmed peak stays in the band over temperature and supply. The last row is the reach that the end codes leave beyond 2.44 GHz, which covers +-3 % on Ld (1.5 % on the tank) at every corner.
 
-<!-- bank: written by doc/results.py from signoff run signoff/lna.toml at 939c26b; edit the script, not the table -->
+<!-- bank: written by doc/results.py from signoff run signoff/lna.toml at fd24a3c; edit the script, not the table -->
 | Cap code | tt (GHz) | ss_hot (GHz) | ss_cold (GHz) | ff_cold (GHz) |
 |---|---|---|---|---|
-| 0 | 2.591 | 2.532 | 2.525 | 2.614 |
-| 1 | 2.539 | 2.471 | 2.466 | 2.577 |
-| 2 | 2.486 | 2.411 | 2.408 | 2.536 |
-| 3 | 2.439 | 2.360 | 2.357 | 2.499 |
-| 4 | 2.389 | 2.306 | 2.304 | 2.456 |
-| 5 | 2.348 | 2.261 | 2.259 | 2.421 |
-| 6 | 2.307 | 2.218 | 2.216 | 2.384 |
-| 7 | 2.270 | 2.179 | 2.177 | 2.351 |
+| 0 | 2.590 | 2.531 | 2.524 | 2.613 |
+| 1 | 2.538 | 2.470 | 2.465 | 2.577 |
+| 2 | 2.485 | 2.410 | 2.407 | 2.535 |
+| 3 | 2.439 | 2.359 | 2.356 | 2.498 |
+| 4 | 2.389 | 2.305 | 2.303 | 2.455 |
+| 5 | 2.347 | 2.260 | 2.259 | 2.420 |
+| 6 | 2.306 | 2.217 | 2.215 | 2.383 |
+| 7 | 2.269 | 2.178 | 2.176 | 2.350 |
 | code nearest 2.44 GHz | 3 | 2 | 1 | 4 |
-| reach above it, code 0 (%) | 6.20 | 5.02 | 2.39 | 6.42 |
-| reach below it, code 7 (%) | 6.96 | 9.65 | 11.73 | 4.28 |
-| end codes' reach beyond 2.44 GHz (%) | 6.17 | 3.78 | 3.50 | 3.64 |
+| reach above it, code 0 (%) | 6.20 | 5.02 | 2.39 | 6.43 |
+| reach below it, code 7 (%) | 6.95 | 9.64 | 11.72 | 4.28 |
+| end codes' reach beyond 2.44 GHz (%) | 6.14 | 3.74 | 3.46 | 3.67 |
 <!-- end of bank -->
 
 ## Mismatch and crossings
 
-Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 36.8 MHz or more, every bias code raises M1's current by 2.88 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.043. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, on this design) all chose cap 3 and bias 8 and passed, with peaks from 2.4349 to 2.4405 GHz.
+Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 36.7 MHz or more, every bias code raises M1's current by 2.88 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.043. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, at 939c26b, before the guard ring was strapped) all chose cap 3 and bias 8 and passed, with peaks from 2.4349 to 2.4405 GHz.
 
-The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. The mirror bench runs there at Ls DC resistances of 0.05 and 1 ohm. Every row is met. The mirror error comes closest to its row, 1.66 % against 3 % at ff, 1.98 V and 85 C, and the bank's reach, 2.25 % against 1.5 % with the resistors low and the capacitors high.
+The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`, at 939c26b, before the guard ring was strapped): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, and the passives at both ends against typical and extreme transistors. The mirror bench runs there at Ls DC resistances of 0.05 and 1 ohm. Every row is met. The mirror error comes closest to its row, 1.66 % against 3 % at ff, 1.98 V and 85 C, and the bank's reach, 2.25 % against 1.5 % with the resistors low and the capacitors high.
 
 ## Behavioural model
 
@@ -225,7 +225,7 @@ These are the tt parameters of the sign-off run. The `model` bench writes the ca
 | IIP3, model (dBm) | 1.83 | 2.01 | 1.16 |
 | IM3 slope of the model (dB/dB) | 3.015 | 3.014 | 3.017 |
 
-These come from `make two-tone` (`runs/two_tone.txt`, on this design), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The model's intercept lies 0.26 to 0.45 dB above the transistors', and its small-signal gain 0.42 to 0.53 dB under theirs. The model compresses 1.3 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression, and its IIP3 should be read with the 0.45 dB above.
+These come from `make two-tone` (`runs/two_tone.txt`, at 939c26b, before the guard ring was strapped), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The model's intercept lies 0.26 to 0.45 dB above the transistors', and its small-signal gain 0.42 to 0.53 dB under theirs. The model compresses 1.3 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression, and its IIP3 should be read with the 0.45 dB above.
 
 ## Known limits
 
