@@ -28,6 +28,24 @@ DROP_WIDTH = 7500
 BUS_WIDTH = 8000
 DAC_GAP = 2500
 
+# rf bands on met5 above the core, dbu from its top edge, and their feeds
+SOURCE_BAND = (2000, 17000)
+SHIELD_BAND = (18700, 23700)
+TANK_BAND = (25400, 41400)
+CASCODE_BAND = (48000, 58000)
+SOURCE_COLUMN_GROWTH = 310
+TANK_COLUMN = (3500, 10000)
+CASCODE_WIDTH = 3200
+CASCODE_LANDING = 6000
+SHIELD_TAP = (60000, 80000)
+OUT_WIDTH = 8000
+PIN_DEPTH = 2000
+
+# bank code lines down to the bottom edge, beside the core
+CODE_X = 207750
+CODE_PITCH = 1000
+CODE_WIDTH = 500
+
 
 def labelled(cell, trans, widest=False):
     """port name to (metal, shape, label point) of a placed cell, the shape being its own metal under the label"""
@@ -129,18 +147,87 @@ def draw(layout):
         trunk = dac_ports[name][1]
         dac_pins[name] = rect(top, "met2", db.Box(trunk.left, core_box.bottom, trunk.right, dac_y + 1000))
 
+    # bank codes: east along the bank's own lines, then down beside the core under the vss strap
+    for index, name in enumerate(("cap2", "cap1", "cap0")):
+        line = bank_ports[name][1]
+        x = CODE_X + index * CODE_PITCH
+        rect(top, "met2", db.Box(line.right - 500, line.bottom, x + CODE_WIDTH, line.top))
+        dac_pins[name] = rect(top, "met2", db.Box(x, core_box.bottom, x + CODE_WIDTH, line.top))
+
+    # supplies reach the bottom edge
+    vdd_strap = rect(top, "met5", db.Box(vdd_strap.left, core_box.bottom, vdd_strap.right, vdd_strap.top))
+    vss_strap = rect(top, "met5", db.Box(vss_strap.left, core_box.bottom, vss_strap.right, vss_strap.top))
+
+    # rf pins on the left edge: met5 bands over the free corner above the core
+    edge, base = core_box.left, core_box.top
+    source_pin = core_ports["source"][1]
+    source_column = grow(db.Box(source_pin.left, source_pin.bottom + 1000, source_pin.right, source_pin.top), SOURCE_COLUMN_GROWTH, 0)
+    parts.cuts(top, "via4", grow(source_column, -SOURCE_COLUMN_GROWTH - 190, -310), 800, 800)
+    source_band = rect(top, "met5", db.Box(edge, base + SOURCE_BAND[0], source_column.right, base + SOURCE_BAND[1]))
+    rect(top, "met5", db.Box(source_column.left, source_column.bottom, source_column.right, source_band.top))
+
+    # tank: the plate beside the bank rises on met5 to its band
+    tank_plate = db.Box(tank_pin.left, core_box.top - 400, bank_x + TANK_PLATE_WIDTH, sheet.top)
+    tank_column = db.Box(tank_pin.left + TANK_COLUMN[0], base + SOURCE_BAND[0], tank_pin.left + TANK_COLUMN[1], base + TANK_BAND[1])
+    # Magic reads a via4 over the bank's capm as a MIM contact, so the cuts stop below the unit row.
+    tank_landing = tank_column & db.Box(tank_plate.left, tank_plate.bottom, tank_plate.right, sheet.bottom - 600)
+    parts.cuts(top, "via4", grow(tank_landing, -310), 800, 800)
+    rect(top, "met5", tank_column)
+    tank_band = rect(top, "met5", db.Box(edge, base + TANK_BAND[0], tank_column.right, base + TANK_BAND[1]))
+
+    # vss shield between the source and tank bands, tapped off the bank's vss rail
+    shield = rect(top, "met5", db.Box(edge, base + SHIELD_BAND[0], source_column.right + 600, base + SHIELD_BAND[1]))
+    rail_tap = db.Box(SHIELD_TAP[0], vss_rail.bottom, vss_rail.left + 500, shield.top)
+    rect(top, "met2", rail_tap)
+    via_stack(top, db.Box(SHIELD_TAP[0], vss_rail.bottom, SHIELD_TAP[1], shield.top), "met2", "met5")
+
+    # cascode: up from its trunk on met4 under the bands, then out on met5
+    # The riser widens only above the core, where it clears the source pin's met4 by 0.4 um.
+    cascode_pin = core_ports["cascode"][1]
+    rect(top, "met4", db.Box(cascode_pin.left, cascode_pin.top - 1000, cascode_pin.right, core_box.top + 400))
+    riser = rect(top, "met4", db.Box(cascode_pin.right - CASCODE_WIDTH, core_box.top + 400, cascode_pin.right, base + CASCODE_BAND[1]))
+    landing = rect(top, "met4", db.Box(riser.right - CASCODE_LANDING, base + CASCODE_BAND[0], riser.right, base + CASCODE_BAND[1]))
+    cascode_band = rect(top, "met5", db.Box(edge, landing.bottom, landing.right, landing.top))
+    parts.cuts(top, "via4", grow(landing, -310), 800, 800)
+
+    # gate: its plate stops 0.14 um short of the input plate's edge
+    gate_plate = core_plates["gate"][1]
+    gate_tab = rect(top, "met4", db.Box(edge, gate_plate.bottom, gate_plate.left + 2000, gate_plate.bottom + 10000))
+
+    # out: met4 from the core's right edge over to the cell's right edge, under the vss strap
+    out_bar = core_ports["out"][1]
+    right = dac.bbox().transformed(dac_trans).right
+    middle = out_bar.center().y
+    via_stack(top, db.Box(out_bar.right - 6000, out_bar.bottom, out_bar.right, out_bar.top), "met2", "met4")
+    out_route = rect(top, "met4", db.Box(out_bar.right - 6000, middle - OUT_WIDTH // 2, right, middle + OUT_WIDTH // 2))
+
     # port labels, in the schematic's order
-    shapes = {name: pin_shape(core_ports[name]) for name in ("rfin", "gate", "source", "tank", "out", "cascode")}
+    def at_left(band):
+        return db.Box(edge, band.bottom, edge + PIN_DEPTH, band.top)
+
+    shapes = {
+        "rfin": pin_shape(core_ports["rfin"]),
+        "gate": ("met4", gate_tab),
+        "source": ("met5", at_left(source_band)),
+        "tank": ("met5", at_left(tank_band)),
+        "out": ("met4", db.Box(right - PIN_DEPTH, out_route.bottom, right, out_route.top)),
+        "cascode": ("met5", at_left(cascode_band)),
+    }
     for name, shape in dac_pins.items():
         shapes[name] = ("met2", db.Box(shape.left, shape.bottom, shape.right, shape.bottom + 1000))
-    for name in ("cap2", "cap1", "cap0"):
-        shapes[name] = pin_shape(bank_ports[name])
     shapes["vdd"] = ("met5", db.Box(vdd_strap.left, vdd_strap.bottom, vdd_strap.right, vdd_strap.bottom + 10000))
     shapes["vss"] = ("met5", db.Box(vss_strap.left, vss_strap.bottom, vss_strap.right, vss_strap.bottom + 10000))
     for name in PORTS:
         metal, shape = shapes[name]
         rect(top, metal, shape)
         parts.pin(top, metal, name, shape)
+
+    # vss also on the left edge, between the rf pins
+    rect(top, "met5", at_left(shield))
+    parts.pin(top, "met5", "vss", at_left(shield))
+    vss_edge = db.Box(edge, vss_plate.bottom + 10000, edge + PIN_DEPTH, vss_plate.bottom + 30000)
+    rect(top, "met3", vss_edge)
+    parts.pin(top, "met3", "vss", vss_edge)
     return top
 
 
