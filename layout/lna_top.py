@@ -31,7 +31,6 @@ DAC_GAP = 2500
 # rf bands on met5 above the core, dbu from its top edge, and their feeds
 SOURCE_BAND = (2000, 17000)
 SHIELD_BAND = (18700, 23700)
-TANK_BAND = (25400, 41400)
 CASCODE_BAND = (48000, 58000)
 SOURCE_COLUMN_GROWTH = 310
 TANK_COLUMN = (3500, 10000)
@@ -166,16 +165,18 @@ def draw(layout):
     source_band = rect(top, "met5", db.Box(edge, base + SOURCE_BAND[0], source_column.right, base + SOURCE_BAND[1]))
     rect(top, "met5", db.Box(source_column.left, source_column.bottom, source_column.right, source_band.top))
 
-    # tank: the plate beside the bank rises on met5 to its band
+    # tank: the plate beside the bank rises on met5 straight to the top edge
+    # A band out to the left edge, as the other rf pins have, cost the tank 2.5 % of its frequency
+    # in inductance and capacitance and the ss_hot corner its bank reach, so the tank leaves at the top.
+    cell_top = bank_box.transformed(bank_trans).top
     tank_plate = db.Box(tank_pin.left, core_box.top - 400, bank_x + TANK_PLATE_WIDTH, sheet.top)
-    tank_column = db.Box(tank_pin.left + TANK_COLUMN[0], base + SOURCE_BAND[0], tank_pin.left + TANK_COLUMN[1], base + TANK_BAND[1])
+    tank_column = db.Box(tank_pin.left + TANK_COLUMN[0], base + SOURCE_BAND[0], tank_pin.left + TANK_COLUMN[1], cell_top)
     # Magic reads a via4 over the bank's capm as a MIM contact, so the cuts stop below the unit row.
     tank_landing = tank_column & db.Box(tank_plate.left, tank_plate.bottom, tank_plate.right, sheet.bottom - 600)
     parts.cuts(top, "via4", grow(tank_landing, -310), 800, 800)
     rect(top, "met5", tank_column)
-    tank_band = rect(top, "met5", db.Box(edge, base + TANK_BAND[0], tank_column.right, base + TANK_BAND[1]))
 
-    # vss shield between the source and tank bands, tapped off the bank's vss rail
+    # vss shield between the source and cascode bands, tapped off the bank's vss rail
     shield = rect(top, "met5", db.Box(edge, base + SHIELD_BAND[0], source_column.right + 600, base + SHIELD_BAND[1]))
     rail_tap = db.Box(SHIELD_TAP[0], vss_rail.bottom, vss_rail.left + 500, shield.top)
     rect(top, "met2", rail_tap)
@@ -209,7 +210,7 @@ def draw(layout):
         "rfin": pin_shape(core_ports["rfin"]),
         "gate": ("met4", gate_tab),
         "source": ("met5", at_left(source_band)),
-        "tank": ("met5", at_left(tank_band)),
+        "tank": ("met5", db.Box(tank_column.left, cell_top - PIN_DEPTH, tank_column.right, cell_top)),
         "out": ("met4", db.Box(right - PIN_DEPTH, out_route.bottom, right, out_route.top)),
         "cascode": ("met5", at_left(cascode_band)),
     }

@@ -14,8 +14,8 @@ rgate rfin gate_in 2.8
 * rfin and gate are pinned on their own plates at the edge and have no route.
 lsource source_top source_route 63p $ met5, 22 um by 3.6 um up the trunk, then 86 um by 15 um
 rsource source_route source 0.34
-ltank tank_top tank_route 69p $ met5, 26 um by 6.5 um up the plate, then 95 um by 16 um
-rtank tank_route tank 0.29
+ltank tank_top tank_route 41p $ met5, 62 um by 6.5 um up beside the bank
+rtank tank_route tank 0.28
 lout out_top out_route 48p $ met4, 72 um by 8 um
 rout out_route out 0.42
 lcascode cascode_top cascode_route 93p $ met4, 52 um by 3.2 um, then met5, 83 um by 10 um
