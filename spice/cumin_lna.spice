@@ -1,6 +1,6 @@
 .subckt cumin_lna rfin source tank out iref bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss
-xtop gate_in gate source_top tank_top out_top cascode_top iref idac bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss lna_top
-xbias idac gate cascode source vdd vss lna_bias
+xtop gate_in gate source_top tank_top out_top cascode iref idac bias3 bias2 bias1 bias0 cap2 cap1 cap0 vdd vss lna_top
+xbias idac gate cascode source_top vdd vss lna_bias
 
 * gate and input wiring resistance, kept beside the extraction because it is capacitance only
 * Drawn core: 150 fingers of 2.64 by 0.15 um contacted at their top end, 848 ohm of poly each over
@@ -11,15 +11,15 @@ rgate rfin gate_in 2.8
 * routes in lna_top from the core's nodes to the pins at the cell's edge, absent from the
 * capacitance-only extraction. Each l sums its bars' partial inductance, 0.2 l (ln(2 l/(w + t))
 * + 0.5 + (w + t)/(3 l)) nH with l in mm, and each r their squares at met4 47 and met5 29 mohm.
-* rfin and gate are pinned on their own plates at the edge and have no route.
+* rfin and gate are pinned on their own plates at the edge and have no route. lna_bias joins
+* the core's own source and cascode nodes, as it will when drawn inside lna_top, so mb's source
+* sits beside m1's and the cascode route carries no bias.
 lsource source_top source_route 63p $ met5, 22 um by 3.6 um up the trunk, then 86 um by 15 um
 rsource source_route source 0.34
 ltank tank_top tank_route 41p $ met5, 62 um by 6.5 um up beside the bank
 rtank tank_route tank 0.28
 lout out_top out_route 48p $ met4, 72 um by 8 um
 rout out_route out 0.42
-lcascode cascode_top cascode_route 93p $ met4, 52 um by 3.2 um, then met5, 83 um by 10 um
-rcascode cascode_route cascode 1.0
 
 * wire loads, lna_bias, which is not drawn
 cw_idac idac vss 10f
