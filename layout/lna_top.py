@@ -147,7 +147,9 @@ def draw(layout):
         dac_pins[name] = rect(top, "met2", db.Box(trunk.left, core_box.bottom, trunk.right, dac_y + 1000))
 
     # bank codes: east along the bank's own lines, then down beside the core under the vss strap
-    for index, name in enumerate(("cap2", "cap1", "cap0")):
+    # The lowest line takes the column nearest the bank, so that no column crosses a line.
+    codes = sorted(("cap2", "cap1", "cap0"), key=lambda name: bank_ports[name][1].bottom)
+    for index, name in enumerate(codes):
         line = bank_ports[name][1]
         x = CODE_X + index * CODE_PITCH
         rect(top, "met2", db.Box(line.right - 500, line.bottom, x + CODE_WIDTH, line.top))
