@@ -218,8 +218,8 @@ limit moved.
        built for 0.02 dB between readings, because at 0.2 dB it refused a third
        of the good parts. At 0.2 dB it still passes 129 cases of the design
        shape and 931 of the extracted shape out of band (still open), and at
-       0.02 dB it refuses parts between two codes, the two ss corners among
-       them (still open).
+       0.02 dB it refuses parts between two codes, as it refused both ss
+       corners before the pin routes (still open).
      - ``tests/test_trim_errors.py`` and ``python tests/trim_errors.py``, which
        print the three counts (``runs/trim_reading_error.txt``, before and
        after), the 0.2 dB cases as listed misses, ``trim_points`` and
@@ -243,7 +243,7 @@ limit moved.
        the ``source`` pin beside M1's, with its gate following the pin at RF
        through 5 pF.
      - ``mirror_error`` at every corner with Ls's DC resistance at 0.05 and
-       1 ohm (1.65 % at most), M1's supply sensitivity printed by the
+       1 ohm (1.54 % at most), M1's supply sensitivity printed by the
        ``mirror`` bench (12.3 to 18.1 %/V), and ``runs/crossings.txt``.
    * - The guard ring around M1 and M2 was strapped in metal on one bar.
      - mu, noise
@@ -252,13 +252,16 @@ limit moved.
        the cascode trunk. The farthest bar is some 17 ohm from vss.
      - DRC and LVS in ``signoff/lna_core.toml`` and ``signoff/lna_top.toml``,
        and every row of ``signoff/lna.toml`` on the new extraction.
-   * - The RF pins sit 71 to 98 um inside the cell and their routes are in no
-       bench.
+   * - The RF pins sat 71 to 98 um inside the cell and their routes were in
+       no bench.
      - nf, s11
-     - A LEF abstract of ``lna_top`` is written from its GDS by
-       ``lna/lef.py``. The pins are not yet on the edge (still open).
-     - the lef check of ``signoff/lna_top.toml``, and
-       ``lna_top_pins_at_edge`` in ``signoff/pending``.
+     - Every pin is brought to the cell's edge, the RF pins on the left with
+       ``vss`` between them, ``tank`` at the top and ``out`` on the right. The
+       routes are drawn, so extracted, and their estimated inductance and
+       resistance sit in ``spice/cumin_lna.spice``. A LEF abstract is written
+       from the GDS by ``lna/lef.py``.
+     - the lef check of ``signoff/lna_top.toml``, and every row of
+       ``signoff/lna.toml`` with the routes.
    * - The multi-finger sentence said that one nf=150 device carries more
        current at the slow and fast corners; it carries less at ff_cold.
      - documents
@@ -271,7 +274,7 @@ limit moved.
        tank's capacitance at each bank code within 58 fF of the line in the
        code that the model assumes.
      - the ``[[fault]]`` entry ``bank_bit_order_model``, caught at every
-       corner with 211 to 283 fF in the fault run of ``make signoff``.
+       corner with 219 to 295 fF in the fault run of ``make signoff``.
    * - The pending list held items that were done and left out the undrawn
        ``lna_bias``.
      - CI
@@ -284,5 +287,5 @@ limit moved.
      - The steps are kept at 43 to 61 MHz for the trimmed peak's margin, the
        span is stated beside the specification's figure, and the end codes'
        reach beyond 2.44 GHz is judged against a +-3 % Ld.
-     - ``bank_reach`` at every corner (3.5 % at least, 1.5 % needed) and in
+     - ``bank_reach`` at every corner (1.9 % at least, 1.5 % needed) and in
        ``runs/crossings.txt`` (2.25 % at least).

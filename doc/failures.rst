@@ -235,7 +235,7 @@ With Ls's DC resistance at 0.05 ohm the mirror error read 3.7 to 5.9 % at
 ss_cold in the design review's run, over the 3 % limit. The coils now carry a
 stated DC resistance of 0.1 ohm with the rest of their loss in a skin-effect
 branch, and MB's source joins M1's at the ``source`` pin, so both see the same
-drop whatever the coil. In the sign-off run the mirror error reads 0.11 to
+drop whatever the coil. In the sign-off run at fd24a3c the mirror error read 0.11 to
 1.65 % over the corners with Ls's DC resistance at 0.05 and at 1 ohm.
 
 MB rectifying the source pin's swing
@@ -258,8 +258,8 @@ runs of the same transient at ss_cold (extracted ``lna_top``), 150 ohm read
 0.20 %, and 1 ohm read 0.005 % but raised the transient gain from 19.7 to
 22.8 dB, because the decoupling then hangs on the source pin through the 5 pF
 and changes the degeneration. The decoupling went from 20 to 10 pF with the
-resistor at 450 ohm, which reads 0.030 % at ss_cold and keeps mu_source at
-1.063 or more in the sign-off run.
+resistor at 450 ohm, which read 0.030 % at ss_cold and kept mu_source at
+1.063 or more in the sign-off run at 939c26b.
 
 Gain peak under the tank's resonance with the new coil model
 -----------------------------------------------------------
@@ -287,8 +287,22 @@ Trim refusing the ss parts
 --------------------------
 
 At 0.02 dB the range of a fit is about 26 MHz wide, so about 54 MHz of the
-band is left against a step of about 70 MHz at 27 C. In the sign-off run both
-ss corners trim to cap 1, fitted at 2.4682 GHz with a range to 2.4832 GHz, and
-are refused, while the ``trim`` bench reads their peaks in band at 2.4703 and
-2.4654 GHz. Smaller steps or a further reading at the band edge would be
-needed. The item stands in ``signoff/pending``.
+band is left against a step of about 70 MHz at 27 C. In the sign-off run at
+fd24a3c both ss corners trimmed to cap 1, fitted at 2.4682 GHz with a range to
+2.4832 GHz, and were refused, while the ``trim`` bench read their peaks in band
+at 2.4703 and 2.4654 GHz. The pin routes then lowered the tank, and at 759fa40
+both ss corners pass at cap 1 with peaks at 2.4322 and 2.4280 GHz, but a part
+whose tank lies between two codes is still refused. Smaller steps or a further
+reading at the band edge would be needed. The item stands in
+``signoff/pending``.
+
+Bank reach lost to the tank's route
+-----------------------------------
+
+With the pins brought to the cell's edge, the tank first ran as a met5 band
+to the left edge beside the other RF pins. The route's capacitance and
+inductance lowered the tank by some 2.5 %, and in a ``bank`` run at ss_hot
+(``signoff sim``, extracted ``lna_top``) the end code's reach beyond 2.44 GHz
+fell to 1.11 % against the row's 1.5 %. The tank now leaves straight up at the
+top edge beside the bank, which gave 2.18 % in the same run.
+

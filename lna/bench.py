@@ -12,9 +12,9 @@ CENTRE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
 # bias deadband on the room-temperature reading
-# In the sign-off run on the extracted top cell the gain at a corner stood 2.24 to 3.12 dB over the room reading at
-# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.74 dB to spare. The ceiling is the
-# reading at tt (16.6 dB) plus 3.4 dB, over which the bias steps down to save power.
+# In the sign-off run on the extracted top cell the gain at a corner stood 1.90 to 2.93 dB over the room reading at
+# the same codes, so a floor of 12.5 dB keeps 13 dB with 1.40 dB to spare. The ceiling is the
+# reading at tt (16.1 dB) plus 3.9 dB, over which the bias steps down to save power.
 FLOOR_DB = 12.5
 CEILING_DB = 20.0
 

@@ -22,39 +22,39 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 ## Results
 
-The table is written by `doc/results.py` (`make results`) from `spec/values.csv` of the last `signoff run signoff/lna.toml` (`make signoff`), which ended `SIGNOFF PASS`. Each cell is the worst figure at that corner over its samples and bench parameters. The transistor rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic beside it and M1's calculated gate resistance of 2.8 ohm in series at `rfin`. Because `lna_bias` is not drawn, signoff labels every figure 'on the schematic'. The IIP3 and model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the same extraction. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
+The table is written by `doc/results.py` (`make results`) from `spec/values.csv` of the last `signoff run signoff/lna.toml` (`make signoff`), which ended `SIGNOFF PASS`. Each cell is the worst figure at that corner over its samples and bench parameters. The transistor rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic beside it and M1's calculated gate resistance of 2.8 ohm in series at `rfin` and the pin routes' estimated inductance and resistance. Because `lna_bias` is not drawn, signoff labels every figure 'on the schematic'. The IIP3 and model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the same extraction. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
 
-<!-- results: written by doc/results.py from signoff run signoff/lna.toml at fd24a3c; edit the script, not the table -->
+<!-- results: written by doc/results.py from signoff run signoff/lna.toml at 759fa40; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 19.18 | 19.40 | 19.81 | 18.97 |
-| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.579 | 3.053 | 2.028 | 2.058 |
-| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.579 |  |  |  |
-| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.55 | -11.29 | -11.58 | -11.26 |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 18.50 | 18.61 | 19.03 | 18.30 |
+| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.642 | 3.140 | 2.094 | 2.108 |
+| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.642 |  |  |  |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.76 | -11.91 | -12.16 | -11.53 |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
-| least mu_source from 0.1 to 10 GHz | 1.05 min | 1.070 | 1.063 | 1.065 | 1.077 |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.438 | 2.470 | 2.465 | 2.455 |
-| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 53.18 | 60.95 | 58.93 | 42.84 |
-| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.74 |  |  |  |
-| supply power with bias, DAC and reference current | 16 mW max | 9.907 |  |  |  |
-| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 1.795 | 2.033 | 2.176 | 1.160 |
-| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 1.795 | 2.033 | 2.176 | 1.160 |
-| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.421 | 0.421 | 0.347 | 0.534 |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 19.11 |  |  |  |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 19.09 | 19.37 | 19.77 | 18.91 |
-| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 6.137 | 3.741 | 3.458 | 3.668 |
-| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.910 | 5.040 | 5.070 | 4.760 |
-| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.112 | 1.294 | 1.427 | 1.647 |
-| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.878 |  |  |  |
+| least mu_source from 0.1 to 10 GHz | 1.05 min | 1.071 | 1.064 | 1.066 | 1.078 |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.449 | 2.432 | 2.428 | 2.467 |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 52.25 | 59.64 | 57.84 | 42.11 |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.22 |  |  |  |
+| supply power with bias, DAC and reference current | 16 mW max | 9.914 |  |  |  |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 2.470 | 2.587 | 2.789 | 1.930 |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 2.470 | 2.587 | 2.789 | 1.930 |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.260 | 0.169 | 0.0590 | 0.401 |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 18.30 |  |  |  |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 18.48 | 18.57 | 18.98 | 18.30 |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 4.628 | 2.125 | 1.880 | 4.910 |
+| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.320 | 4.330 | 4.360 | 4.260 |
+| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.238 | 1.398 | 1.537 | 1.490 |
+| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.877 |  |  |  |
 | spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  |
-| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0017 | 0.0202 | 0.0303 | 0.0004 |
-| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.310 | 11.62 |  |  |
+| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0022 | 0.0252 | 0.0386 | 0.0004 |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 4.890 | 10.96 |  |  |
 | largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 |
 | largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
-| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.719 | 1.665 | 1.724 | 1.768 |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.706 | 1.648 | 1.705 | 1.759 |
 <!-- end of results -->
 
-The trim chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 4 at ff_cold, and bias code 8 at every corner. At the two ss corners the tester's procedure refuses the part, although the peak lies in the band (see Trim). The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`, at 939c26b, before the guard ring was strapped), where every row is met.
+The trim chose cap 2 at tt, cap 1 at ss_hot and ss_cold and cap 3 at ff_cold, and bias code 8 at every corner, and the tester's verdict passed the part at every corner. The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`, at 939c26b, before the guard ring's straps and the pin routes), where every row is met.
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -82,16 +82,18 @@ Longer runs stay out of CI and record their results in `runs/`:
 
 ## Ports
 
-| Pin | Direction | Description |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V, -40 to 85 C |
-| `rfin` | input | RF input, DC-blocked on chip, to Lg and the RF port |
-| `source` | inout | M1 source, to Ls and the board ground |
-| `tank` | inout | cascode drain and tank node, to Ld and vdd |
-| `out` | output | mixer input, AC-coupled, held at vss through Rout |
-| `iref` | input | 100 uA reference current into the pin |
-| `bias3` to `bias0` | input | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
-| `cap2` to `cap0` | input | bank code, static CMOS levels, held at 3 by pulls of about 150 kOhm when open |
+| Pin | Direction | Edge | Layer | Description |
+|---|---|---|---|---|
+| `vdd` | supply | bottom and top | met5 | 1.62 to 1.98 V, -40 to 85 C |
+| `vss` | supply | bottom, and left between `source` and `cascode` | met5 | ground |
+| `rfin` | input | left | met3 | RF input, DC-blocked on chip, to Lg and the RF port |
+| `source` | inout | left | met5 | M1 source, to Ls and the board ground |
+| `tank` | inout | top | met5 | cascode drain and tank node, to Ld and vdd |
+| `out` | output | right | met4 | mixer input, AC-coupled, held at vss through Rout |
+| `iref` | input | right and bottom | met2 | 100 uA reference current into the pin |
+| `bias3` to `bias0` | input | bottom | met2 | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
+| `cap2` to `cap0` | input | bottom | met2 | bank code, static CMOS levels, held at 3 by pulls of about 150 kOhm when open |
+| `gate`, `cascode`, `idac` | inout | left, left, bottom | met4, met5, met2 | M1's gate, M2's gate and the DAC output, where `lna_bias` joins `lna_top` until it is drawn inside it |
 
 The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.98 V against its source or gate (the `device_voltage` row); a `stress` run on the schematic at ff_cold with a -10 dBm tone, before the bias was reworked, gave 2.27 V on M2.
 
@@ -116,19 +118,19 @@ Every bench reaches the macro through this package model (`benches/drivers.spice
 | `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.86 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches, each plate held at vdd/2 by 150 kOhm to each rail, and a 150 kOhm pull on each code pin |
 | `lna_top` | `spice/lna_top.spice`, `layout/lna_top.py` | the three drawn blocks, joined |
 | `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) with its source on the `source` pin, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 10 pF decoupling, and 5 pF from MB's gate to the `source` pin behind 450 ohm; not drawn |
-| top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm) and the wire loads of `lna_bias` |
+| top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm), the pin routes' estimated inductance and resistance, and the wire loads of `lna_bias` |
 
-The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. MB's source joins M1's at the `source` pin, so both see the same drop across Ls whatever the coil's DC resistance, and no resistor is fitted to it. The source pin swings with the input, so MB's gate is tied to it through 5 pF and follows it at RF, and MB does not rectify the swing. In the sign-off run the bias settles within 0.031 % between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench).
+The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. MB's source joins M1's at the `source` pin, so both see the same drop across Ls whatever the coil's DC resistance, and no resistor is fitted to it. The source pin swings with the input, so MB's gate is tied to it through 5 pF and follows it at RF, and MB does not rectify the swing. In the sign-off run the bias settles within 0.039 % between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench).
 
 M1 and M2 in `lna_core`, and MB, its replica and the cascode diode in `lna_bias`, are written finger by finger, as the extraction has them. M1 and M2 are typed out by `spice/fingers.py`. The kit shifts a device's threshold at the corners by its total width, so one nf=150 device does not carry what 150 single fingers carry. In the design review's run it carried 8.3 % more at ss_hot and 13.7 % more at ss_cold, but 10.4 % less at ff_cold.
 
 The code pulls hold an open pin at its default level to well under a millivolt (`pins` bench, `pin_default` row). A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail at every corner (`pin_override` row), drawing 14.5 uA at ff_cold. With every pin driven against its pull the pulls draw 201 uW at ff_cold and 1.98 V, which the power budget carries on top of the 9.9 mW at tt.
 
-The bank spans +-6.1 to +-7.0 % about its centre code at tt, against the specification's span of about +-11 %. Its steps are 43 to 61 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 6.1 % above 2.44 GHz at tt, 3.7 % at ss_hot and 3.5 % at ss_cold, where the tank sits low, and code 7 reaches 3.7 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 2.0 % to spare.
+The bank spans 4.2 % above and 8.6 % below its centre code at tt, 12.9 % in all, against the specification's span of about +-11 %. Its steps are 42 to 60 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 4.6 % above 2.44 GHz at tt, 2.1 % at ss_hot and 1.9 % at ss_cold, where the tank sits low, and code 7 reaches 4.9 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 0.4 % to spare. The pin routes took 1.6 % of that reach at ss_cold.
 
 ## Layout
 
-The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. A p+ tap ring with two middle bars surrounds M1 and M2, and every bar carries met1 with contacts along its length, tied to the vss strap. M1's gate straps cross the ring's left bar on met2, and the right bar lies beyond the cascode trunk. A met1 network estimate puts the farthest point of the ring about 17 ohm from the strap. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic. `lna/lef.py` writes a LEF abstract of `lna_top` from its GDS at `make layout` (`build/lef/lna_top.lef`), with each pin on the labelled metal of its net and all other metal as obstruction, and the lef check of `signoff/lna_top.toml` judges it. The pins still lie where the blocks have them, so `source`, `tank`, `gate` and `out` sit inside the cell (`signoff/pending`).
+The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. A p+ tap ring with two middle bars surrounds M1 and M2, and every bar carries met1 with contacts along its length, tied to the vss strap. M1's gate straps cross the ring's left bar on met2, and the right bar lies beyond the cascode trunk. A met1 network estimate puts the farthest point of the ring about 17 ohm from the strap. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic. `lna/lef.py` writes a LEF abstract of `lna_top` from its GDS at `make layout` (`build/lef/lna_top.lef`), with each pin on the labelled metal of its net and all other metal as obstruction, and the lef check of `signoff/lna_top.toml` judges it. Every pin lies on the cell's edge. The routes from the core to `source`, `tank` and `out` are drawn on met4 and met5, so the extraction holds their capacitance, and `spice/cumin_lna.spice` carries their estimated series inductance and resistance (63 pH and 0.34 ohm on `source`, 8 % of Ls, 41 pH and 0.28 ohm on `tank`, 48 pH and 0.42 ohm on `out`). `tank` leaves at the top beside the bank, because a route to the left edge lowered the tank by 2.5 % and left the bank 1.1 % of reach at ss_hot.
 
 ## Sizing
 
@@ -140,10 +142,10 @@ The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`)
 
 1. At cap 3 and bias 8, gain is read at 2.315, 2.44 and 2.565 GHz and a parabola is fitted to 1/|G|^2 against f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when each reading is off by up to 0.02 dB about an error common to the three, widened by 4.5 MHz under and 8 MHz over for the fit's own offset from the true peak.
 2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 2.24 to 3.12 dB over the room reading, so the floor keeps 13 dB.
+3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 1.90 to 2.93 dB over the room reading, so the floor keeps 13 dB.
 4. The part fails, with its reason, when no cap code puts the whole range within 2.40 to 2.48 GHz or when the reading stays under the floor.
 
-The `trim` bench prints the number of readings (`trim_points`), the fitted peak and its range, and the verdict (`trim_pass`). In the sign-off run the trim took 3 readings at tt, 6 at ff_cold and 9 at each ss corner.
+The `trim` bench prints the number of readings (`trim_points`), the fitted peak and its range, and the verdict (`trim_pass`). In the sign-off run the trim took 6 readings at tt, 3 at ff_cold and 9 at each ss corner.
 
 `python tests/trim_errors.py` counts, over swept tank models, the parts passed with the true peak out of band, the good parts refused and the cases ending two or more codes from the best, for every fixed pattern of 0 or +-0.02 dB (or 0.2 dB) over the three points, a tilt both ways and seeded random errors (`runs/trim_reading_error.txt`). The swept parts have about 53 MHz steps, tanks shifted from -6.5 to +8 % and inputs by +-2 %, in the design's shape and in the extracted shape. These are the counts in the record.
 
@@ -158,11 +160,11 @@ The `trim` bench prints the number of readings (`trim_points`), the fitted peak 
 
 The gain curve is flat (tank loaded Q about 3, input Q about 2), so a relative error of 0.2 dB between the readings moves the fitted peak by some 24 MHz at a band edge. A verdict that holds at 0.2 dB leaves a window of about 20 MHz for the peak, narrower than a step, and refused a third of the good parts. The procedure is therefore built for 0.02 dB, and with readings that agree to 0.2 dB it still passes parts out of band. Those cases stay in the tests as listed misses, and the item stands in `signoff/pending`.
 
-At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. The two ss corners are such parts. In the sign-off run both trim to cap 1 at 2.4682 GHz, whose range runs to 2.4832 GHz, and the tester refuses them, while the `trim` bench reads their peaks at 2.4703 and 2.4654 GHz at the corner's temperature and supply. This yield loss also stands in `signoff/pending`.
+At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. In the sign-off run every corner passes. In the run before the pin routes (fd24a3c) the two ss corners were such parts: both trimmed to cap 1 at 2.4682 GHz, whose range ran to 2.4832 GHz, and were refused, while the `trim` bench read their peaks at 2.4703 and 2.4654 GHz. This yield loss stands in `signoff/pending`.
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, at 939c26b, before the guard ring was strapped). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, at 939c26b, before the guard ring's straps and the pin routes). The datasheet gives the parameters and how to load them.
 
 ## Benches
 
@@ -184,11 +186,11 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner and both Ls DC resistances, 17.4 to 20.5 % against 3 % (configuration `lna`) |
-| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike | `bank_step` at every corner, 158 to 226 MHz against 80 MHz (entry `bank_bit_order_steps`), and `model_tank_linearity` at every corner, 211 to 283 fF against 58 fF (entry `bank_bit_order_model`, a figure of the `model` bench) |
+| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner and both Ls DC resistances, 17.2 to 20.3 % against 3 % (configuration `lna`) |
+| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike | `bank_step` at every corner, 160 to 220 MHz against 80 MHz (entry `bank_bit_order_steps`), and `model_tank_linearity` at every corner, 219 to 295 fF against 58 fF (entry `bank_bit_order_model`, a figure of the `model` bench) |
 | `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
 
-The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 5.1 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
+The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 4.4 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
 
 ## Documents
 
