@@ -284,7 +284,7 @@ limit moved.
    * - The bank spans +-6.4 to +-6.9 % over the crossings against the
        specification's about +-11 %.
      - peak
-     - The steps are kept at 43 to 61 MHz for the trimmed peak's margin, the
+     - The steps are kept at 42 to 60 MHz for the trimmed peak's margin, the
        span is stated beside the specification's figure, and the end codes'
        reach beyond 2.44 GHz is judged against a +-3 % Ld.
      - ``bank_reach`` at every corner (1.9 % at least, 1.5 % needed) and in
