@@ -67,7 +67,7 @@ make signoff    # the main job: the layouts, then signoff run signoff/lna.toml
 make check      # the tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-`bash .ci/run` installs the system packages and runs `make check`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. On a clean clone of commit 5a4efe7 with an empty HOME, `bash .ci/run` took 711 s on this machine, of which the `lna` configuration's spec and faults checks took 352 s and 223 s.
+`bash .ci/run` installs the system packages and runs `make check`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. On a clean clone of commit de7957b with an empty HOME, `bash .ci/run` took 929 s on this machine, of which the `lna` configuration's spec and faults checks took 555 s and 227 s.
 
 Longer runs stay out of CI and record their results in `runs/`:
 
