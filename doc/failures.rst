@@ -306,3 +306,23 @@ inductance lowered the tank by some 2.5 %, and in a ``bank`` run at ss_hot
 fell to 1.11 % against the row's 1.5 %. The tank now leaves straight up at the
 top edge beside the bank, which gave 2.18 % in the same run.
 
+
+Bias joined behind the source route
+-----------------------------------
+
+When the pin routes' inductance and resistance went into
+``spice/cumin_lna.spice``, ``lna_bias`` still joined the pin's end of the
+source route, so MB's source sat 0.34 ohm and 63 pH away from M1's. At 5 mA
+that is 1.7 mV on M1's source alone, some 2 to 3 % of mirror error. The
+sign-off run was stopped, and the bias now joins the core's own source node,
+as it will when drawn inside ``lna_top``.
+
+Bit-order fault shorted by the new code routes
+----------------------------------------------
+
+The first sign-off run with the pins at the edge failed its two bit-order
+fault entries, because the extraction of the patched copy found cap2 shorted
+to cap1 and cap0. The code lines were given their columns by pin name, and
+with the names reversed a column crossed a line. Columns now follow the lines'
+order, which leaves the clean layout unchanged (no shape differs) and lets the
+patched copy extract, so both entries are caught again.
