@@ -40,6 +40,10 @@ SHIELD_TAP = (60000, 80000)
 OUT_WIDTH = 8000
 PIN_DEPTH = 2000
 
+# rf inputs land on a defined strip at the edge, not anywhere over their capacitor plates
+LANDING_HEIGHT = 10000
+LANDED = ("rfin", "gate")
+
 # bank code lines down to the bottom edge, beside the core
 CODE_X = 207750
 CODE_PITCH = 1000
@@ -61,12 +65,6 @@ def labelled(cell, trans, widest=False):
             if under:
                 found[text.text_string] = (metal, trans * pick(under, key=lambda shape: shape.area()), trans * point)
     return found
-
-
-def pin_shape(found):
-    """at most 2 um square of the labelled shape, centred on its label"""
-    metal, shape, point = found
-    return metal, shape & db.Box(point.x - 1000, point.y - 1000, point.x + 1000, point.y + 1000)
 
 
 def draw(layout):
@@ -208,9 +206,11 @@ def draw(layout):
     def at_left(band):
         return db.Box(edge, band.bottom, edge + PIN_DEPTH, band.top)
 
+    rfin_metal, _, rfin_point = core_ports["rfin"]
+    rfin_band = db.Box(edge, rfin_point.y - LANDING_HEIGHT // 2, edge, rfin_point.y + LANDING_HEIGHT // 2)
     shapes = {
-        "rfin": pin_shape(core_ports["rfin"]),
-        "gate": ("met4", gate_tab),
+        "rfin": (rfin_metal, at_left(rfin_band)),
+        "gate": ("met4", at_left(gate_tab)),
         "source": ("met5", at_left(source_band)),
         "tank": ("met5", db.Box(tank_column.left, cell_top - PIN_DEPTH, tank_column.right, cell_top)),
         "out": ("met4", db.Box(right - PIN_DEPTH, out_route.bottom, right, out_route.top)),
@@ -224,6 +224,8 @@ def draw(layout):
         metal, shape = shapes[name]
         rect(top, metal, shape)
         parts.pin(top, metal, name, shape)
+        if name in LANDED:
+            parts.landing(top, metal, shape)
 
     # vss also on the left edge, between the rf pins
     rect(top, "met5", at_left(shield))

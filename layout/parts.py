@@ -27,6 +27,7 @@ LAYERS = {
     "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
@@ -104,6 +105,12 @@ def pin(cell, name, text, shape):
     """label at the middle of a metal shape of the top cell"""
     center = shape.center()
     label(cell, name, text, center.x, center.y)
+
+
+def landing(cell, name, shape):
+    """pin-purpose copy of a labelled shape, which the abstract takes as the whole pin"""
+    number, datatype = PINS[name]
+    cell.shapes(cell.layout().layer(number, datatype)).insert(shape)
 
 
 def grow(shape, dx, dy=None):

@@ -4,14 +4,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-# the kit's routing layers by their tech LEF names: drawing and label (gds layer, datatype)
+# the kit's routing layers by their tech LEF names: drawing, label and pin (gds layer, datatype)
 METALS = {
-    "li1": ((67, 20), (67, 5)),
-    "met1": ((68, 20), (68, 5)),
-    "met2": ((69, 20), (69, 5)),
-    "met3": ((70, 20), (70, 5)),
-    "met4": ((71, 20), (71, 5)),
-    "met5": ((72, 20), (72, 5)),
+    "li1": ((67, 20), (67, 5), (67, 16)),
+    "met1": ((68, 20), (68, 5), (68, 16)),
+    "met2": ((69, 20), (69, 5), (69, 16)),
+    "met3": ((70, 20), (70, 5), (70, 16)),
+    "met4": ((71, 20), (71, 5), (71, 16)),
+    "met5": ((72, 20), (72, 5), (72, 16)),
 }
 
 # lna_top's pins; any other pin is INOUT and SIGNAL
@@ -21,6 +21,7 @@ DIRECTIONS = {
     "cap2": "INPUT", "cap1": "INPUT", "cap0": "INPUT",
 }
 USES = {"vdd": "POWER", "vss": "GROUND"}
+USES.update(dict.fromkeys(("rfin", "gate", "source", "tank", "out", "cascode", "iref", "idac"), "ANALOG"))
 
 
 class AbstractError(Exception):
@@ -46,7 +47,7 @@ def labels(cell):
     """(text, metal, point) of every label in the cell itself, not in its children"""
     layout = cell.layout()
     found = []
-    for metal, (_, label_layer) in METALS.items():
+    for metal, (_, label_layer, _) in METALS.items():
         index = layout.find_layer(*label_layer)
         if index is None:
             continue
@@ -57,8 +58,18 @@ def labels(cell):
     return found
 
 
+def pin_region(cell, layer):
+    """pin-purpose shapes drawn in the cell itself"""
+    index = cell.layout().find_layer(*layer)
+    return db.Region() if index is None else db.Region(cell.shapes(index))
+
+
 def abstract(cell, ports):
-    """pins as {port: {metal: [polygon]}} and obstructions as {metal: [polygon]}, in dbu"""
+    """pins as {port: {metal: [polygon]}} and obstructions as {metal: [polygon]}, in dbu
+
+    A port's pin is the metal under its label, or, where a pin-purpose shape lies under the
+    label, that shape alone, with the rest of the metal left as obstruction.
+    """
     layout = cell.layout()
     placed = [(text, metal, point) for text, metal, point in labels(cell) if text in ports]
     missing = [port for port in ports if port not in {text for text, _, _ in placed}]
@@ -67,20 +78,34 @@ def abstract(cell, ports):
 
     pins = {port: {} for port in ports}
     obstructions = {}
-    for metal, (drawing, _) in METALS.items():
+    for metal, (drawing, _, pin_layer) in METALS.items():
         index = layout.find_layer(*drawing)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        landings = pin_region(cell, pin_layer)
+        bare_landings = landings - region
+        if not bare_landings.is_empty():
+            raise AbstractError(f"a {metal} pin shape at {bare_landings.bbox()} is not on {metal}")
         here = [(text, point) for text, layer, point in placed if layer == metal]
+        for shape in landings.each():
+            if not any(shape.inside(point) for _, point in here):
+                raise AbstractError(f"the {metal} pin shape at {shape.bbox()} holds no port's label")
         taken = set()
         for polygon in region.merged().each():
             owners = {text for text, point in here if polygon.inside(point)}
             taken |= owners
             if len(owners) > 1:
                 raise AbstractError(f"{' and '.join(sorted(owners))} share one {metal} shape at {polygon.bbox()}")
-            if owners:
-                pins[owners.pop()].setdefault(metal, []).append(polygon)
-            else:
+            if not owners:
                 obstructions.setdefault(metal, []).append(polygon)
+                continue
+            owner = owners.pop()
+            point = next(point for text, point in here if text == owner)
+            landing = db.Region([shape for shape in landings.each() if shape.inside(point)])
+            if landing.is_empty():
+                pins[owner].setdefault(metal, []).append(polygon)
+                continue
+            pins[owner].setdefault(metal, []).extend(landing.merged().each())
+            obstructions.setdefault(metal, []).extend((db.Region(polygon) - landing).merged().each())
         bare = sorted({text for text, _ in here} - taken)
         if bare:
             raise AbstractError(f"the {metal} label of {', '.join(bare)} is on no {metal}")

@@ -86,3 +86,37 @@ def test_ports_come_from_the_subckt_line(tmp_path):
     assert lef.subckt_ports(deck, "tiny") == ["a", "vss"]
     with pytest.raises(lef.AbstractError, match="no .subckt missing"):
         lef.subckt_ports(deck, "missing")
+
+
+MET1_PIN = (68, 16)
+
+
+def test_a_pin_shape_is_the_whole_pin_and_the_rest_of_its_metal_an_obstruction():
+    layout, top = draw()
+    top.shapes(layout.layer(*MET1_PIN)).insert(db.Box(0, 200, 800, 800))
+    pins, obstructions = lef.abstract(top, ["a", "vss"])
+    assert [polygon.bbox() for polygon in pins["a"]["met1"]] == [db.Box(0, 200, 800, 800)]
+    assert sum(polygon.area() for polygon in obstructions["met1"]) == 1000 * 1000 + 500 * 600 - 600 * 800 + 300 * 2000
+
+
+def test_a_pin_shape_off_its_metal_fails():
+    layout, top = draw()
+    top.shapes(layout.layer(*MET1_PIN)).insert(db.Box(500, 500, 1200, 1200))
+    with pytest.raises(lef.AbstractError, match="met1 pin shape .* is not on met1"):
+        lef.abstract(top, ["a", "vss"])
+
+
+def test_a_pin_shape_without_a_label_fails():
+    layout, top = draw()
+    top.shapes(layout.layer(*MET1_PIN)).insert(db.Box(1100, 300, 1400, 700))
+    with pytest.raises(lef.AbstractError, match="holds no port's label"):
+        lef.abstract(top, ["a", "vss"])
+
+
+def test_rf_pins_are_analog_and_code_pins_signal():
+    layout, top = draw((("rfin", MET1_LABEL, 500, 500), ("vss", MET2_LABEL, 3500, 500)))
+    text = lef.write_lef(top, ["rfin", "vss"])
+    assert "USE ANALOG ;" in text.split("PIN rfin")[1].split("END rfin")[0]
+    layout, top = draw((("cap0", MET1_LABEL, 500, 500), ("vss", MET2_LABEL, 3500, 500)))
+    text = lef.write_lef(top, ["cap0", "vss"])
+    assert "USE SIGNAL ;" in text.split("PIN cap0")[1].split("END cap0")[0]
