@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 ABSTRACTS := build/lef/lna_top.lef
 
-.PHONY: all test signoff check optimize crossings trim-samples two-tone plots results layout clean
+.PHONY: all test signoff check sim optimize crossings trim-samples two-tone plots results layout clean
 
 all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
@@ -39,6 +39,14 @@ test: all
 
 signoff: all layout
 	signoff run signoff/lna.toml
+
+# one bench at one corner, as in make sim BENCH=trim CORNER=ss_cold, with the venv on PATH for scikit-rf
+CONFIG ?= signoff/lna.toml
+BENCH ?= trim
+CORNER ?= tt
+SAMPLES ?= 0
+sim: all layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/sim/$(BENCH)_$(CORNER)
 
 # every configuration, then the open items
 check: test layout
