@@ -3,8 +3,8 @@
 xp1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * stack leg, twice the dac current, into the replica of m2 over mb
-xp2_1 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
-xp2_2 stack idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+xp2_1 feed idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+xp2_2 feed idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * cascode leg, once the dac current
 xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
@@ -16,19 +16,19 @@ xp3 cascode idac vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 nf=32 ad=55.68 as=59.
 * It has 13 fingers against mb's 6, so that its lower vgs lifts mb's drain towards m1's, which m2's
 * drain-induced barrier lowering holds 20 to 30 mV higher. It must stay saturated with its drain at
 * mb's vgs, which caps the cascode node at about vgs + vth.
-xm2r_1 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_2 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_3 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_4 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_5 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_6 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_7 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_8 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_9 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_10 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_11 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_12 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
-xm2r_13 stack cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_1 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_2 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_3 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_4 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_5 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_6 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_7 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_8 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_9 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_10 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_11 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_12 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+xm2r_13 feed cascode master vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
 
 * mb, W1/25 in fingers of m1 (N = 25), 6 fingers to halve the mirror's mismatch
 * Its sources join m1's at the source pin inside the macro, so both see the same drop across Ls,
@@ -55,6 +55,12 @@ xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=19.2
 * start-up, because the decoupling then charges through it. Bottom plate on the source pin.
 xcfollow stack source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrfollow stack hold vss sky130_fd_pr__res_high_po w=1.41 l=1.0
+
+* stack leg and replica drains parted from mb's gate
+* Tied straight to the gate, the drain junctions of the stack leg and the replica (0.22 pF) hung
+* on the source pin through the 5 pF and cost mu_source about 0.03 at 8 to 9 GHz. About 260 ohm
+* parts them. It carries only mb's gate current, so it costs no headroom.
+xrfeed feed stack vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 
 * decoupling at rb's far end, 10 pF, so that rb ends on a low impedance down to 0.1 GHz
 * 20 pF, charged through the 450 ohm by the stack leg, left M1 0.47 % short of its final current
