@@ -391,7 +391,7 @@ def draw(layout):
     coupling_pins = place(cell, coupling, 113, 244)
     tank_plate = coupling_pins["bottom"][0]
     rect(cell, "met3", box(tank_trunk.right - 100, um(245), tank_plate.left + 100, um(251)))
-    vdd_head, tank_head = resistor(cell, layout, 113, 230.0, 5.73, 3.3, "met4", "met3")
+    vdd_head, tank_head = resistor(cell, layout, 113, 218.3, 5.73, 15.0, "met4", "met3")
     rect(cell, "met3", box(tank_head.left, tank_head.bottom, tank_head.right, tank_plate.bottom + 100))
     rect(cell, "met4", box(um(112.5), vdd.top - 100, um(119.2), vdd_head.top))
     out_heads = []
