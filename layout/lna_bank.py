@@ -6,9 +6,9 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import parts as p
 
-UNIT = 7.15
-FIXED = 10.35
-SWITCH = dict(width=7.25, length=0.15, fingers=4)
+UNIT = 7.05
+FIXED = 10.73
+SWITCH = dict(width=7.05, length=0.15, fingers=4)
 PULL = dict(width=0.35, length=150, segments=9)
 
 # branch of each unit from left to right, None for a dummy
