@@ -322,9 +322,10 @@ xm2_148 tank cascode drain vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.3
 xm2_149 tank cascode drain vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.3828 as=0.3879 pd=2.93 ps=2.9691
 xm2_150 tank cascode drain vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 nf=1 ad=0.3828 as=0.3879 pd=2.93 ps=2.9691
 
-* de-q, 900 ohm
-* Ld's own loss, the cascode and the output load already hold the tank near 160 ohm, so 900 ohm gives
-* a loaded q of about 3.9 and some 20.5 dB at tt. A higher q narrows the response that the trim reads.
+* de-q, 900 ohm, for a loaded tank q of 3.3 at code 3 in the model bench's fit at tt (2.4 with 260 ohm)
+* and 20.9 dB of gain there, under the 22 dB ceiling. A higher q narrows the response that the trim
+* reads, but Ld, the cascode and the output load carry the rest of the tank's loss, so q gains little
+* from a larger Rq.
 xrq tank vdd vss sky130_fd_pr__res_high_po w=5.73 l=15
 
 * output coupling, 1.5 pF, bottom plate on the tank, whose capacitance the bank trims out
