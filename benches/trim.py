@@ -29,11 +29,18 @@ def main():
     if not result.ok:
         print(f"trim: {result.reason}", file=sys.stderr)
 
+    # the fit's own offset from the true peak at the tester's condition
+    room_hz = bench.room_peak(result.cap, result.bias)
+    print(f"room_peak_ghz = {room_hz / 1e9:.4f}")
+    print(f"trim_fit_offset_mhz = {(result.peak_hz - room_hz) / 1e6:.2f}")
+
     table, vn_input, shares = bench.ac(result.cap, result.bias)
     freq, out, port = complex_columns(table)
     at_centre = np.argmin(abs(freq - CENTRE))
     print(f"gain_db = {20 * np.log10(abs(out[at_centre] / port[at_centre])):.3f}")
-    print(f"peak_ghz = {rf.peak_frequency(freq, abs(out)) / 1e9:.4f}")
+    peak_hz = rf.peak_frequency(freq, abs(out))
+    print(f"peak_ghz = {peak_hz / 1e9:.4f}")
+    print(f"peak_drift_mhz = {(peak_hz - room_hz) / 1e6:.2f}")
     print(f"s11_db = {rf.worst_port_s11(freq, port, 2.0, BAND).value:.3f}")
     print(f"nf_db = {rf.noise_figure_db(vn_input ** 2):.3f}")
     print(f"rb_noise_pct = {100 * shares['rb']:.2f}")

@@ -218,6 +218,55 @@ def bias_current(spec):
     return fig
 
 
+def trim_errors(path):
+    """Counts of the reading-error sweep against the spread of the readings, one line a table of shapes."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    built = [line for line in text.splitlines() if line.startswith("procedure:") and "built for " in line]
+    if len(built) != 1:
+        raise PlotError(f"{path}: no single procedure line naming the tolerance it is built for")
+    tolerance_built = float(built[0].split("built for ")[1].split()[0])
+    counts = {}
+    for line in text.splitlines():
+        if line.startswith("summary "):
+            words = line.split()
+            if len(words) != 15:
+                raise PlotError(f"{path}: summary line not understood: {line}")
+            found = dict(zip(words[3::2], map(int, words[4::2])))
+            counts.setdefault(words[1], {})[float(words[2])] = found
+    if not counts or any(len(by_tolerance) < 2 for by_tolerance in counts.values()):
+        raise PlotError(f"{path}: needs summary lines at two or more tolerances for each table of shapes")
+
+    plt.rcParams.update({"font.size": 7, "axes.grid": True, "grid.alpha": 0.3})
+    fig, (left, right) = plt.subplots(1, 2, figsize=SIZE, layout="constrained")
+    fig.get_layout_engine().set(rect=(0, 0.05, 1, 0.95))
+    fig.text(0.01, 0.015, f"python tests/trim_errors.py, {path.name}, swept part shapes from the bank bench "
+             "on the extracted lna_top", fontsize=5.5, color="0.35")
+    for (design, by_tolerance), colour in zip(sorted(counts.items()), ("tab:blue", "tab:orange", "tab:green")):
+        tolerances = sorted(by_tolerance)
+        rows = [by_tolerance[tolerance] for tolerance in tolerances]
+        left.plot(tolerances, [row["out_of_band"] for row in rows], "o-", color=colour, lw=1, ms=3,
+                  label=f"{design}, passed out of band")
+        left.plot(tolerances, [row["far"] for row in rows], "x--", color=colour, lw=1, ms=3,
+                  label=f"{design}, two or more codes off")
+        right.plot(tolerances, [100 * row["refused"] / max(1, row["good"]) for row in rows], "o-", color=colour,
+                   lw=1, ms=3, label=design)
+    for axis in (left, right):
+        axis.axvline(tolerance_built, color="black", ls=":", lw=0.8)
+        axis.set_xscale("log")
+        axis.set_xlabel("spread of the readings (dB)")
+    left.annotate(f"built for {tolerance_built:g} dB", (tolerance_built, 0), xytext=(3, 3),
+                  textcoords="offset points", fontsize=6)
+    left.set_ylabel("cases")
+    right.set_ylabel("good parts refused (%)")
+    right.axhline(1.0, color="black", ls="--", lw=0.8)
+    left.legend(fontsize=5)
+    right.legend(fontsize=6)
+    return fig
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "lna",
@@ -233,6 +282,7 @@ def main(argv=None):
         "mu.png": mu(spec),
         "two_tone.png": two_tone(spec),
         "bias_current.png": bias_current(spec),
+        "trim_errors.png": trim_errors(ROOT / "runs" / "trim_reading_error.txt"),
     }
 
     args.out.mkdir(parents=True, exist_ok=True)

@@ -96,6 +96,17 @@ class Bench:
         except KeyError as missing:
             raise SimulationError(f"trim reading {missing} not printed") from None
 
+    def room_peak(self, cap, bias):
+        """Gain peak at the trim's 27 C and 1.8 V, which the tester's fit estimates."""
+        control = "\n".join([
+            code_alters(cap, bias),
+            "ac lin 601 2.1g 2.8g",
+            "wrdata room_out.txt v(out)",
+        ])
+        self.simulate(self.trim_header, self.body, control, f"room_c{cap}_b{bias}")
+        table = np.loadtxt(self.folder / "room_out.txt")
+        return rf.peak_frequency(table[:, 0], np.abs(table[:, 1] + 1j * table[:, 2]))
+
     def ac(self, cap, bias):
         control = "\n".join([
             code_alters(cap, bias),

@@ -1,4 +1,3 @@
-import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -6,34 +5,149 @@ import numpy as np
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
-# 125 MHz either side of the centre. Nearer in, a reading error moves the vertex further, and
-# further out the fit's own offset from the true peak grows with the skew of the response.
-FIT_FREQUENCIES = (2.315e9, 2.44e9, 2.565e9)
 CAP_STEP = 70e6
 SETTLED = 25e6
-MOVES = 2
+MOVES = 3
 START_CAP = 3
 START_BIAS = 8
 CAP_CODES = (0, 7)
 BIAS_CODES = (0, 15)
 MOST_FITS = 4
 
-# Each reading of a fit may lie this far either side of an error common to the three, once the
-# tester has calibrated its fixture at the fit frequencies. The common error can be of any size,
-# because scaling every reading leaves the vertex where it is.
-TOLERANCE_DB = 0.02
+# Six readings from 1.9 to 3.0 GHz, the span over which the shape was fitted to the extracted
+# curves. The reading at 2.44 GHz serves the bias too, and the sixth reading over the shape's five
+# parameters shows a garbled one.
+FIT_FREQUENCIES = (1.90e9, 2.20e9, 2.44e9, 2.50e9, 2.70e9, 3.00e9)
 
-# The range is widened under and over for the fit's own offset from the true peak. Over peaks from
-# 2.36 to 2.52 GHz the fit reads the design shape up to 4.1 MHz high, and the extracted shape up to
-# 7.7 MHz low over its swept tanks and inputs and 5.3 MHz low on the extracted curves.
-FIT_ALLOWANCE = (4.5e6, 8e6)
+# Readings of one fit agree within this spread, each within half of it of an error common to them
+# all. The common error can be of any size, because the shape's level absorbs it.
+TOLERANCE_DB = 0.1
 
-# a flat response fits with a curvature at rounding level, which must not pass as a peak
-CURVATURE_FLOOR = 1e-9
+# gain shape
+# The tank is a parallel resonance and the input a series one, whose voltage on Cgs falls as a
+# second-order low-pass. The output coupling and the coils' loss leave a tilt of f^TILT, which is
+# held at the value fitted to the extracted curves of the corners and crossings.
+TILT = -1.4
+
+# The range is widened under and over for the fit's own offset from the true peak, which on the
+# extracted curves of the corners and crossings reads from 3.8 MHz low to 3.2 MHz high.
+FIT_ALLOWANCE = (3e6, 4e6)
+
+# A fit whose residual exceeds what readings within the tolerance can leave is refused, allowing
+# this much for the shape's own misfit.
+MISFIT_DB = 0.02
+
+# fitted shapes outside these are refused
+TANK_Q_LIMITS = (1.2, 12.0)
+INPUT_Q_LIMITS = (0.8, 5.0)
+INPUT_LIMITS = (2.0e9, 3.2e9)
+PEAK_LIMITS = (1.6e9, 3.4e9)
 
 
 class TrimError(RuntimeError):
     pass
+
+
+def shape_db(freq, level_db, tank_hz, tank_q, input_hz, input_q, tilt=TILT):
+    """Gain in dB of a parallel tank, a series input's low-pass and a tilt."""
+    freq = np.asarray(freq, dtype=float)
+    tank = freq / tank_hz
+    source = freq / input_hz
+    return (level_db - 10 * np.log10(1 + (tank_q * (tank - 1 / tank)) ** 2)
+            - 10 * np.log10((1 - source ** 2) ** 2 + (source / input_q) ** 2)
+            + 20 * tilt * np.log10(freq / CENTRE))
+
+
+def _slope(freq, params, tilt=TILT):
+    step = 1e5
+    return (shape_db(freq + step, *params, tilt=tilt) - shape_db(freq - step, *params, tilt=tilt)) / (2 * step)
+
+
+def shape_peak(level_db, tank_hz, tank_q, input_hz, input_q, tilt=TILT, limits=PEAK_LIMITS):
+    """Frequency of the shape's maximum, or nan when it lies at an end of limits."""
+    params = (level_db, tank_hz, tank_q, input_hz, input_q)
+    grid = np.arange(limits[0], limits[1] + 1e6, 2e6)
+    top = int(np.argmax(shape_db(grid, *params, tilt=tilt)))
+    if top in (0, grid.size - 1):
+        return math.nan
+
+    # bisect the slope's change of sign
+    low, high = grid[top - 1], grid[top + 1]
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if _slope(middle, params, tilt) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def curve_peak(freq, gain_db):
+    """Peak of a sampled curve, from a parabola through its highest sample and two neighbours."""
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    top = int(np.argmax(gain_db))
+    if top in (0, freq.size - 1):
+        raise TrimError(f"the curve peaks at its end, {freq[top] / 1e9:.4f} GHz")
+    below, centre, above = gain_db[top - 1:top + 2]
+    return freq[top] + 0.5 * (freq[top + 1] - freq[top]) * (below - above) / (below - 2 * centre + above)
+
+
+# shape fit
+
+# parameters in dB, GHz, 1, GHz and 1, so that the steps are of one size
+SCALE = np.array([1.0, 1e9, 1.0, 1e9, 1.0])
+
+# one start with the tank near the input and one well above it, where the bank's codes put it
+STARTS = [(0.0, tank, 3.0, 2.5, 1.9) for tank in (2.6, 2.9)]
+LOWER = np.array([-np.inf, 1.0, 0.3, 1.0, 0.3])
+UPPER = np.array([np.inf, 6.0, 30.0, 6.0, 30.0])
+
+
+def _model(freq_ghz, params):
+    """Shape in dB and its Jacobian for each row of scaled parameters."""
+    level, tank, tank_q, source, source_q = (params[:, index, None] for index in range(5))
+    ratio = freq_ghz / tank
+    detune = tank_q * (ratio - 1 / ratio)
+    swing = freq_ghz / source
+    denominator = (1 - swing ** 2) ** 2 + (swing / source_q) ** 2
+    value = (level - 10 * np.log10(1 + detune ** 2) - 10 * np.log10(denominator)
+             + 20 * TILT * np.log10(freq_ghz * 1e9 / CENTRE))
+    decibel = 10 / math.log(10)
+    by_detune = -2 * decibel * detune / (1 + detune ** 2)
+    by_swing = -decibel * (-4 * swing * (1 - swing ** 2) + 2 * swing / source_q ** 2) / denominator
+    jacobian = np.stack([np.ones_like(value),
+                         by_detune * (-tank_q * (ratio + 1 / ratio) / tank),
+                         by_detune * (ratio - 1 / ratio),
+                         by_swing * (-swing / source),
+                         2 * decibel * swing ** 2 / source_q ** 3 / denominator], axis=-1)
+    return value, jacobian
+
+
+def _least_squares(freq_ghz, gain_db, starts, iterations=100):
+    """Levenberg-Marquardt from every start at once, returning each start's parameters and cost."""
+    params = np.array(starts, dtype=float)
+    value, _ = _model(freq_ghz, params)
+    params[:, 0] += np.mean(gain_db - value, axis=1)
+    value, jacobian = _model(freq_ghz, params)
+    cost = np.sum((value - gain_db) ** 2, axis=1)
+    damping = np.full(len(params), 1e-3)
+    for _ in range(iterations):
+        normal = np.einsum("snk,snj->skj", jacobian, jacobian)
+        gradient = np.einsum("snk,sn->sk", jacobian, value - gain_db)
+        diagonal = (np.einsum("skk->sk", normal) + 1e-12)[:, :, None] * np.eye(params.shape[1])
+        step = -np.linalg.solve(normal + damping[:, None, None] * diagonal, gradient[..., None])[..., 0]
+        trial = np.clip(params + step, LOWER, UPPER)
+        trial_value, trial_jacobian = _model(freq_ghz, trial)
+        trial_cost = np.sum((trial_value - gain_db) ** 2, axis=1)
+        better = trial_cost < cost
+        moved = np.abs(trial - params)[:, 1:].max(axis=1)
+        params[better], value[better], jacobian[better], cost[better] = (
+            trial[better], trial_value[better], trial_jacobian[better], trial_cost[better])
+        damping = np.where(better, damping / 3, damping * 4)
+        if np.all((better & (moved < 1e-7)) | (damping > 1e6)):
+            break
+    return params, cost
 
 
 @dataclass
@@ -43,6 +157,8 @@ class Fit:
     reason: str = ""
     low_hz: float = math.nan
     high_hz: float = math.nan
+    params: tuple = ()
+    highest_hz: float = math.nan
 
     @property
     def usable(self):
@@ -52,6 +168,90 @@ class Fit:
     def certain(self):
         """True when every peak that the readings allow lies in the band."""
         return self.usable and BAND[0] <= self.low_hz and self.high_hz <= BAND[1]
+
+    @property
+    def guide_hz(self):
+        """The fitted peak, or for a refused fit the frequency of its highest reading, to move by."""
+        return self.peak_hz if self.usable else self.highest_hz
+
+
+def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB):
+    """The gain shape fitted to linear gain magnitudes.
+
+    Returns the shape's peak, the lowest and highest peak when each reading may lie up to half of
+    tolerance_db from an error common to them all (linearised, before FIT_ALLOWANCE), the
+    parameters and the reason when the fit is refused.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 5 or gain.shape != frequency.shape:
+        raise TrimError(f"a shape fit needs a gain at each of five or more frequencies, got gains of shape "
+                        f"{gain.shape} at {frequency.size} frequencies")
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0) or np.any(frequency <= 0):
+        raise TrimError(f"gains {gain.tolist()} at {frequency.tolist()} Hz are not positive magnitudes")
+    if np.unique(frequency).size != frequency.size:
+        raise TrimError(f"frequencies {frequency.tolist()} repeat")
+    gain_db = 20 * np.log10(gain)
+    freq_ghz = frequency / 1e9
+
+    found, cost = _least_squares(freq_ghz, gain_db, STARTS)
+    params = found[int(np.argmin(cost))]
+    value, jacobian = _model(freq_ghz, params[None, :])
+    residual = gain_db - value[0]
+    jacobian = jacobian[0]
+    physical = tuple(params * SCALE)
+    refused = math.nan, math.nan, math.nan, physical
+
+    # shapes that no part of this design takes
+    if not TANK_Q_LIMITS[0] <= physical[2] <= TANK_Q_LIMITS[1]:
+        return *refused, f"fitted tank Q of {physical[2]:.2f} is outside {TANK_Q_LIMITS[0]:g} to {TANK_Q_LIMITS[1]:g}"
+    if not INPUT_Q_LIMITS[0] <= physical[4] <= INPUT_Q_LIMITS[1]:
+        return *refused, (f"fitted input Q of {physical[4]:.2f} is outside {INPUT_Q_LIMITS[0]:g} to "
+                          f"{INPUT_Q_LIMITS[1]:g}")
+    if not INPUT_LIMITS[0] <= physical[3] <= INPUT_LIMITS[1]:
+        return *refused, (f"fitted input resonance of {physical[3] / 1e9:.3f} GHz is outside "
+                          f"{INPUT_LIMITS[0] / 1e9:g} to {INPUT_LIMITS[1] / 1e9:g} GHz")
+    peak = shape_peak(*physical)
+    if not math.isfinite(peak):
+        return *refused, f"fitted shape has no peak from {PEAK_LIMITS[0] / 1e9:g} to {PEAK_LIMITS[1] / 1e9:g} GHz"
+
+    # peak against each parameter, from the change of the slope at the peak
+    curvature = (_slope(peak + 1e6, physical) - _slope(peak - 1e6, physical)) / 2e6
+    by_param = np.zeros(params.size)
+    for index in range(1, params.size):
+        step = np.zeros(params.size)
+        step[index] = 1e-6 * params[index]
+        above = _slope(peak, tuple((params + step) * SCALE))
+        below = _slope(peak, tuple((params - step) * SCALE))
+        by_param[index] = -(above - below) / (2 * step[index]) / curvature
+
+    # a garbled reading leaves more residual than readings within the tolerance can
+    normal = jacobian.T @ jacobian
+    if not np.linalg.cond(normal) < 1e12:
+        return *refused, "fitted shape is degenerate at these readings"
+    solve = np.linalg.solve(normal, jacobian.T)
+    projector = np.eye(frequency.size) - jacobian @ solve
+    allowed = (tolerance_db / 2 + MISFIT_DB) * np.abs(projector).sum(axis=1)
+    worst = int(np.argmax(np.abs(residual) - allowed))
+    if abs(residual[worst]) > allowed[worst] + 1e-9:
+        return *refused, (f"reading at {frequency[worst] / 1e9:.3f} GHz lies {residual[worst]:+.3f} dB off the "
+                          f"fitted shape, more than the {allowed[worst]:.3f} dB that readings within "
+                          f"{tolerance_db:g} dB leave")
+
+    # linearised weights of the readings in the peak, which sum to zero because the level is free
+    weights = by_param @ solve
+    spread = tolerance_db / 2 * np.abs(weights).sum()
+    return peak, peak - spread, peak + spread, physical, ""
+
+
+# search
+
+def _clamp(code, limits):
+    return max(limits[0], min(limits[1], code))
+
+
+def _round_away(value):
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
 
 
 @dataclass
@@ -67,60 +267,13 @@ class TrimResult:
     peak_range: tuple = (math.nan, math.nan)
 
 
-def _parabola(frequency, gain):
-    """Curvature and slope of 1/|G|^2 against f, for one set of gains or for each row of several."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=float)
-    if frequency.ndim != 1 or frequency.size < 3 or gain.ndim not in (1, 2) or gain.shape[-1] != frequency.size:
-        raise TrimError(f"a peak fit needs a gain at each of three or more frequencies, got gains of shape "
-                        f"{gain.shape} at {frequency.size} frequencies")
-    if not np.all(np.isfinite(gain)) or np.any(gain <= 0) or np.any(frequency <= 0):
-        raise TrimError(f"gains {gain.tolist()} at {frequency.tolist()} Hz are not positive magnitudes")
-    offset = (frequency - CENTRE) / 1e9
-    inverse = 1 / gain ** 2
-    curvature, slope, _ = np.linalg.lstsq(np.vander(offset, 3), inverse.T, rcond=None)[0]
-    scale = np.max(inverse, axis=-1) / np.max(np.abs(offset)) ** 2
-    return curvature, slope, curvature > CURVATURE_FLOOR * scale
-
-
-def fit_peak(frequency, gain):
-    """Vertex of a parabola through 1/|G|^2 against f, and the reason when it is refused."""
-    curvature, slope, positive = _parabola(frequency, gain)
-    if not positive:
-        return math.nan, f"curvature of 1/|G|^2 is {curvature:.3g}, not positive"
-    return float(CENTRE - 1e9 * slope / (2 * curvature)), ""
-
-
-def peak_range(frequency, gain, tolerance_db=TOLERANCE_DB):
-    """Lowest and highest vertex when each reading may be off by up to tolerance_db.
-
-    The vertex is a ratio of two linear forms in the readings, so over the box of errors it takes
-    its extremes at the corners, provided the curvature stays positive at every corner. An error
-    common to every reading scales 1/|G|^2 and leaves the vertex alone, so the box is taken about it.
-    """
-    gain = np.asarray(gain, dtype=float)
-    corners = np.array(list(itertools.product((-1, 1), repeat=gain.size))) * tolerance_db
-    curvature, slope, positive = _parabola(frequency, gain * 10 ** (corners / 20))
-    if not np.all(positive):
-        return -math.inf, math.inf
-    vertices = CENTRE - 1e9 * slope / (2 * curvature)
-    return float(vertices.min()), float(vertices.max())
-
-
-def _clamp(code, limits):
-    return max(limits[0], min(limits[1], code))
-
-
-def _round_away(value):
-    return int(math.copysign(math.floor(abs(value) + 0.5), value))
-
-
 class _Tester:
     """Reads gain through the caller's measure function, once for each point."""
 
-    def __init__(self, measure, correction_db):
+    def __init__(self, measure, correction_db, tolerance_db):
         self.measure = measure
         self.correction_db = correction_db
+        self.tolerance_db = tolerance_db
         self.readings = {}
 
     @property
@@ -146,11 +299,11 @@ class _Tester:
 
     def fit(self, cap):
         gains = self.gains(cap, START_BIAS, FIT_FREQUENCIES)
-        peak_hz, reason = fit_peak(FIT_FREQUENCIES, gains)
+        peak_hz, low_hz, high_hz, params, reason = fit_shape(FIT_FREQUENCIES, gains, self.tolerance_db)
+        highest_hz = FIT_FREQUENCIES[int(np.argmax(gains))]
         if reason:
-            return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}")
-        low_hz, high_hz = peak_range(FIT_FREQUENCIES, gains, TOLERANCE_DB)
-        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE[0], high_hz + FIT_ALLOWANCE[1])
+            return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}", params=params, highest_hz=highest_hz)
+        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE[0], high_hz + FIT_ALLOWANCE[1], params, highest_hz)
 
 
 def _nearest(fits):
@@ -162,15 +315,18 @@ def _tune(tester):
     fits = {START_CAP: tester.fit(START_CAP)}
     code = START_CAP
 
-    # step by the fitted offset
+    # step by the fitted offset, over the step measured between two fits once there are two
+    # A refused fit moves by its highest reading, so that a part far off still reaches its codes.
+    step = CAP_STEP
     for _ in range(MOVES):
-        if not fits[code].usable:
-            break
-        offset = fits[code].peak_hz - CENTRE
-        move = _clamp(code + _round_away(offset / CAP_STEP), CAP_CODES)
+        offset = fits[code].guide_hz - CENTRE
+        move = _clamp(code + _round_away(offset / step), CAP_CODES)
         if move == code or move in fits:
             break
         fits[move] = tester.fit(move)
+        if fits[move].usable and fits[code].usable:
+            measured = (fits[code].peak_hz - fits[move].peak_hz) / (move - code)
+            step = measured if measured > 0 else step
         code = move
 
     # neighbour toward the centre while still off or not certain to be in band
@@ -213,19 +369,19 @@ def _bias(tester, cap, floor_db, ceiling_db):
     return START_BIAS
 
 
-def trim(measure, floor_db, ceiling_db, correction_db=0.0):
+def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANCE_DB):
     """Cap and bias codes for one part from gain readings at a few frequencies.
 
     measure(cap, bias, frequencies) returns linear voltage-gain magnitudes, and correction_db is
     added to every reading. Bias code 8 is kept while the reading lies from floor_db to ceiling_db.
     Under the floor the bias rises to the lowest code that reads the floor, and over the ceiling
     it falls to the lowest code that still reads the ceiling. The part passes only when every peak
-    that its readings allow, each off by up to TOLERANCE_DB about an error common to the readings
+    that its readings allow, each within half of tolerance_db of an error common to the readings
     of its fit, lies in the band.
     """
     if not floor_db < ceiling_db:
         raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
-    tester = _Tester(measure, correction_db)
+    tester = _Tester(measure, correction_db, tolerance_db)
     fits = _tune(tester)
     peaks = {cap: fit.peak_hz for cap, fit in fits.items()}
     refused = [fit.reason for fit in fits.values() if not fit.usable]
@@ -246,7 +402,7 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0):
     reasons = []
     if not best.certain:
         reasons.append(f"no cap code puts the fitted peak within {BAND[0] / 1e9:.2f} to "
-                       f"{BAND[1] / 1e9:.2f} GHz, allowing {TOLERANCE_DB:g} dB between readings and "
+                       f"{BAND[1] / 1e9:.2f} GHz, allowing {tolerance_db:g} dB between readings and "
                        f"{FIT_ALLOWANCE[0] / 1e6:g} MHz under and {FIT_ALLOWANCE[1] / 1e6:g} MHz over "
                        f"the fit; nearest is cap {best.cap} at "
                        f"{best.peak_hz / 1e9:.4f} GHz, which could lie from {best.low_hz / 1e9:.4f} to "

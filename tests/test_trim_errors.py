@@ -1,3 +1,4 @@
+import math
 import types
 
 import numpy as np
@@ -5,139 +6,152 @@ import pytest
 
 import trim_errors
 from lna import trim
-from test_trim import WIDE_ERRORS
 
-PEAKS = np.array([2.50e9, 2.47e9, 2.45e9, 2.44e9, 2.43e9, 2.41e9, 2.39e9, 2.37e9])
+HALF = 0.05
+
+
+@pytest.fixture(scope="module")
+def shape():
+    return next(found for found in trim_errors.shapes("q4_sketch") if found.condition == "tt")
 
 
 def stub(cap, ok):
     def procedure(measure, floor_db, ceiling_db):
-        return types.SimpleNamespace(cap=cap, ok=ok, peak_hz=PEAKS[cap], points=3)
-    return types.SimpleNamespace(trim=procedure, FIT_FREQUENCIES=trim.FIT_FREQUENCIES)
+        measure(cap, 8, list(trim.FIT_FREQUENCIES))
+        return types.SimpleNamespace(cap=cap, ok=ok, peak_hz=2.44e9, points=6, peak_range=(2.43e9, 2.45e9),
+                                     reason="" if ok else "refused")
+    return types.SimpleNamespace(trim=procedure)
 
 
 # error sets
 
-def test_fixed_patterns_cover_every_level_at_every_frequency():
-    frequencies = (2.24e9, 2.44e9, 2.64e9)
-    patterns = trim_errors.fixed_patterns(frequencies, 0.2)
-    values = {tuple(error_db(freq) for freq in frequencies) for _, error_db in patterns}
-    assert len(patterns) == len(values) == 27
-    assert {value for pattern in values for value in pattern} == {-0.2, 0.0, 0.2}
-    assert (-0.2, 0.2, -0.2) in values
+def test_fixed_patterns_cover_every_sign_at_every_fit_frequency():
+    patterns = trim_errors.fixed_patterns(2 * HALF)
+    values = {tuple(error_db(freq, 0) for freq in trim.FIT_FREQUENCIES) for _, error_db in patterns}
+    assert len(patterns) == len(values) == 2 ** len(trim.FIT_FREQUENCIES)
+    assert {value for pattern in values for value in pattern} == {-HALF, HALF}
 
 
 def test_fixed_pattern_refuses_a_frequency_it_does_not_hold():
-    _, error_db = trim_errors.fixed_patterns((2.24e9, 2.44e9, 2.64e9), 0.2)[0]
+    _, error_db = trim_errors.fixed_patterns(2 * HALF)[0]
     with pytest.raises(trim_errors.ErrorSetError, match="2.3400 GHz"):
-        error_db(2.34e9)
+        error_db(2.34e9, 0)
 
 
-@pytest.mark.parametrize("freq, up_db", [(2.24e9, -0.2), (2.34e9, -0.2), (2.39e9, -0.1), (2.44e9, 0.0),
-                                         (2.49e9, 0.1), (2.54e9, 0.2), (2.64e9, 0.2)])
-def test_tilts_reach_the_tolerance_100_mhz_out(freq, up_db):
-    (up_name, up), (down_name, down) = trim_errors.tilts(0.2)
+@pytest.mark.parametrize("freq, up_db", [(1.9e9, -HALF), (2.175e9, -HALF / 2), (2.45e9, 0.0), (3.0e9, HALF),
+                                         (3.2e9, HALF)])
+def test_tilts_run_from_one_end_of_the_readings_to_the_other(freq, up_db):
+    (up_name, up), (down_name, down) = trim_errors.tilts(2 * HALF)
     assert (up_name, down_name) == ("tilt up", "tilt down")
-    assert up(freq) == pytest.approx(up_db, abs=1e-12)
-    assert down(freq) == pytest.approx(-up_db, abs=1e-12)
+    assert up(freq, 0) == pytest.approx(up_db, abs=1e-12)
+    assert down(freq, 0) == pytest.approx(-up_db, abs=1e-12)
 
 
-def test_random_errors_repeat_for_a_seed_and_stay_in_tolerance():
-    first = trim_errors.random_errors(5, 2, 0.2)
-    again = trim_errors.random_errors(5, 2, 0.2)
-    other = trim_errors.random_errors(5, 3, 0.2)
-    values = [first(2.44e9) for _ in range(200)]
-    assert values == [again(2.44e9) for _ in range(200)]
-    assert values[:10] != [other(2.44e9) for _ in range(10)]
-    assert -0.2 <= min(values) < -0.15 and 0.15 < max(values) <= 0.2
+def test_ripples_keep_within_half_the_tolerance_and_differ():
+    ripples = trim_errors.ripples(2 * HALF)
+    assert len(ripples) == len(trim_errors.RIPPLE_PERIODS) * len(trim_errors.RIPPLE_PHASES)
+    grid = np.linspace(1.9e9, 3.0e9, 221)
+    curves = [np.array([error_db(freq, 0) for freq in grid]) for _, error_db in ripples]
+    assert all(np.abs(curve).max() == pytest.approx(HALF, rel=1e-3) for curve in curves)
+    assert curves[0] == pytest.approx(-curves[2], abs=1e-12)
+    assert not np.allclose(curves[0], curves[1])
+
+
+def test_random_errors_repeat_for_a_seed_and_agree_within_the_tolerance():
+    first = trim_errors.random_errors(5, 2, 2 * HALF)
+    again = trim_errors.random_errors(5, 2, 2 * HALF)
+    other = trim_errors.random_errors(5, 3, 2 * HALF)
+    values = [first(2.44e9, order) for order in range(40)]
+    assert values == [again(2.44e9, order) for order in range(40)]
+    assert values[:10] != [other(2.44e9, order) for order in range(10)]
+    assert max(values) - min(values) <= 2 * HALF
+    assert max(values) - min(values) > 1.5 * HALF
+    with pytest.raises(trim_errors.ErrorSetError, match="readings"):
+        first(2.44e9, 64)
 
 
 def test_unknown_error_set_raises():
     with pytest.raises(trim_errors.ErrorSetError, match="drift"):
-        trim_errors.count(trim, [], "drift")
+        trim_errors.count(trim, [], "drift", 0.1)
+
+
+# parts
+
+def test_a_missing_table_raises():
+    with pytest.raises(trim_errors.ErrorSetError, match="no table"):
+        trim_errors.shapes("round")
+
+
+def test_shift_scales_every_peak_and_the_input_moves_the_peak(shape):
+    for cap in (2, 4):
+        assert shape.peak_hz(cap, 0.01) == pytest.approx(1.01 * shape.peak_hz(cap), rel=1e-6)
+        assert shape.peak_hz(cap, 0.0, 0.05) > shape.peak_hz(cap)
+
+
+def test_parts_of_a_design_span_its_shapes_shifts_and_inputs():
+    swept = trim_errors.parts("design")
+    assert len(swept) == len(trim_errors.shapes("design")) * len(trim_errors.TANK_SHIFTS) * len(trim_errors.INPUT_SHIFTS)
+    assert [part.index for part in swept] == list(range(len(swept)))
 
 
 # counting
 
-@pytest.fixture
-def parts():
-    good = trim_errors.Part(0, "design", 0.0, 0.0, PEAKS)
-    bad = trim_errors.Part(1, "design", 0.1, 0.0, PEAKS + 0.2e9)
-    return good, bad
-
-
-@pytest.mark.parametrize("cap, ok, out, refused, far", [
-    (0, True, 1, 0, 1),
-    (2, True, 0, 0, 0),
-    (6, True, 1, 0, 1),
-    (2, False, 0, 1, 0),
-    (5, False, 0, 1, 1),
+@pytest.mark.parametrize("offset, ok, out, refused, far", [
+    (0, True, 0, 0, 0),
+    (0, False, 0, 1, 0),
+    (2, True, 1, 0, 1),
+    (2, False, 0, 1, 1),
+    (-1, True, 0, 0, 0),
 ])
-def test_counts_of_a_good_part(parts, cap, ok, out, refused, far):
-    counts = trim_errors.count(stub(cap, ok), parts[:1], "tilt")
+def test_counts_of_a_good_part(shape, offset, ok, out, refused, far):
+    part = trim_errors.Part(0, shape, 0.0, 0.0)
+    assert part.good
+    cap = part.best + offset
+    if offset == -1:
+        assert trim.BAND[0] <= part.peaks[cap] <= trim.BAND[1]
+    counts = trim_errors.count(stub(cap, ok), [part], "tilt", 0.1)
     assert len(counts.cases) == 2
     assert (len(counts.out_of_band), len(counts.refused), len(counts.far)) == (2 * out, 2 * refused, 2 * far)
 
 
-def test_a_part_with_no_code_in_band_is_not_counted_as_refused(parts):
-    _, bad = parts
-    assert bad.peaks[bad.best] > trim.BAND[1]
-    counts = trim_errors.count(stub(3, False), [bad], "random")
+def test_a_part_with_no_code_near_the_centre_is_not_counted_as_refused(shape):
+    part = trim_errors.Part(0, shape, 0.12, 0.0)
+    assert not part.good
+    counts = trim_errors.count(stub(7, False), [part], "random", 0.1)
     assert len(counts.cases) == trim_errors.RANDOM_DRAWS
     assert not counts.refused and not counts.out_of_band
+    assert math.isclose(counts.refused_share(), 0.0)
 
 
-def test_a_crash_in_the_procedure_is_raised(parts):
+def test_a_crash_in_the_procedure_is_raised(shape):
     def procedure(measure, floor_db, ceiling_db):
         raise trim.TrimError("measure returned nothing")
 
     with pytest.raises(trim.TrimError):
-        trim_errors.count(types.SimpleNamespace(trim=procedure, FIT_FREQUENCIES=trim.FIT_FREQUENCIES),
-                          parts[:1], "fixed")
+        trim_errors.count(types.SimpleNamespace(trim=procedure), [trim_errors.Part(0, shape, 0.0, 0.0)], "fixed", 0.1)
 
 
-def test_unknown_shape_raises():
-    with pytest.raises(trim_errors.ErrorSetError, match="round"):
-        trim_errors.parts("round")
+def test_the_summary_line_holds_every_count(shape):
+    parts = [trim_errors.Part(index, shape, shift, 0.0) for index, shift in enumerate((0.0, 0.005))]
+    found = [trim_errors.count(stub(3, True), parts, error_set, 0.1) for error_set in trim_errors.ERROR_SETS]
+    line = trim_errors.summary("q4_sketch", 0.1, found)
+    words = line.split()
+    assert words[:3] == ["summary", "q4_sketch", "0.1"]
+    assert dict(zip(words[3::2], map(int, words[4::2]))) == {
+        "cases": sum(len(counts.cases) for counts in found), "good": sum(len(counts.cases) for counts in found),
+        "out_of_band": sum(len(counts.out_of_band) for counts in found),
+        "refused": 0, "far": sum(len(counts.far) for counts in found), "points": 6}
 
 
-# the procedure over the swept parts, every error of every set
+# the procedure over a few swept parts at the tolerance it is built for
 
-@pytest.fixture(scope="module")
-def swept():
-    return {shape: trim_errors.parts(shape) for shape in trim_errors.SHAPES}
-
-
-@pytest.mark.parametrize("shape", sorted(trim_errors.SHAPES))
-def test_fit_allowance_holds_the_fit_offset(swept, shape):
-    points = np.array(trim.FIT_FREQUENCIES)
-    offsets = []
-    for part in swept[shape]:
-        model = part.model()
-        for cap, peak_hz in enumerate(part.peaks):
-            if 2.36e9 <= peak_hz <= 2.52e9:
-                offsets.append(trim.fit_peak(points, model.response(cap, 8, points))[0] - peak_hz)
-    print(f"\n{shape}: the fit reads {len(offsets)} peaks from {min(offsets) / 1e6:+.1f} to "
-          f"{max(offsets) / 1e6:+.1f} MHz off")
-    assert len(offsets) > 500
-    assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
-
-
-def tolerances():
-    return [pytest.param(trim.TOLERANCE_DB, id="built-for"),
-            pytest.param(0.2, id="0.2dB", marks=pytest.mark.xfail(strict=True, reason=WIDE_ERRORS))]
-
-
-@pytest.mark.parametrize("tolerance_db", tolerances())
-@pytest.mark.parametrize("shape", sorted(trim_errors.SHAPES))
-@pytest.mark.parametrize("error_set", trim_errors.ERROR_SETS)
-def test_no_reading_error_passes_a_part_out_of_band(swept, shape, error_set, tolerance_db):
-    counts = trim_errors.count(trim, swept[shape], error_set, tolerance_db)
-    print(f"\n{shape}, {error_set} at {tolerance_db:g} dB: {len(counts.cases)} cases, "
-          f"{len(counts.out_of_band)} passed out of band, {len(counts.refused)} good parts refused, "
-          f"{len(counts.far)} two or more codes off, at most {counts.most_points} points")
+@pytest.mark.parametrize("error_set", ["tilt", "ripple", "random"])
+def test_no_reading_error_within_the_tolerance_passes_a_part_out_of_band(shape, error_set):
+    parts = [trim_errors.Part(index, shape, shift, inlet)
+             for index, (shift, inlet) in enumerate([(-0.015, 0.05), (0.0, 0.0), (0.0075, -0.05), (0.015, 0.0)])]
+    counts = trim_errors.count(trim, parts, error_set, trim.TOLERANCE_DB)
     assert not counts.out_of_band, counts.out_of_band[0].describe()
-    assert not counts.outside_range, counts.outside_range[0].describe()
     assert not counts.far, counts.far[0].describe()
-    assert counts.most_points <= 12
-    assert len(counts.refused) <= len(counts.cases) // 10, counts.refused[0].describe()
+    for case in counts.cases:
+        if case.ok:
+            assert case.peak_range[0] <= case.true_hz <= case.peak_range[1], case.describe()

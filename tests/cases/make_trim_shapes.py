@@ -1,0 +1,193 @@
+"""Writes the trim's table of part shapes from bank bench runs at the corners and crossings."""
+import argparse
+import csv
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+HERE = Path(__file__).resolve().parent
+PROJECT = HERE.parent.parent
+sys.path.insert(0, str(PROJECT))
+
+from lna import trim  # noqa: E402
+
+CODES = range(8)
+
+# the tank at its highest and lowest, beyond the crossings of benches/crossings.toml
+EXTREMES = [
+    {"name": "fs_162_m40_rlch", "process": "fs", "vdd": 1.62, "temp": -40, "res": "low", "cap": "high"},
+    {"name": "fs_198_m40_rlch", "process": "fs", "vdd": 1.98, "temp": -40, "res": "low", "cap": "high"},
+    {"name": "sf_198_t85_rhcl", "process": "sf", "vdd": 1.98, "temp": 85, "res": "high", "cap": "low"},
+]
+
+# the tester's own condition, 27 C and 1.8 V, with the process and passives of the lock's other corners
+ROOM = [
+    {"name": "ss_room", "process": "ss", "vdd": 1.8, "temp": 27, "res": "high", "cap": "high"},
+    {"name": "ff_room", "process": "ff", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low"},
+]
+
+# the curves are kept every 20 MHz, where a cubic spline holds them within 0.001 dB
+CURVE_STEP = 2
+FIELDS = ["design", "condition", "process", "vdd", "temp", "res", "cap", "code", "peak_ghz", "peak_db",
+          "level_db", "tank_ghz", "tank_q", "input_ghz", "input_q", "shape_peak_ghz", "residual_db"]
+
+
+class ShapeError(RuntimeError):
+    pass
+
+
+def conditions(root):
+    with open(root / "signoff" / "lna.limits.toml", "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    with open(root / "benches" / "crossings.toml", "rb") as handle:
+        crossings = tomllib.load(handle)["corner"]
+    return corners, crossings + EXTREMES + ROOM
+
+
+def configuration(extra):
+    lines = ['include = "signoff/lna.toml"']
+    for corner in extra:
+        lines += ["", "[[corner]]"]
+        for key, value in corner.items():
+            lines.append(f"{key} = {value!r}" if isinstance(value, str) else f"{key} = {value}")
+    return "\n".join(lines).replace("'", '"') + "\n"
+
+
+def simulate(root, config, corner, work):
+    out = work / corner
+    result = subprocess.run(["signoff", "sim", str(config), "bank", "--corner", corner, "--samples", "0",
+                             "--out", str(out)], cwd=root, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / f"{corner}.log").write_text(log)
+    printed = [line for line in log.splitlines() if line.startswith(f"bank {corner}:")]
+
+    # a missed row exits non-zero too, and the reach is missed at some crossings
+    if not printed or "Traceback" in log:
+        raise ShapeError(f"bank bench at {corner} failed: {log.splitlines()[-3:]}")
+    figures = dict(item.split("=") for item in printed[0].split(": ", 1)[1].split(", "))
+    return {name: float(value) for name, value in figures.items()}
+
+
+def curve(work, corner, code):
+    path = work / corner / "spec" / "bank" / corner / f"bank_code_{code}.txt"
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] < 3 or table.shape[0] < 100:
+        raise ShapeError(f"{path} holds no curve of v(out)")
+    return table[:, 0], 20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))
+
+
+def fit(freq, gain_db, peak_hz, previous=None):
+    """The trim's shape with the input's Q free, by least squares in dB over the whole curve.
+
+    The tank and the input can trade places in a fit of one curve, so each code starts from the
+    code before it with the tank moved by the step between their peaks, which keeps the input in place.
+    """
+    def residual(params):
+        return trim.shape_db(freq, *params) - gain_db
+
+    if previous is None:
+        starts = [[gain_db.max() + 3, peak_hz + offset, 3.0, 2.5e9, 1.9] for offset in (0.1e9, 0.25e9, 0.4e9)]
+    else:
+        level, tank, tank_q, source, source_q, previous_peak = previous
+        starts = [[level, tank * peak_hz / previous_peak, tank_q, source, source_q]]
+    best = None
+    for start in starts:
+        found = least_squares(residual, start, x_scale=[1, 1e8, 1, 1e8, 1],
+                              bounds=([-np.inf, 1.5e9, 0.5, 1.5e9, 0.5], [np.inf, 4e9, 20, 4e9, 10]))
+        if best is None or found.cost < best.cost:
+            best = found
+    shape_peak = trim.shape_peak(*best.x)
+    if not np.isfinite(shape_peak):
+        raise ShapeError(f"the shape fitted to the curve peaking at {peak_hz / 1e9:.4f} GHz has no peak")
+    return [*best.x, shape_peak, np.abs(best.fun).max()]
+
+
+def commit(root):
+    """The root's commit, and whether its circuits, layouts or the bank bench differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "spice", "layout",
+                            "benches/bank.sp", ":(glob)benches/*.spice", "signoff"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ShapeError(f"{root} is not a git checkout")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the trim's part shapes from the bank bench")
+    parser.add_argument("--root", type=Path, default=PROJECT, help="project root whose design is run")
+    parser.add_argument("--name", default="design", help="name of the design in the table's file names")
+    parser.add_argument("--note", default="", help="what the design is, for the tables' heading")
+    parser.add_argument("--work", type=Path, help="folder for the runs, a temporary one by default")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --work")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+    if args.work is None:
+        with tempfile.TemporaryDirectory() as work:
+            return write(args, Path(work))
+    args.work.mkdir(parents=True, exist_ok=True)
+    return write(args, args.work.resolve())
+
+
+def write(args, work):
+    root = args.root.resolve()
+    corners, extra = conditions(root)
+    config = work / "trim_shapes.toml"
+    config.write_text(configuration(extra))
+    every = corners + extra
+
+    # two bank runs at a time
+    if args.reuse:
+        printed = [None] * len(every)
+    else:
+        with ThreadPoolExecutor(args.workers) as pool:
+            printed = list(pool.map(lambda corner: simulate(root, config, corner["name"], work), every))
+
+    shapes, curves = [], []
+    for corner, figures in zip(every, printed):
+        previous = None
+        for code in CODES:
+            freq, gain_db = curve(work, corner["name"], code)
+            peak_hz = trim.curve_peak(freq, gain_db)
+            if figures is not None and abs(peak_hz - 1e9 * figures[f"peak_ghz_{code}"]) > 1e6:
+                raise ShapeError(f"{corner['name']} code {code}: the curve peaks at {peak_hz / 1e9:.4f} GHz, the "
+                                 f"bank bench printed {figures[f'peak_ghz_{code}']:.4f} GHz")
+            level, tank, tank_q, source, source_q, shape_peak, residual = fit(freq, gain_db, peak_hz, previous)
+            previous = level, tank, tank_q, source, source_q, peak_hz
+            shapes.append([args.name, corner["name"], corner["process"], corner["vdd"], corner["temp"],
+                           corner.get("res", "nom"), corner.get("cap", "nom"), code,
+                           f"{peak_hz / 1e9:.5f}", f"{gain_db.max():.3f}", f"{level:.4f}", f"{tank / 1e9:.5f}",
+                           f"{tank_q:.4f}", f"{source / 1e9:.5f}", f"{source_q:.4f}", f"{shape_peak / 1e9:.5f}",
+                           f"{residual:.4f}"])
+            curves.append([args.name, corner["name"], code]
+                          + [f"{value:.4f}" for value in gain_db[::CURVE_STEP]])
+        grid = freq[::CURVE_STEP]
+
+    heading = [f"# generated by tests/cases/make_trim_shapes.py --name {args.name} from bank bench runs "
+               f"(signoff sim, extracted lna_top with lna_bias on its schematic) of {commit(root)}",
+               "# " + (args.note or "the design of this project")]
+    shape_path = HERE / f"trim_shapes_{args.name}.csv"
+    with open(shape_path, "w", newline="") as handle:
+        handle.write("\n".join(heading + [f"# shape tilt {trim.TILT:g}, input Q free, fitted to |v(out)| "
+                                          "from 1.9 to 3.0 GHz"]) + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(FIELDS)
+        writer.writerows(shapes)
+    curve_path = HERE / f"trim_curves_{args.name}.csv"
+    with open(curve_path, "w", newline="") as handle:
+        handle.write("\n".join(heading + ["# |v(out)| in dB against half the source's open-circuit voltage, "
+                                          "bias code 8, at the bank bench's corner"]) + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["design", "condition", "code"] + [f"{value / 1e9:.2f}" for value in grid])
+        writer.writerows(curves)
+    print(f"wrote {shape_path.name} and {curve_path.name}, {len(shapes)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
