@@ -102,7 +102,7 @@ class Bench:
         """Gain peak at the trim's 27 C and 1.8 V, which the tester's fit estimates."""
         control = "\n".join([
             code_alters(cap, bias),
-            "ac lin 601 2.1g 2.8g",
+            "ac lin 1101 1.9g 3.0g",
             "wrdata room_out.txt v(out)",
         ])
         self.simulate(self.trim_header, self.body, control, f"room_c{cap}_b{bias}")

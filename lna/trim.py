@@ -29,8 +29,9 @@ TOLERANCE_DB = 0.1
 # held at the value fitted to the extracted curves of the corners and crossings.
 TILT = -1.4
 
-# The range is widened under and over for the fit's own offset from the true peak, which on the
-# extracted curves of the corners and crossings reads from 3.8 MHz low to 3.2 MHz high.
+# The range is widened under and over for the fit's own offset from the true peak. On the extracted
+# curves of the corners and crossings the fit reads from 3.7 MHz low to 2.8 MHz high, at the loaded
+# Q of this design and at about 4, and the trim bench reads it from 2.3 MHz low to 0.3 MHz high.
 FIT_ALLOWANCE = (3e6, 4e6)
 
 # A fit whose residual exceeds what readings within the tolerance can leave is refused, allowing
