@@ -256,9 +256,13 @@ def trim_errors(path):
     for axis in (left, right):
         axis.axvline(tolerance_built, color="black", ls=":", lw=0.8)
         axis.set_xscale("log")
+        axis.set_xticks(tolerances, [f"{tolerance:g}" for tolerance in tolerances])
+        axis.minorticks_off()
         axis.set_xlabel("spread of the readings (dB)")
-    left.annotate(f"built for {tolerance_built:g} dB", (tolerance_built, 0), xytext=(3, 3),
-                  textcoords="offset points", fontsize=6)
+    left.set_yscale("symlog", linthresh=10)
+    left.set_ylim(bottom=0)
+    left.text(tolerance_built, 0.97, f" built for {tolerance_built:g} dB", transform=left.get_xaxis_transform(),
+              fontsize=6, va="top")
     left.set_ylabel("cases")
     right.set_ylabel("good parts refused (%)")
     right.axhline(1.0, color="black", ls="--", lw=0.8)

@@ -155,3 +155,20 @@ def test_no_reading_error_within_the_tolerance_passes_a_part_out_of_band(shape, 
     for case in counts.cases:
         if case.ok:
             assert case.peak_range[0] <= case.true_hz <= case.peak_range[1], case.describe()
+
+
+# the aim of at most 1 % of good parts refused is not met
+
+BETWEEN_CODES = ("at a loaded Q about 4 the readings leave the peak 6 to 11 MHz either way, and the fit's own "
+                 "offset 3 MHz under and 4 MHz over, so a good part whose nearest code peaks 28 MHz from 2.44 GHz "
+                 "is refused with exact readings; at 0.1 dB the sweep refuses 5.5 % of the good parts of the "
+                 "loaded-Q-4 shapes and 14.6 % of this design's (runs/trim_reading_error.txt)")
+
+
+@pytest.mark.xfail(strict=True, reason=BETWEEN_CODES)
+def test_a_good_part_between_two_codes_passes(shape):
+    part = trim_errors.Part(0, shape, -0.0025, 0.0)
+    assert part.good
+    assert abs(part.peaks[part.best] - trim.CENTRE) > 25e6
+    case = trim_errors.run(trim, part, "exact", lambda freq, order: 0.0)
+    assert case.ok, case.describe()
