@@ -77,8 +77,9 @@ def test_shape_at_its_resonances():
     flat = dict(input_hz=1e12, input_q=0.5)
     assert (trim.shape_db(CENTRE, 0.0, CENTRE, 3.0, tilt=0.0, **flat)
             - trim.shape_db(half, 0.0, CENTRE, 3.0, tilt=0.0, **flat)) == pytest.approx(10 * math.log10(2), abs=1e-4)
-    assert (trim.shape_db(2 * CENTRE, 0.0, 1e12, 1e-6, tilt=-1.4, **flat)
-            - trim.shape_db(CENTRE, 0.0, 1e12, 1e-6, tilt=-1.4, **flat)) == pytest.approx(-1.4 * 20 * math.log10(2), abs=1e-3)
+    octave = (trim.shape_db(2 * CENTRE, 0.0, 1e12, 1e-6, tilt=-1.4, **flat)
+              - trim.shape_db(CENTRE, 0.0, 1e12, 1e-6, tilt=-1.4, **flat))
+    assert octave == pytest.approx(-1.4 * 20 * math.log10(2), abs=1e-3)
 
 
 @pytest.mark.parametrize("tank_hz, input_hz", [(2.60e9, 2.52e9), (2.70e9, 2.40e9), (2.50e9, 2.60e9)])
@@ -204,7 +205,8 @@ def test_fit_allowance_holds_the_offset_on_the_extracted_curves(name):
             found, _, _, _, reason = trim.fit_shape(POINTS, 10 ** (curve(POINTS) / 20))
             assert not reason, f"{condition} cap {code}: {reason}"
             offsets.append(found - peak_hz)
-    print(f"\n{name}: {len(offsets)} codes, the fit reads {min(offsets) / 1e6:+.1f} to {max(offsets) / 1e6:+.1f} MHz off")
+    print(f"\n{name}: {len(offsets)} codes, the fit reads {min(offsets) / 1e6:+.1f} to "
+          f"{max(offsets) / 1e6:+.1f} MHz off")
     assert len(offsets) > 30
     assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
 
@@ -265,7 +267,8 @@ def test_a_part_between_codes_is_refused_for_the_reading_tolerance(monkeypatch):
 
 @pytest.mark.parametrize("order", [(2, 3, 4), (4, 3, 2)])
 def test_nearest_usable_fit_is_kept_in_either_order(order):
-    made = {2: trim.Fit(2, CENTRE - 30e6), 3: trim.Fit(3, CENTRE, "fit at cap 3 refused"), 4: trim.Fit(4, CENTRE + 20e6)}
+    made = {2: trim.Fit(2, CENTRE - 30e6), 3: trim.Fit(3, CENTRE, "fit at cap 3 refused"),
+            4: trim.Fit(4, CENTRE + 20e6)}
     assert trim._nearest({cap: made[cap] for cap in order}).cap == 4
 
 

@@ -90,7 +90,8 @@ def test_shift_scales_every_peak_and_the_input_moves_the_peak(shape):
 
 def test_parts_of_a_design_span_its_shapes_shifts_and_inputs():
     swept = trim_errors.parts("design")
-    assert len(swept) == len(trim_errors.shapes("design")) * len(trim_errors.TANK_SHIFTS) * len(trim_errors.INPUT_SHIFTS)
+    shifts = len(trim_errors.TANK_SHIFTS) * len(trim_errors.INPUT_SHIFTS)
+    assert len(swept) == len(trim_errors.shapes("design")) * shifts
     assert [part.index for part in swept] == list(range(len(swept)))
 
 

@@ -16,6 +16,7 @@ PROJECT = HERE.parent.parent
 sys.path.insert(0, str(PROJECT))
 
 from lna import trim  # noqa: E402
+from lna.spice import figures  # noqa: E402
 
 CODES = range(8)
 
@@ -63,19 +64,22 @@ def simulate(root, config, corner, work):
     result = subprocess.run(["signoff", "sim", str(config), "bank", "--corner", corner, "--samples", "0",
                              "--out", str(work / corner)], cwd=root, capture_output=True, text=True)
     (work / f"{corner}.log").write_text(result.stdout + result.stderr)
+
+    # a missed row exits non-zero too, and the reach is missed at some crossings, so the log decides
     return printed(work, corner)
 
 
 def printed(work, corner):
-    """Figures that the bank bench printed at corner, from the log that simulate kept."""
-    log = (work / f"{corner}.log").read_text()
-    printed = [line for line in log.splitlines() if line.startswith(f"bank {corner}:")]
-
-    # a missed row exits non-zero too, and the reach is missed at some crossings
-    if not printed or "Traceback" in log:
-        raise ShapeError(f"bank bench at {corner} failed: {log.splitlines()[-3:]}")
-    figures = dict(item.split("=") for item in printed[0].split(": ", 1)[1].split(", "))
-    return {name: float(value) for name, value in figures.items()}
+    """Figures that the bank bench printed at corner, from its ngspice log."""
+    path = work / corner / "spec" / "bank" / corner / "run.log"
+    if not path.exists():
+        tail = (work / f"{corner}.log").read_text().splitlines()[-3:]
+        raise ShapeError(f"bank bench at {corner} left no log: {tail}")
+    found = figures(path.read_text())
+    missing = [code for code in CODES if f"peak_ghz_{code}" not in found]
+    if missing:
+        raise ShapeError(f"{path} prints no peak for codes {missing}")
+    return found
 
 
 def curve(work, corner, code):
@@ -158,14 +162,14 @@ def write(args, work):
         stamp.write_text(version + "\n")
 
     shapes, curves = [], []
-    for corner, figures in zip(every, found):
+    for corner, printout in zip(every, found):
         previous = None
         for code in CODES:
             freq, gain_db = curve(work, corner["name"], code)
             peak_hz = trim.curve_peak(freq, gain_db)
-            if abs(peak_hz - 1e9 * figures[f"peak_ghz_{code}"]) > 1e6:
+            if abs(peak_hz - 1e9 * printout[f"peak_ghz_{code}"]) > 1e6:
                 raise ShapeError(f"{corner['name']} code {code}: the curve peaks at {peak_hz / 1e9:.4f} GHz, the "
-                                 f"bank bench printed {figures[f'peak_ghz_{code}']:.4f} GHz")
+                                 f"bank bench printed {printout[f'peak_ghz_{code}']:.4f} GHz")
             level, tank, tank_q, source, source_q, shape_peak, residual = fit(freq, gain_db, peak_hz, previous)
             previous = level, tank, tank_q, source, source_q, peak_hz
             shapes.append([args.name, corner["name"], corner["process"], corner["vdd"], corner["temp"],
