@@ -197,7 +197,7 @@ def curves(name):
             for row in rows[1:]]
 
 
-@pytest.mark.parametrize("name", ["design", "q4_sketch"])
+@pytest.mark.parametrize("name", ["design"])
 def test_fit_allowance_holds_the_offset_on_the_extracted_curves(name):
     offsets = []
     for condition, code, curve, peak_hz in curves(name):
@@ -211,7 +211,7 @@ def test_fit_allowance_holds_the_offset_on_the_extracted_curves(name):
     assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
 
 
-@pytest.mark.parametrize("name", ["design", "q4_sketch"])
+@pytest.mark.parametrize("name", ["design"])
 @pytest.mark.parametrize("condition", ["tt", "ss_room", "ff_room"])
 def test_trim_of_an_extracted_response_passes_at_the_nearest_code(name, condition):
     found = {code: (curve, peak_hz) for where, code, curve, peak_hz in curves(name) if where == condition}

@@ -12,7 +12,7 @@ HALF = 0.05
 
 @pytest.fixture(scope="module")
 def shape():
-    return next(found for found in trim_errors.shapes("q4_sketch") if found.condition == "tt")
+    return next(found for found in trim_errors.shapes("design") if found.condition == "tt")
 
 
 def stub(cap, ok):
@@ -106,10 +106,14 @@ def test_parts_of_a_design_span_its_shapes_shifts_and_inputs():
 ])
 def test_counts_of_a_good_part(shape, offset, ok, out, refused, far):
     part = trim_errors.Part(0, shape, 0.0, 0.0)
-    assert part.good
     cap = part.best + offset
     if offset == -1:
+        # moved to lie between two codes, so that the one not nearest the centre peaks in band too
+        pair = part.peaks[part.best - 1] + part.peaks[part.best]
+        part = trim_errors.Part(0, shape, 2 * trim.CENTRE / pair - 1, 0.0)
+        cap = next(code for code in (part.best - 1, part.best + 1) if code in (cap, cap + 1))
         assert trim.BAND[0] <= part.peaks[cap] <= trim.BAND[1]
+    assert part.good
     counts = trim_errors.count(stub(cap, ok), [part], "tilt", 0.1)
     assert len(counts.cases) == 2
     assert (len(counts.out_of_band), len(counts.refused), len(counts.far)) == (2 * out, 2 * refused, 2 * far)
@@ -135,9 +139,9 @@ def test_a_crash_in_the_procedure_is_raised(shape):
 def test_the_summary_line_holds_every_count(shape):
     parts = [trim_errors.Part(index, shape, shift, 0.0) for index, shift in enumerate((0.0, 0.005))]
     found = [trim_errors.count(stub(3, True), parts, error_set, 0.1) for error_set in trim_errors.ERROR_SETS]
-    line = trim_errors.summary("q4_sketch", 0.1, found)
+    line = trim_errors.summary("design", 0.1, found)
     words = line.split()
-    assert words[:3] == ["summary", "q4_sketch", "0.1"]
+    assert words[:3] == ["summary", "design", "0.1"]
     assert dict(zip(words[3::2], map(int, words[4::2]))) == {
         "cases": sum(len(counts.cases) for counts in found), "good": sum(len(counts.cases) for counts in found),
         "out_of_band": sum(len(counts.out_of_band) for counts in found),

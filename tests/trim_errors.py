@@ -23,8 +23,7 @@ CEILING_DB = 40.0
 BIAS_SLOPE_DB = 0.1
 
 DESIGNS = {
-    "design": "this design, loaded Q about 2.9",
-    "q4_sketch": "the bank of this design with a negative resistor across Rq, loaded Q about 4",
+    "design": "this design",
 }
 TOLERANCES = (0.02, 0.05, 0.1, 0.2)
 INPUT_SHIFTS = (-0.05, 0.0, 0.05)

@@ -20,7 +20,8 @@ from lna.spice import figures  # noqa: E402
 
 CODES = range(8)
 
-# the tank at its highest and lowest, beyond the crossings of benches/crossings.toml
+# skewed process against the passives at the other ends of supply and temperature, beside those of
+# benches/crossings.toml
 EXTREMES = [
     {"name": "fs_162_m40_rlch", "process": "fs", "vdd": 1.62, "temp": -40, "res": "low", "cap": "high"},
     {"name": "fs_198_m40_rlch", "process": "fs", "vdd": 1.98, "temp": -40, "res": "low", "cap": "high"},
@@ -48,7 +49,13 @@ def conditions(root):
         corners = tomllib.load(handle)["corner"]
     with open(root / "benches" / "crossings.toml", "rb") as handle:
         crossings = tomllib.load(handle)["corner"]
-    return corners, crossings + EXTREMES + ROOM
+    extra, seen = [], set()
+    for corner in crossings + EXTREMES + ROOM:
+        place = tuple(corner.get(key, "nom") for key in ("process", "vdd", "temp", "res", "cap"))
+        if place not in seen:
+            seen.add(place)
+            extra.append(corner)
+    return corners, extra
 
 
 def configuration(extra):
