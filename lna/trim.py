@@ -30,9 +30,8 @@ TOLERANCE_DB = 0.1
 TILT = -1.4
 
 # The range is widened under and over for the fit's own offset from the true peak. On the extracted
-# curves of the corners and crossings the fit reads from 3.7 MHz low to 2.8 MHz high, at the loaded
-# Q of this design and at about 4, and the trim bench reads it from 2.3 MHz low to 0.3 MHz high.
-FIT_ALLOWANCE = (3e6, 4e6)
+# curves of the corners and crossings the fit reads from 2.7 MHz low to 0.7 MHz high.
+FIT_ALLOWANCE = (1.5e6, 3.5e6)
 
 # A fit whose residual exceeds what readings within the tolerance can leave is refused, allowing
 # this much for the shape's own misfit.
