@@ -150,6 +150,22 @@ def bank_lines(spec):
     return lines
 
 
+def crossing_lines(spec):
+    """The bank at the crossings of signoff/lna_reach.toml, where the tank sits lowest and highest."""
+    with open(ROOT / "signoff" / "lna_reach.toml", "rb") as handle:
+        crossings = tomllib.load(handle)["corner"]
+    names = ["peak_ghz_0", "peak_ghz_7", "max_step_mhz", "min_step_mhz", "coil_margin_pct"]
+    lines = ["| Crossing | Code 0 (GHz) | Code 7 (GHz) | Widest step (MHz) | Narrowest step (MHz) | Reach beyond 2.44 GHz (%) |",
+             "|---|---|---|---|---|---|"]
+    for corner in crossings:
+        found = printed(spec, "bank", corner["name"], names)
+        where = (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, res {corner['res']}, "
+                 f"cap {corner['cap']}")
+        lines.append(f"| {where} | {found['peak_ghz_0']:.3f} | {found['peak_ghz_7']:.3f} | {found['max_step_mhz']:.1f} "
+                     f"| {found['min_step_mhz']:.1f} | {found['coil_margin_pct']:.2f} |")
+    return lines
+
+
 def replace(text, name, lines, source, path):
     mark = MARK.format(name=name, source=source)
     pattern = re.compile(rf"<!-- {re.escape(name)}: written by doc/results\.py .*? -->\n.*?"
@@ -165,9 +181,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "lna",
                         help="sign-off output folder, holding spec/values.csv and spec/BENCH/CORNER")
+    parser.add_argument("--reach-run", type=Path, default=ROOT / "build" / "signoff" / "lna_reach",
+                        help="output folder of signoff run signoff/lna_reach.toml")
     parser.add_argument("--label", required=True, help="the run, as the tables name it, such as the commit")
     args = parser.parse_args(argv)
     spec = args.run / "spec"
+    crossings = crossing_lines(args.reach_run / "spec")
     table = read_values(spec / "values.csv")
     source = f"signoff run signoff/lna.toml at {args.label}"
 
@@ -179,6 +198,9 @@ def main(argv=None):
     for name, lines in (("performance", table_lines(table, True)), ("power", power_lines(spec)),
                         ("bank", bank_lines(spec))):
         sheet_text = replace(sheet_text, name, lines, source, sheet)
+    reach_source = f"signoff run signoff/lna_reach.toml at {args.label}"
+    readme_text = replace(readme_text, "crossings", crossings, reach_source, readme)
+    sheet_text = replace(sheet_text, "crossings", crossings, reach_source, sheet)
     readme.write_text(readme_text)
     sheet.write_text(sheet_text)
 

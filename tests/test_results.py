@@ -79,3 +79,29 @@ def test_a_table_without_its_columns_fails(tmp_path):
         results.read_values(path)
     with pytest.raises(results.ResultsError, match="unreadable"):
         results.read_values(tmp_path / "none.csv")
+
+
+def reach_run(tmp_path, skip=None):
+    spec = tmp_path / "spec"
+    for index, corner in enumerate(("fs_low_hot_res_low_cap_high", "fs_high_cold_res_low_cap_high",
+                                    "sf_high_cold_res_high_cap_low")):
+        if corner == skip:
+            continue
+        folder = spec / "bank" / corner
+        folder.mkdir(parents=True)
+        folder.joinpath("run.log").write_text(
+            f"peak_ghz_0 = {2.48 + index / 100}\npeak_ghz_7 = 2.14\nmax_step_mhz = 61.2\n"
+            f"min_step_mhz = 38.1\ncoil_margin_pct = {1.8 + index / 10}\n")
+    return spec
+
+
+def test_crossing_lines_give_each_kept_crossing_its_reach(tmp_path):
+    lines = results.crossing_lines(reach_run(tmp_path))
+    assert len(lines) == 5
+    assert lines[2] == "| fs, 1.62 V, 85 C, res low, cap high | 2.480 | 2.140 | 61.2 | 38.1 | 1.80 |"
+    assert lines[4].startswith("| sf, 1.98 V, -40 C, res high, cap low | 2.500 |") and lines[4].endswith("| 2.00 |")
+
+
+def test_a_crossing_without_its_run_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="no run at sf_high_cold_res_high_cap_low"):
+        results.crossing_lines(reach_run(tmp_path, skip="sf_high_cold_res_high_cap_low"))
