@@ -1,7 +1,9 @@
+import itertools
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import linprog
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
@@ -19,8 +21,8 @@ MOST_FITS = 4
 # parameters shows a garbled one.
 FIT_FREQUENCIES = (1.90e9, 2.20e9, 2.44e9, 2.50e9, 2.70e9, 3.00e9)
 
-# Readings of one fit agree within this spread, each within half of it of an error common to them
-# all. The common error can be of any size, because the shape's level absorbs it.
+# Readings of one code agree within this spread, each within half of it of an error common to that
+# code's readings. The common error can be of any size, because each code's level absorbs it.
 TOLERANCE_DB = 0.1
 
 # gain shape
@@ -124,12 +126,10 @@ def _model(freq_ghz, params):
     return value, jacobian
 
 
-def _least_squares(freq_ghz, gain_db, starts, iterations=100):
+def _least_squares(model, gain_db, starts, lower, upper, iterations=100):
     """Levenberg-Marquardt from every start at once, returning each start's parameters and cost."""
     params = np.array(starts, dtype=float)
-    value, _ = _model(freq_ghz, params)
-    params[:, 0] += np.mean(gain_db - value, axis=1)
-    value, jacobian = _model(freq_ghz, params)
+    value, jacobian = model(params)
     cost = np.sum((value - gain_db) ** 2, axis=1)
     damping = np.full(len(params), 1e-3)
     for _ in range(iterations):
@@ -137,17 +137,84 @@ def _least_squares(freq_ghz, gain_db, starts, iterations=100):
         gradient = np.einsum("snk,sn->sk", jacobian, value - gain_db)
         diagonal = (np.einsum("skk->sk", normal) + 1e-12)[:, :, None] * np.eye(params.shape[1])
         step = -np.linalg.solve(normal + damping[:, None, None] * diagonal, gradient[..., None])[..., 0]
-        trial = np.clip(params + step, LOWER, UPPER)
-        trial_value, trial_jacobian = _model(freq_ghz, trial)
+        trial = np.clip(params + step, lower, upper)
+        trial_value, trial_jacobian = model(trial)
         trial_cost = np.sum((trial_value - gain_db) ** 2, axis=1)
         better = trial_cost < cost
-        moved = np.abs(trial - params)[:, 1:].max(axis=1)
+        moved = np.abs(trial - params).max(axis=1)
         params[better], value[better], jacobian[better], cost[better] = (
             trial[better], trial_value[better], trial_jacobian[better], trial_cost[better])
         damping = np.where(better, damping / 3, damping * 4)
         if np.all((better & (moved < 1e-7)) | (damping > 1e6)):
             break
     return params, cost
+
+
+def _fit_one(freq_ghz, gain_db):
+    """Scaled parameters of the shape fitted to one code's readings in dB."""
+    starts = np.array(STARTS)
+    value, _ = _model(freq_ghz, starts)
+    starts[:, 0] += np.mean(gain_db - value, axis=1)
+    found, cost = _least_squares(lambda params: _model(freq_ghz, params), gain_db, starts, LOWER, UPPER)
+    return found[int(np.argmin(cost))]
+
+
+def _shape_reason(physical):
+    """Why a fitted shape is one that no part of this design takes, or an empty string."""
+    if not TANK_Q_LIMITS[0] <= physical[2] <= TANK_Q_LIMITS[1]:
+        return f"fitted tank Q of {physical[2]:.2f} is outside {TANK_Q_LIMITS[0]:g} to {TANK_Q_LIMITS[1]:g}"
+    if not INPUT_Q_LIMITS[0] <= physical[4] <= INPUT_Q_LIMITS[1]:
+        return f"fitted input Q of {physical[4]:.2f} is outside {INPUT_Q_LIMITS[0]:g} to {INPUT_Q_LIMITS[1]:g}"
+    if not INPUT_LIMITS[0] <= physical[3] <= INPUT_LIMITS[1]:
+        return (f"fitted input resonance of {physical[3] / 1e9:.3f} GHz is outside "
+                f"{INPUT_LIMITS[0] / 1e9:g} to {INPUT_LIMITS[1] / 1e9:g} GHz")
+    if not math.isfinite(shape_peak(*physical)):
+        return f"fitted shape has no peak from {PEAK_LIMITS[0] / 1e9:g} to {PEAK_LIMITS[1] / 1e9:g} GHz"
+    return ""
+
+
+def _peak_gradient(params):
+    """Peak of the shape at scaled parameters and its change with each, from the change of the slope at the peak."""
+    physical = tuple(params * SCALE)
+    peak = shape_peak(*physical)
+    curvature = (_slope(peak + 1e6, physical) - _slope(peak - 1e6, physical)) / 2e6
+    gradient = np.zeros(params.size)
+    for index in range(1, params.size):
+        step = np.zeros(params.size)
+        step[index] = 1e-6 * params[index]
+        above = _slope(peak, tuple((params + step) * SCALE))
+        below = _slope(peak, tuple((params - step) * SCALE))
+        gradient[index] = -(above - below) / (2 * step[index]) / curvature
+    return peak, gradient
+
+
+def _misfit(jacobian, residual, tolerance_db, names):
+    """Why the readings do not fit the shape within the tolerance, or an empty string."""
+    normal = jacobian.T @ jacobian
+    if not np.linalg.cond(normal) < 1e12:
+        return "fitted shape is degenerate at these readings"
+    projector = np.eye(residual.size) - jacobian @ np.linalg.solve(normal, jacobian.T)
+    allowed = (tolerance_db / 2 + MISFIT_DB) * np.abs(projector).sum(axis=1)
+    worst = int(np.argmax(np.abs(residual) - allowed))
+    if abs(residual[worst]) > allowed[worst] + 1e-9:
+        return (f"{names[worst]} lies {residual[worst]:+.3f} dB off the fitted shape, more than the "
+                f"{allowed[worst]:.3f} dB that readings within {tolerance_db:g} dB leave")
+    return ""
+
+
+def _least_sum_weights(jacobian, gradient):
+    """Weights w of the readings with w . jacobian = gradient and the least sum of |w|, or None.
+
+    An estimate of the peak corrected by w . residual then errs by w . (reading errors), so the
+    least sum of |w| bounds it most tightly. The weights are split into parts above and below zero
+    for the linear programme, which works in GHz to keep its tolerances in scale.
+    """
+    readings = jacobian.shape[0]
+    found = linprog(np.ones(2 * readings), A_eq=np.hstack([jacobian.T, -jacobian.T]), b_eq=gradient / 1e9,
+                    bounds=(0, None), method="highs")
+    if found.status != 0:
+        return None
+    return 1e9 * (found.x[:readings] - found.x[readings:])
 
 
 @dataclass
@@ -178,7 +245,7 @@ class Fit:
 def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB):
     """The gain shape fitted to linear gain magnitudes.
 
-    Returns the shape's peak, the lowest and highest peak when each reading may lie up to half of
+    Returns the estimated peak, the lowest and highest peak when each reading may lie up to half of
     tolerance_db from an error common to them all (linearised, before FIT_ALLOWANCE), the
     parameters and the reason when the fit is refused.
     """
@@ -194,54 +261,132 @@ def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB):
     gain_db = 20 * np.log10(gain)
     freq_ghz = frequency / 1e9
 
-    found, cost = _least_squares(freq_ghz, gain_db, STARTS)
-    params = found[int(np.argmin(cost))]
+    params = _fit_one(freq_ghz, gain_db)
     value, jacobian = _model(freq_ghz, params[None, :])
     residual = gain_db - value[0]
     jacobian = jacobian[0]
     physical = tuple(params * SCALE)
     refused = math.nan, math.nan, math.nan, physical
-
-    # shapes that no part of this design takes
-    if not TANK_Q_LIMITS[0] <= physical[2] <= TANK_Q_LIMITS[1]:
-        return *refused, f"fitted tank Q of {physical[2]:.2f} is outside {TANK_Q_LIMITS[0]:g} to {TANK_Q_LIMITS[1]:g}"
-    if not INPUT_Q_LIMITS[0] <= physical[4] <= INPUT_Q_LIMITS[1]:
-        return *refused, (f"fitted input Q of {physical[4]:.2f} is outside {INPUT_Q_LIMITS[0]:g} to "
-                          f"{INPUT_Q_LIMITS[1]:g}")
-    if not INPUT_LIMITS[0] <= physical[3] <= INPUT_LIMITS[1]:
-        return *refused, (f"fitted input resonance of {physical[3] / 1e9:.3f} GHz is outside "
-                          f"{INPUT_LIMITS[0] / 1e9:g} to {INPUT_LIMITS[1] / 1e9:g} GHz")
-    peak = shape_peak(*physical)
-    if not math.isfinite(peak):
-        return *refused, f"fitted shape has no peak from {PEAK_LIMITS[0] / 1e9:g} to {PEAK_LIMITS[1] / 1e9:g} GHz"
-
-    # peak against each parameter, from the change of the slope at the peak
-    curvature = (_slope(peak + 1e6, physical) - _slope(peak - 1e6, physical)) / 2e6
-    by_param = np.zeros(params.size)
-    for index in range(1, params.size):
-        step = np.zeros(params.size)
-        step[index] = 1e-6 * params[index]
-        above = _slope(peak, tuple((params + step) * SCALE))
-        below = _slope(peak, tuple((params - step) * SCALE))
-        by_param[index] = -(above - below) / (2 * step[index]) / curvature
+    reason = _shape_reason(physical)
+    if reason:
+        return *refused, reason
 
     # a garbled reading leaves more residual than readings within the tolerance can
-    normal = jacobian.T @ jacobian
-    if not np.linalg.cond(normal) < 1e12:
-        return *refused, "fitted shape is degenerate at these readings"
-    solve = np.linalg.solve(normal, jacobian.T)
-    projector = np.eye(frequency.size) - jacobian @ solve
-    allowed = (tolerance_db / 2 + MISFIT_DB) * np.abs(projector).sum(axis=1)
-    worst = int(np.argmax(np.abs(residual) - allowed))
-    if abs(residual[worst]) > allowed[worst] + 1e-9:
-        return *refused, (f"reading at {frequency[worst] / 1e9:.3f} GHz lies {residual[worst]:+.3f} dB off the "
-                          f"fitted shape, more than the {allowed[worst]:.3f} dB that readings within "
-                          f"{tolerance_db:g} dB leave")
+    reason = _misfit(jacobian, residual, tolerance_db, [f"reading at {freq / 1e9:.3f} GHz" for freq in frequency])
+    if reason:
+        return *refused, reason
 
-    # linearised weights of the readings in the peak, which sum to zero because the level is free
-    weights = by_param @ solve
+    peak, gradient = _peak_gradient(params)
+    weights = _least_sum_weights(jacobian, gradient)
+    if weights is None:
+        return *refused, "fitted shape is degenerate at these readings"
+    estimate = peak + weights @ residual
     spread = tolerance_db / 2 * np.abs(weights).sum()
-    return peak, peak - spread, peak + spread, physical, ""
+    return estimate, estimate - spread, estimate + spread, physical, ""
+
+
+# joint fit
+
+# Every code read at one bias shares the tank's Q and the input network (parameters 2, 3 and 4 of
+# a code's five), while its level and tank resonance are its own. The fitted level moves by up to
+# 0.9 dB a code in the design's part shapes, and no power of the tank's frequency holds those steps
+# within 0.35 dB, so the level is not shared.
+SHARED = (2, 3, 4)
+
+
+def _columns(count):
+    """Place of each code's five parameters in the joint parameters, the shared ones first."""
+    own = [index for index in range(5) if index not in SHARED]
+    columns = np.empty((count, 5), dtype=int)
+    for code in range(count):
+        for index in range(5):
+            columns[code, index] = (SHARED.index(index) if index in SHARED
+                                    else len(SHARED) + code * len(own) + own.index(index))
+    return columns
+
+
+def _joint_model(freq_ghz, columns, params):
+    """Every code's shape in dB, one code after another, and the Jacobian for each row of joint parameters."""
+    values, jacobians = [], []
+    for code_columns in columns:
+        value, jacobian = _model(freq_ghz, params[:, code_columns])
+        full = np.zeros((params.shape[0], freq_ghz.size, params.shape[1]))
+        full[:, :, code_columns] = jacobian
+        values.append(value)
+        jacobians.append(full)
+    return np.concatenate(values, axis=1), np.concatenate(jacobians, axis=1)
+
+
+def fit_joint(frequency, gains, starts, tolerance_db=TOLERANCE_DB):
+    """Each code's peak from one fit over the readings of every code, taken at one bias.
+
+    gains holds each code's linear gain magnitudes at frequency, and starts each code's scaled
+    parameters from its own fit. Returns for each code its estimated peak, the lowest and highest
+    peak (linearised, before FIT_ALLOWANCE), its parameters and the reason when it is refused.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gains = [np.asarray(gain, dtype=float) for gain in gains]
+    if len(gains) < 2 or len(starts) != len(gains):
+        raise TrimError(f"a joint fit needs two or more codes with a start each, got {len(gains)} codes and "
+                        f"{len(starts)} starts")
+    for gain in gains:
+        if gain.shape != frequency.shape or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+            raise TrimError(f"gains {gain.tolist()} at {frequency.tolist()} Hz are not a positive magnitude at "
+                            "each frequency")
+    freq_ghz = frequency / 1e9
+    gain_db = 20 * np.log10(np.concatenate(gains))
+    columns = _columns(len(gains))
+    size = int(columns.max()) + 1
+    lower = np.full(size, -np.inf)
+    upper = np.full(size, np.inf)
+    for code_columns in columns:
+        lower[code_columns] = LOWER
+        upper[code_columns] = UPPER
+
+    # A single code's readings fit nearly as well with the tank and the input swapped, so the
+    # joint fit starts from every choice of the two for each code.
+    shares = np.bincount(columns.ravel(), minlength=size)
+    joint_starts = []
+    for swaps in itertools.product((False, True), repeat=len(gains)):
+        start = np.zeros(size)
+        for code_columns, params, swap in zip(columns, starts, swaps):
+            start[code_columns] += (params[[0, 3, 4, 1, 2]] if swap else params) / shares[code_columns]
+        joint_starts.append(start)
+    joint_starts = np.array(joint_starts)
+    value, _ = _joint_model(freq_ghz, columns, joint_starts)
+    for level in np.unique(columns[:, 0]):
+        readings = np.repeat(columns[:, 0] == level, frequency.size)
+        joint_starts[:, level] += np.mean((gain_db - value)[:, readings], axis=1)
+    found, cost = _least_squares(lambda params: _joint_model(freq_ghz, columns, params), gain_db, joint_starts,
+                                 lower, upper)
+    found = found[int(np.argmin(cost))]
+    value, jacobian = _joint_model(freq_ghz, columns, found[None, :])
+    residual = gain_db - value[0]
+    jacobian = jacobian[0]
+
+    # readings that no one input network fits
+    names = [f"reading at {freq / 1e9:.3f} GHz of the code in place {place + 1}" for place in range(len(gains))
+             for freq in frequency]
+    misfit = _misfit(jacobian, residual, tolerance_db, names)
+
+    results = []
+    for code_columns in columns:
+        params = found[code_columns]
+        physical = tuple(params * SCALE)
+        reason = misfit or _shape_reason(physical)
+        if not reason:
+            peak, code_gradient = _peak_gradient(params)
+            gradient = np.zeros(size)
+            gradient[code_columns] = code_gradient
+            weights = _least_sum_weights(jacobian, gradient)
+            reason = "" if weights is not None else "joint fit is degenerate at these readings"
+        if reason:
+            results.append((math.nan, math.nan, math.nan, physical, reason))
+            continue
+        estimate = peak + weights @ residual
+        spread = tolerance_db / 2 * np.abs(weights).sum()
+        results.append((estimate, estimate - spread, estimate + spread, physical, ""))
+    return results
 
 
 # search
@@ -304,6 +449,32 @@ class _Tester:
         if reason:
             return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}", params=params, highest_hz=highest_hz)
         return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE[0], high_hz + FIT_ALLOWANCE[1], params, highest_hz)
+
+    def refit(self, fits):
+        """Fits of the usable codes again, in one fit over all of their readings.
+
+        The joint fit and a code's own fit each hold its peak, so the code keeps the overlap of
+        their ranges, centred on the overlap. A code whose joint fit is refused keeps its own fit.
+        """
+        usable = [fit for fit in fits.values() if fit.usable]
+        if len(usable) < 2:
+            return fits
+        gains = [self.gains(fit.cap, START_BIAS, FIT_FREQUENCIES) for fit in usable]
+        starts = [np.array(fit.params) / SCALE for fit in usable]
+        found = dict(fits)
+        for fit, (_, low_hz, high_hz, params, reason) in zip(
+                usable, fit_joint(FIT_FREQUENCIES, gains, starts, self.tolerance_db)):
+            if reason:
+                continue
+            low_hz = max(fit.low_hz, low_hz - FIT_ALLOWANCE[0])
+            high_hz = min(fit.high_hz, high_hz + FIT_ALLOWANCE[1])
+            if low_hz > high_hz:
+                found[fit.cap] = Fit(fit.cap, math.nan, f"fit at cap {fit.cap} refused: its own and the joint fit "
+                                     "leave no peak in common", params=params, highest_hz=fit.highest_hz)
+                continue
+            peak_hz = 0.5 * (low_hz + FIT_ALLOWANCE[0] + high_hz - FIT_ALLOWANCE[1])
+            found[fit.cap] = Fit(fit.cap, peak_hz, "", low_hz, high_hz, params, fit.highest_hz)
+        return found
 
 
 def _nearest(fits):
@@ -377,12 +548,12 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANC
     Under the floor the bias rises to the lowest code that reads the floor, and over the ceiling
     it falls to the lowest code that still reads the ceiling. The part passes only when every peak
     that its readings allow, each within half of tolerance_db of an error common to the readings
-    of its fit, lies in the band.
+    of its code, lies in the band, as its own fit and the joint fit of every code read both bound it.
     """
     if not floor_db < ceiling_db:
         raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
     tester = _Tester(measure, correction_db, tolerance_db)
-    fits = _tune(tester)
+    fits = tester.refit(_tune(tester))
     peaks = {cap: fit.peak_hz for cap, fit in fits.items()}
     refused = [fit.reason for fit in fits.values() if not fit.usable]
     usable = [fit for fit in fits.values() if fit.usable]

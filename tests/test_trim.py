@@ -184,6 +184,96 @@ def test_flat_readings_are_refused():
     assert reason and math.isnan(found)
 
 
+# joint fit
+
+def own_starts(gains):
+    return [trim._fit_one(POINTS / 1e9, 20 * np.log10(gain)) for gain in gains]
+
+
+@pytest.mark.parametrize("codes", [(3, 4), (3, 2, 4), (3, 7)])
+def test_joint_fit_finds_each_known_peak_in_a_narrower_range(codes):
+    part = part_at(2.46e9)
+    gains = [part.response(cap, 8, POINTS) for cap in codes]
+    joint = trim.fit_joint(POINTS, gains, own_starts(gains))
+    for cap, gain, (found, low, high, params, reason) in zip(codes, gains, joint):
+        assert not reason
+        assert found == pytest.approx(part.peak_hz(cap), abs=0.2e6)
+        assert params[1:] == pytest.approx(part.params(cap)[1:], rel=1e-3)
+        _, own_low, own_high, _, _ = trim.fit_shape(POINTS, gain)
+        assert own_low < low < found < high < own_high
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_joint_fit_moves_with_unequal_readings_and_keeps_each_peak_in_range(sign):
+    part = part_at(CENTRE)
+    errors = sign * trim.TOLERANCE_DB / 2 * np.sign(POINTS - CENTRE)
+    gains = [part.response(cap, 8, POINTS) * 10 ** (errors / 20) for cap in (3, 4)]
+    results = trim.fit_joint(POINTS, gains, own_starts(gains))
+    for cap, (found, low, high, _, reason) in zip((3, 4), results):
+        assert not reason
+        assert low <= part.peak_hz(cap) <= high
+    assert sign * (results[0][0] - CENTRE) > 1e6
+
+
+def test_joint_range_holds_the_true_peaks_at_every_corner_of_the_errors():
+    # each code takes its own corner, the second code's the first's reversed
+    part = part_at(2.46e9)
+    half = trim.TOLERANCE_DB / 2
+    starts = own_starts([part.response(cap, 8, POINTS) for cap in (3, 4)])
+    worst = 0.0
+    for signs in np.array(np.meshgrid(*[[-1, 1]] * POINTS.size)).reshape(POINTS.size, -1).T:
+        gains = [part.response(cap, 8, POINTS) * 10 ** (half * pattern / 20)
+                 for cap, pattern in ((3, signs), (4, signs[::-1]))]
+        found, low, high, _, reason = trim.fit_joint(POINTS, gains, starts)[0]
+        assert not reason
+        assert low - 0.5e6 <= part.peak_hz(3) <= high + 0.5e6
+        worst = max(worst, abs(found - part.peak_hz(3)))
+    assert worst > 0.5 * (high - found)
+
+
+@pytest.mark.parametrize("code, index, error_db", [(0, 2, 0.3), (1, 3, -0.3), (1, 1, 1.0)])
+def test_joint_fit_refuses_a_garbled_reading(code, index, error_db):
+    part = part_at(2.46e9)
+    gains = [part.response(cap, 8, POINTS) for cap in (3, 4)]
+    gains[code][index] *= 10 ** (error_db / 20)
+    for found, low, high, _, reason in trim.fit_joint(POINTS, gains, own_starts(gains)):
+        assert "off the fitted shape" in reason or "outside" in reason
+        assert math.isnan(found) and math.isnan(low) and math.isnan(high)
+
+
+@pytest.mark.parametrize("gains", [
+    [[10.0] * 6],
+    [[10.0] * 6, [10.0] * 5],
+    [[10.0] * 6, [10.0, 10.0, math.nan, 10.0, 10.0, 10.0]],
+    [[10.0] * 6, [10.0, 10.0, 0.0, 10.0, 10.0, 10.0]],
+    [[10.0, -10.0, 10.0, 10.0, 10.0, 10.0], [10.0] * 6],
+])
+def test_joint_fit_of_missing_or_garbled_gains_raises(gains):
+    with pytest.raises(trim.TrimError):
+        trim.fit_joint(POINTS, gains, [np.array(trim.STARTS[0])] * len(gains))
+
+
+def test_trim_keeps_the_overlap_of_the_own_and_joint_ranges():
+    part = part_at(2.468e9)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    assert len(result.fits) >= 2
+    _, own_low, own_high, _, _ = trim.fit_shape(POINTS, part.response(result.cap, 8, POINTS))
+    own_range = (own_low - trim.FIT_ALLOWANCE[0], own_high + trim.FIT_ALLOWANCE[1])
+    assert own_range[0] <= result.peak_range[0] < result.peak_range[1] <= own_range[1]
+    assert result.peak_range[1] - result.peak_range[0] < own_range[1] - own_range[0]
+    assert result.peak_range[0] <= part.peak_hz(result.cap) <= result.peak_range[1]
+
+
+def test_a_refused_joint_fit_leaves_each_code_its_own_range(monkeypatch):
+    part = part_at(2.468e9)
+    monkeypatch.setattr(trim, "fit_joint", lambda frequency, gains, starts, tolerance_db: [
+        (math.nan, math.nan, math.nan, (), "refused")] * len(gains))
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    _, own_low, own_high, _, _ = trim.fit_shape(POINTS, part.response(result.cap, 8, POINTS))
+    assert result.peak_range == pytest.approx((own_low - trim.FIT_ALLOWANCE[0], own_high + trim.FIT_ALLOWANCE[1]),
+                                              abs=1.0)
+
+
 # the fit on the extracted curves
 
 def curves(name):
@@ -208,6 +298,36 @@ def test_fit_allowance_holds_the_offset_on_the_extracted_curves(name):
     print(f"\n{name}: {len(offsets)} codes, the fit reads {min(offsets) / 1e6:+.1f} to "
           f"{max(offsets) / 1e6:+.1f} MHz off")
     assert len(offsets) > 30
+    assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
+
+
+@pytest.mark.parametrize("name", ["design"])
+def test_fit_allowance_holds_the_joint_offset_on_the_extracted_curves(name):
+    found = {}
+    for condition, code, curve, peak_hz in curves(name):
+        found.setdefault(condition, {})[code] = (10 ** (curve(POINTS) / 20), peak_hz)
+    starts = {}
+    # the neighbour toward 2.44 GHz, and both, as the search reads them
+    offsets = []
+    for condition, codes in found.items():
+        for code, (_, peak_hz) in codes.items():
+            if not 2.37e9 <= peak_hz <= 2.51e9:
+                continue
+            toward = code + 1 if peak_hz > CENTRE else code - 1
+            for others in ([toward], [code - 1, code + 1]):
+                if not all(other in codes for other in others):
+                    continue
+                gains = [codes[cap][0] for cap in [code] + others]
+                for cap, gain in zip([code] + others, gains):
+                    if (condition, cap) not in starts:
+                        starts[condition, cap] = own_starts([gain])[0]
+                estimate, _, _, _, reason = trim.fit_joint(
+                    POINTS, gains, [starts[condition, cap] for cap in [code] + others])[0]
+                assert not reason, f"{condition} caps {[code] + others}: {reason}"
+                offsets.append(estimate - peak_hz)
+    print(f"\n{name}: {len(offsets)} joint fits with a neighbour or two, the fit reads {min(offsets) / 1e6:+.1f} to "
+          f"{max(offsets) / 1e6:+.1f} MHz off")
+    assert len(offsets) > 80
     assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
 
 

@@ -162,17 +162,41 @@ def test_no_reading_error_within_the_tolerance_passes_a_part_out_of_band(shape, 
             assert case.peak_range[0] <= case.true_hz <= case.peak_range[1], case.describe()
 
 
-# the aim of at most 1 % of good parts refused is not met
-
-BETWEEN_CODES = ("at a loaded Q about 4 the readings leave the peak 6 to 11 MHz either way, and the fit's own "
-                 "offset 3 MHz under and 4 MHz over, so a good part whose nearest code peaks 28 MHz from 2.44 GHz "
-                 "is refused with exact readings; at 0.1 dB the sweep refuses 5.5 % of the good parts of the "
-                 "loaded-Q-4 shapes and 14.6 % of this design's (runs/trim_reading_error.txt)")
+def shape_at(condition):
+    return next(found for found in trim_errors.shapes("design") if found.condition == condition)
 
 
-@pytest.mark.xfail(strict=True, reason=BETWEEN_CODES)
-def test_a_good_part_between_two_codes_passes(shape):
-    part = trim_errors.Part(0, shape, -0.0025, 0.0)
+def test_a_part_whose_own_fits_swap_the_tank_and_input_keeps_its_true_peak_in_range():
+    # with the input 5 % high it resonates above the tank, and each code's own fit reads the two the other way round
+    part = trim_errors.Part(0, shape_at("ff_passives_high"), 0.0125, 0.05)
+    patterns = dict(trim_errors.fixed_patterns(trim.TOLERANCE_DB))
+    cases = [trim_errors.run(trim, part, label, patterns[label])
+             for label in ("(-, -, -, -, +, -)", "(-, -, -, +, +, +)", "(-, -, +, -, +, -)")]
+    draw = trim_errors.random_errors(part.index, 0, trim.TOLERANCE_DB)
+    cases.append(trim_errors.run(trim, part, "random draw 0", draw))
+    for case in cases:
+        assert case.peak_range[0] <= case.true_hz <= case.peak_range[1], case.describe()
+        assert trim_errors.in_band(case.true_hz) or not case.ok, case.describe()
+
+
+# the aim of at most 1 % of good parts refused
+
+PREMISE = ("the part shapes of 6ea4768 put this part's nearest code 3.2 MHz from 2.44 GHz, so it no longer lies "
+           "between two codes and the test's own premise fails, not the trim")
+END_CODE = ("code 0 of this part peaks 28 MHz above 2.44 GHz and has one neighbour to read, and with the input 5 % low "
+            "its range reaches 0.4 MHz past 2.48 GHz, so it is refused with exact readings; the joint fit refuses 3 "
+            "of the 694 good parts with exact readings, all at code 0, and at 0.1 dB the sweep refuses 0.94 % of the "
+            "good parts (runs/trim_reading_error.txt)")
+
+
+@pytest.mark.parametrize("condition, tank_shift, input_shift", [
+    pytest.param("tt", -0.0025, 0.0, marks=pytest.mark.xfail(strict=True, reason=PREMISE)),
+    pytest.param("ff_passives_high", -0.01, -0.05, marks=pytest.mark.xfail(strict=True, reason=END_CODE)),
+    ("ss_hot", -0.005, -0.05),
+    ("fs_low_hot_res_low_cap_high", -0.0075, 0.0),
+])
+def test_a_good_part_between_two_codes_passes(condition, tank_shift, input_shift):
+    part = trim_errors.Part(0, shape_at(condition), tank_shift, input_shift)
     assert part.good
     assert abs(part.peaks[part.best] - trim.CENTRE) > 25e6
     case = trim_errors.run(trim, part, "exact", lambda freq, order: 0.0)
