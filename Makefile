@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 ABSTRACTS := build/lef/lna_top.lef
 
-.PHONY: all test signoff check sim optimize crossings trim-samples two-tone plots results layout clean
+.PHONY: all test signoff check sim optimize crossings trim-samples trim-errors two-tone plots results layout clean
 
 all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
@@ -68,6 +68,10 @@ crossings: all layout
 # the trim over five fixed-seed mismatch samples at tt, outside CI
 trim-samples: all layout
 	signoff sim signoff/lna.toml trim --corner tt --samples 5 --out build/trim_samples > runs/trim_samples.txt 2>&1
+
+# the trim over the swept part shapes under reading errors, outside CI
+trim-errors: all
+	$(PYTHON) tests/trim_errors.py --workers $(WORKERS) --output runs/trim_reading_error.txt
 
 # the transistors' compression and two-tone runs beside the model's, outside CI
 two-tone: all layout

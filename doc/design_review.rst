@@ -217,9 +217,9 @@ limit moved.
        neighbouring code read while the range reaches out of the band. It is
        built for 0.02 dB between readings, because at 0.2 dB it refused a third
        of the good parts. At 0.2 dB it still passes 129 cases of the design
-       shape and 931 of the extracted shape out of band (still open), and at
+       shape and 931 of the extracted shape out of band (closed below), and at
        0.02 dB it refuses parts between two codes, as it refused both ss
-       corners before the pin routes (still open).
+       corners before the pin routes (closed below).
      - ``tests/test_trim_errors.py`` and ``python tests/trim_errors.py``, which
        print the three counts (``runs/trim_reading_error.txt``, before and
        after), the 0.2 dB cases as listed misses, ``trim_points`` and
@@ -289,3 +289,88 @@ limit moved.
        reach beyond 2.44 GHz is judged against a +-3 % Ld.
      - ``bank_reach`` at every corner (1.9 % at least, 1.5 % needed) and in
        ``runs/crossings.txt`` (2.25 % at least).
+
+Review of the repaired macro
+----------------------------
+
+The macro with its code pulls, coil model, bias on the source pin, strapped
+ring, pins on the edge, LEF abstract and a trim built for 0.02 dB was reviewed
+from the change, the reviewer's own decks, a linearised estimate of the trim on
+the extracted shape, sweeps of part shapes and reading errors, and bank runs at
+crossings that the project did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim held only a near-ideal tester. The response is the product
+       of two broad curves, so a tilt across the readings read as an offset of
+       the peak. At 0.1 dB between readings it passed 52 of 6720 swept cases
+       out of band and refused 8.3 % of the good parts, and at its own
+       0.02 dB it refused 5.4 %.
+     - peak, yield
+     - Rq went from 260 to 900 ohm, which raises the tank's loaded Q from
+       2.4 to 3.3 in the ``model`` bench's fit at tt. The trim reads six
+       frequencies on both flanks, fits the gain's physical shape, bounds
+       each code's peak with the weights of least sum, and fits the codes
+       read together with a shared input network. It is built for readings
+       that agree within 0.1 dB. Over 702 part shapes of the landed design
+       at 0.1 dB it passes no part out of band and refuses 0.94 % of the
+       good parts, after 4.01 % and 2.59 % in the first two procedures.
+     - ``trim_pass`` at every corner, ``tests/test_trim.py`` (known shapes,
+       both orders of unequal readings, missing and garbled readings),
+       ``make trim-errors`` with the counts at 0.02 to 0.2 dB in
+       ``runs/trim_reading_error.txt`` and the datasheet's curve.
+   * - The bank lost its reach at a crossing. At fs, 1.98 V, -40 C with the
+       resistors low and the capacitors high code 0 peaked at 2.440 GHz, and
+       the spare reach sat on the low side.
+     - peak
+     - The bank is centred over the corners and the crossings where the
+       tank sits lowest (fs, 1.62 V, 85 C, resistors low, capacitors high)
+       and highest (sf, 1.98 V, -40 C, resistors high, capacitors low), with
+       fixed units of 10.73 um and switched units of 7.05 um. The tank moves
+       10.9 to 12.1 % between those two, so code 0 must sit 15.5 % above
+       code 7 and three binary bits give steps of 38 to 64 MHz, not the
+       40 MHz that the trim's budget hoped for. The trim is built for these
+       steps.
+     - ``bank_reach`` and ``bank_step`` at every corner and, in
+       ``signoff/lna_reach.toml``, at the two crossings and the failing case
+       (1.68 % at least), and ``runs/crossings.txt``.
+   * - The follow capacitor hung the bias stack on M1's source. With its
+       bottom plate of about 40 fF on the node mu_source read 1.055 at
+       ss_cold, and 100 fF read 1.0496 at ss_hot.
+     - mu_source
+     - The stack leg's and the replica's drains reach MB's gate through
+       260 ohm, which carries no DC current. The capacitor's bottom plate
+       and its route, 46 fF from the kit's Magic figures, sit on the source
+       node in ``spice/cumin_lna.spice``. Below 1 GHz the least mu_source is
+       set by Rb and the input network, not by this node.
+     - ``mu_source_extreme_codes`` at every corner (1.062 at least),
+       ``mu_source``, ``settle`` and ``mirror_error``.
+   * - The LEF's RF pins were signal pins as large as a MIM plate, so a
+       router could land anywhere over Cdc.
+     - integration
+     - ``rfin`` and ``gate`` have a landing of 2 by 10 um at the left edge,
+       drawn as a pin shape that the abstract takes as the whole pin, with
+       the rest of the plate as obstruction. The RF and bias pins are
+       ``USE ANALOG``.
+     - the lef check of ``signoff/lna_top.toml`` and ``tests/test_lef.py``.
+   * - The README's command for one bench at one corner stopped in a fresh
+       shell with "No module named skrf".
+     - documents
+     - ``make sim BENCH=... CORNER=...`` puts the venv on PATH.
+     - ``make sim BENCH=trim CORNER=tt`` run with an empty HOME and a bare
+       PATH.
+   * - The coil model gave its inductance at 2.44 GHz alone, the application
+       circuit gave nominal values, and 27 um of the core's source trunk was
+       in no netlist.
+     - nf, mu
+     - The coil model and the application circuit say that each coil is its
+       inductance at 2.44 GHz. The trunk joins the source route's estimate,
+       now 78 pH and 0.55 ohm.
+     - the application circuit, and the ``mu_source`` and ``nf`` rows with
+       the route.

@@ -326,3 +326,61 @@ to cap1 and cap0. The code lines were given their columns by pin name, and
 with the names reversed a column crossed a line. Columns now follow the lines'
 order, which leaves the clean layout unchanged (no shape differs) and lets the
 patched copy extract, so both entries are caught again.
+
+Bank out of reach at a skewed crossing
+--------------------------------------
+
+The bank was centred on the four corners, and at fs, 1.98 V, -40 C with the
+resistors low and the capacitors high code 0 peaked at 2.440 GHz, no reach
+left above 2.44 GHz. A scan of the ``bank`` bench over the skewed process
+corners against the passives (extracted ``lna_top``, ``signoff sim``) found
+the tank lowest at fs, 1.62 V with the resistors low and the capacitors high
+and highest at sf, 1.98 V with the resistors high and the capacitors low. The
+bank was centred on those two, and ``signoff/lna_reach.toml`` holds its reach
+there and at the failing case.
+
+Trim shape that misread the extracted curves
+--------------------------------------------
+
+A fit of the tank and the input as two band-pass resonances missed the
+extracted curves by up to 0.4 dB and put the peak up to 25 MHz off. The
+input is now the low-pass of its series resonance on Cgs with a fixed tilt.
+Holding the input's Q fixed then read the fs and cold crossings up to 17.5 MHz
+low, so its Q is left free. Fitting each code of the shape table alone
+sometimes swapped the tank and the input, so the table's fits start from the
+code before, and the trim's joint fit tries both ways for each code.
+
+Trim range that left the true peak outside
+------------------------------------------
+
+A range taken as the set of shapes that the readings allow, by a linear
+programme on the readings' error box, let the true peak fall 2.7 MHz outside
+it on the extracted curves, because the shape's own misfit used up the box.
+The range now comes from the linearised weights of the readings, widened by
+the fit's own offset on the extracted curves.
+
+Trim search that under-moved on wide steps
+------------------------------------------
+
+The search moved by the fitted offset over a nominal 70 MHz step, and with
+steps of 41 to 67 MHz it stopped a code short. It now divides by the step
+measured between two fits and takes up to three moves.
+
+Joint fit with a shared level
+-----------------------------
+
+Fitting every code read with one level read up to 62 MHz off on the extracted
+curves and, in a 0.1 dB sweep, passed 1564 cases out of band, because the
+fitted level moves by up to 0.89 dB a code. Each code keeps its own level and
+tank resonance, and shares only the tank's Q and the input network.
+
+Good parts refused by the trim
+------------------------------
+
+At 0.1 dB between readings the first shape-fit procedure refused 4.01 % of the
+good parts of the landed design, against an aim of 1 %, and narrowing the
+allowance for the fit's own offset to the landed design's curves left 2.59 %.
+The refused parts sit 25 to 30 MHz from 2.44 GHz, where a range of about
++-13 MHz crosses a band edge, and the bank's steps cannot shrink. Bounding the
+peak with the weights of least sum and fitting the codes read together brought
+it to 0.94 %.

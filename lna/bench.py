@@ -12,11 +12,10 @@ CENTRE = 2.44e9
 CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1", "cap0"]}
 
 # bias deadband on the room-temperature reading
-# The trim bench (extracted, four corners) read the corner's gain 1.90 to 2.82 dB over the room
-# reading at the same codes on this design, and 1.74 to 2.85 dB with the tank's loaded Q raised to
-# about 4, so a floor of 12.5 dB keeps 13 dB with 1.24 dB to spare. The ceiling is the reading at tt
-# with the loaded Q about 4 (18.6 dB) plus 3.9 dB, over which the bias steps down to save power. No
-# corner of either reads over 19.5 dB, so every corner keeps code 8.
+# In the sign-off run at 05fed56 (extracted, four corners) each corner's gain stood 2.03 to 2.93 dB
+# over the room reading at the same codes, so a floor of 12.5 dB keeps 13 dB with 1.5 dB to spare.
+# The ceiling is the reading at tt (18.7 dB) plus 3.8 dB, over which the bias steps down to save
+# power. No corner reads over 19.3 dB, so every corner keeps code 8.
 FLOOR_DB = 12.5
 CEILING_DB = 22.5
 

@@ -32,7 +32,8 @@ TOLERANCE_DB = 0.1
 TILT = -1.4
 
 # The range is widened under and over for the fit's own offset from the true peak. On the extracted
-# curves of the corners and crossings the fit reads from 2.7 MHz low to 0.7 MHz high.
+# curves of the corners and crossings a code's own fit reads from 2.8 MHz low to 0.8 MHz high, and
+# the joint fit from 3.0 MHz low to 0.1 MHz high.
 FIT_ALLOWANCE = (1.5e6, 3.5e6)
 
 # A fit whose residual exceeds what readings within the tolerance can leave is refused, allowing

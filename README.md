@@ -24,37 +24,51 @@ cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SK
 
 The table is written by `doc/results.py` (`make results`) from `spec/values.csv` of the last `signoff run signoff/lna.toml` (`make signoff`), which ended `SIGNOFF PASS`. Each cell is the worst figure at that corner over its samples and bench parameters. The transistor rows run on the extraction of the drawn top cell `lna_top` (Magic, capacitance only), with `lna_bias` on its schematic beside it and M1's calculated gate resistance of 2.8 ohm in series at `rfin` and the pin routes' estimated inductance and resistance. Because `lna_bias` is not drawn, signoff labels every figure 'on the schematic'. The IIP3 and model rows come from the Verilog-A model, whose parameters the `model` bench takes at each corner from block runs of the same extraction. Binding rows are taken after the trim, which runs at 27 C and 1.8 V with the corner's process, and the codes are then held at the corner's temperature and supply.
 
-<!-- results: written by doc/results.py from signoff run signoff/lna.toml at 759fa40; edit the script, not the table -->
+<!-- results: written by doc/results.py from signoff run signoff/lna.toml at 05fed56; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 18.50 | 18.61 | 19.03 | 18.30 |
-| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.642 | 3.140 | 2.094 | 2.108 |
-| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.642 |  |  |  |
-| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.76 | -11.91 | -12.16 | -11.53 |
+| voltage gain from the input port to the mixer input at 2.44 GHz | 13 dB min | 21.09 | 21.27 | 21.74 | 21.03 |
+| noise figure at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 2.561 | 3.034 | 2.018 | 2.043 |
+| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 2.561 |  |  |  |
+| worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.84 | -11.71 | -11.91 | -11.56 |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
 | least mu_source from 0.1 to 10 GHz | 1.05 min | 1.071 | 1.064 | 1.066 | 1.078 |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.449 | 2.432 | 2.428 | 2.467 |
-| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 52.25 | 59.64 | 57.84 | 42.11 |
-| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 36.22 |  |  |  |
-| supply power with bias, DAC and reference current | 16 mW max | 9.914 |  |  |  |
-| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 2.470 | 2.587 | 2.789 | 1.930 |
-| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 2.470 | 2.587 | 2.789 | 1.930 |
-| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.260 | 0.169 | 0.0590 | 0.401 |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 18.30 |  |  |  |
-| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 18.48 | 18.57 | 18.98 | 18.30 |
-| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 4.628 | 2.125 | 1.880 | 4.910 |
-| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.320 | 4.330 | 4.360 | 4.260 |
-| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.238 | 1.398 | 1.537 | 1.490 |
-| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.877 |  |  |  |
-| spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0427 |  |  |  |
-| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0022 | 0.0252 | 0.0386 | 0.0004 |
-| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 4.890 | 10.96 |  |  |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.444 | 2.453 | 2.454 | 2.455 |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 61.63 | 63.76 | 63.17 | 57.74 |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 38.62 |  |  |  |
+| supply power with bias, DAC and reference current | 16 mW max | 9.903 |  |  |  |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | 2.922 | 2.716 | 3.024 | 2.784 |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | 2.922 | 2.716 | 3.024 | 2.784 |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | 0.290 | 0.273 | 0.123 | 0.383 |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 20.91 |  |  |  |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 20.89 | 21.11 | 21.57 | 20.84 |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 7.211 | 3.149 | 3.148 | 2.673 |
+| tester's verdict on the part, 1 when the trim built for readings that agree within 0.1 dB puts the whole range of the chosen code's peak within 2.40 to 2.48 GHz | 1 min | 1.000 | 1.000 | 1.000 | 1.000 |
+| least mu_source from 0.1 to 10 GHz over cap codes 0 and 7 with bias codes 0 and 15 | 1.05 min | 1.068 | 1.062 | 1.064 | 1.075 |
+| largest departure of the tank capacitance that the model bench extracts at each bank code from the straight line in the code that the model assumes | 58 fF max | 4.280 | 4.310 | 4.330 | 4.220 |
+| M1's current against 50 times the DAC output read in the PMOS diode, worst of codes 0, 8 and 15, with Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.142 | 1.314 | 1.450 | 1.604 |
+| least rise of M1's current from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.833 |  |  |  |
+| spread of M1's current at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0481 |  |  |  |
+| drift of M1's current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0030 | 0.0291 | 0.0450 | 0.0008 |
+| M1's share of the output noise less Rb's, at 2.44 GHz after trim | 0 % min | 5.280 | 11.74 |  |  |
 | largest distance of a code pin from the rail that drives it through 1 kOhm against the macro's own pull, 5 % of the lowest supply | 80 mV max | 11.32 | 8.966 | 9.512 | 14.49 |
 | largest distance of an open code pin from the rail of its default code, bias 8 and cap 3 | 80 mV max | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
-| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.706 | 1.648 | 1.705 | 1.759 |
+| largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.782 | 1.713 | 1.777 | 1.829 |
 <!-- end of results -->
 
-The trim chose cap 2 at tt, cap 1 at ss_hot and ss_cold and cap 3 at ff_cold, and bias code 8 at every corner, and the tester's verdict passed the part at every corner. The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`). `runs/crossings.txt` holds the crossings of the ranges (`make crossings`, at 939c26b, before the guard ring's straps and the pin routes), where every row is met.
+The trim chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 5 at ff_cold, and bias code 8 at every corner, and the tester's verdict passed the part at every corner (`trim_pass`). The mirror row runs with Ls's DC resistance at 0.05 and at 1 ohm, and M1's current moves by 12.3 to 18.1 %/V with the supply over the four corners (`mirror` bench, `supply_sensitivity_pct_per_v`).
+
+The tank sits lowest and highest at skewed process against the passives, outside the four corners. `signoff/lna_reach.toml` runs the `bank` bench alone at those two crossings and at fs, 1.98 V, -40 C with the resistors low and the capacitors high, where an earlier bank had no reach left above 2.44 GHz, and holds `bank_reach` and `bank_step` there (extracted `lna_top`, `lna_bias` on its schematic).
+
+<!-- crossings: written by doc/results.py from signoff run signoff/lna_reach.toml at 05fed56; edit the script, not the table -->
+| Crossing | Code 0 (GHz) | Code 7 (GHz) | Widest step (MHz) | Narrowest step (MHz) | Reach beyond 2.44 GHz (%) |
+|---|---|---|---|---|---|
+| fs, 1.62 V, 85 C, res low, cap high | 2.487 | 2.139 | 61.2 | 38.0 | 1.94 |
+| fs, 1.98 V, -40 C, res low, cap high | 2.498 | 2.147 | 61.2 | 38.6 | 2.39 |
+| sf, 1.98 V, -40 C, res high, cap low | 2.758 | 2.399 | 62.3 | 39.3 | 1.68 |
+<!-- end of crossings -->
+
+`runs/crossings.txt` holds the shortest benches at every crossing of the ranges (`make crossings`, at a9fe0d0), where every row is met. The bank's reach comes closest to its row there, 1.68 % against 1.5 % at sf, 1.98 V, -40 C with the resistors high and the capacitors low.
 
 Open items, with their reasons, are listed in `signoff/pending`.
 
@@ -67,6 +81,8 @@ make signoff    # the main job: the layouts, then signoff run signoff/lna.toml
 make check      # the tests: pytest, then signoff run on every configuration, then signoff/pending
 ```
 
+One bench at one corner, with the venv on PATH for the command benches, is `make sim BENCH=trim CORNER=ss_cold` (output in `build/sim/trim_ss_cold`). `CONFIG` and `SAMPLES` choose another configuration and a mismatch run.
+
 `bash .ci/run` installs the system packages and runs `make check`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. On a clean clone of commit de7957b with an empty HOME, `bash .ci/run` took 929 s on this machine, of which the `lna` configuration's spec and faults checks took 555 s and 227 s.
 
 Longer runs stay out of CI and record their results in `runs/`:
@@ -74,7 +90,8 @@ Longer runs stay out of CI and record their results in `runs/`:
 | Target | Run | Record |
 |---|---|---|
 | `make optimize` | NSGA-II sizing on the product's netlists, about 30 min on 4 workers | `runs/front.csv`, `runs/front.png` |
-| `make crossings` | `mirror`, `bank` and `function` at the crossings of the ranges | `runs/crossings.txt` |
+| `make crossings` | `mirror`, `bank` and `function` at the crossings of the ranges, the skewed process corners against the passives among them | `runs/crossings.txt` |
+| `make trim-errors` | the trim over the swept part shapes under reading errors of 0.02 to 0.2 dB, about 25 min on 4 workers | `runs/trim_reading_error.txt` |
 | `make trim-samples` | the trim over five fixed-seed mismatch samples at tt | `runs/trim_samples.txt` |
 | `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 20 min | `runs/two_tone.txt` |
 | `make plots` | the datasheet's curves from the last `make signoff` | `doc/*.png` |
@@ -95,72 +112,72 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `cap2` to `cap0` | input | bottom | met2 | bank code, static CMOS levels, held at 3 by pulls of about 150 kOhm when open |
 | `gate`, `cascode`, `idac` | inout | left, left, bottom | met4, met5, met2 | M1's gate, M2's gate and the DAC output, where `lna_bias` joins `lna_top` until it is drawn inside it |
 
+`rfin` and `gate` lie on the plates of Cdc, so each has a defined landing of 2 by 10 um at the left edge, drawn as a pin shape, and the LEF abstract gives that landing alone as the pin and the rest of the plate as obstruction. The RF and bias pins (`rfin`, `gate`, `source`, `tank`, `out`, `cascode`, `iref`, `idac`) are `USE ANALOG` in the LEF.
+
 The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.98 V against its source or gate (the `device_voltage` row); a `stress` run on the schematic at ff_cold with a -10 dBm tone, before the bias was reworked, gave 2.27 V on M2.
 
 ## Application circuit
 
 | Part | Value | Note |
 |---|---|---|
-| Lg | 5.6 nH, Q 15 at 2.44 GHz, 0.1 ohm at DC | from the RF port to `rfin` |
-| Ls | 0.8 nH, Q 15, 0.1 ohm at DC | from `source` to the board ground |
-| Ld | 2.2 nH, Q 10, 0.1 ohm at DC | from `vdd` to `tank` |
+| Lg | 5.6 nH at 2.44 GHz, Q 15 there, 0.1 ohm at DC | from the RF port to `rfin` |
+| Ls | 0.8 nH at 2.44 GHz, Q 15, 0.1 ohm at DC | from `source` to the board ground |
+| Ld | 2.2 nH at 2.44 GHz, Q 10, 0.1 ohm at DC, +-3 % | from `vdd` to `tank` |
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um | gates at vdd |
 
-Every bench reaches the macro through this package model (`benches/drivers.spice`). A coil (`spice/coil.spice`) has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
+Every bench reaches the macro through this package model (`benches/drivers.spice`). The coils are given by their inductance at 2.44 GHz, which a part's self-resonance raises above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH at 2.44 GHz), so they are chosen from their measured data at 2.44 GHz. The coil model (`spice/coil.spice`) reads its inductance at 2.44 GHz alone, and up to 2 r/w more below the band. It has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| `lna_core` | `spice/lna_core.spice`, `layout/lna_core.py` | Cdc 10 pF, M1 and M2 at 396 um in 150 fingers of 2.64 um, Rq 260 ohm, Cc 1.5 pF, Ro 30 ohm, Rout 1 kOhm, 5 pF on `cascode`, 20 pF and a damped 40 pF of supply decoupling |
+| `lna_core` | `spice/lna_core.spice`, `layout/lna_core.py` | Cdc 10 pF, M1 and M2 at 396 um in 150 fingers of 2.64 um, Rq 900 ohm, Cc 1.5 pF, Ro 30 ohm, Rout 1 kOhm, 5 pF on `cascode`, 20 pF and a damped 40 pF of supply decoupling |
 | `lna_dac` | `spice/lna_dac.spice`, `layout/lna_dac.py` | diode of 24 units, fixed 16 units, binary cells of 1, 2, 4 and 8 units at Iref/24, in a common-centroid array with a dummy ring, and a 150 kOhm high_po pull on each code pin |
-| `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.86 pF, binary branches of 1, 2 and 4 units of 102 fF with 29 um switches, each plate held at vdd/2 by 150 kOhm to each rail, and a 150 kOhm pull on each code pin |
+| `lna_bank` | `spice/lna_bank.spice`, `layout/lna_bank.py` | fixed 0.92 pF, binary branches of 1, 2 and 4 units of 99 fF with 28.2 um switches, each plate held at vdd/2 by 150 kOhm to each rail, and a 150 kOhm pull on each code pin |
 | `lna_top` | `spice/lna_top.spice`, `layout/lna_top.py` | the three drawn blocks, joined |
-| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) with its source on the `source` pin, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 10 pF decoupling, and 5 pF from MB's gate to the `source` pin behind 450 ohm; not drawn |
-| top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm), the pin routes' estimated inductance and resistance, and the wire loads of `lna_bias` |
+| `lna_bias` | `spice/lna_bias.spice` | PMOS mirror at L = 2 um, MB of 6 fingers of M1 (N = 25) with its source on the `source` pin, a replica of M2, the `cascode` node, Rb 1.2 kOhm, 10 pF decoupling, 5 pF from MB's gate to the `source` pin behind 450 ohm, and 260 ohm from the stack leg's and the replica's drains to MB's gate; not drawn |
+| top level | `spice/cumin_lna.spice` | `lna_top`, `lna_bias`, M1's calculated gate resistance (2.8 ohm), the pin routes' estimated inductance and resistance with the core's source trunk, and the wire loads of `lna_bias` with the follow capacitor's bottom plate (46 fF on the source node) |
 
-The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. MB's source joins M1's at the `source` pin, so both see the same drop across Ls whatever the coil's DC resistance, and no resistor is fitted to it. The source pin swings with the input, so MB's gate is tied to it through 5 pF and follows it at RF, and MB does not rectify the swing. In the sign-off run the bias settles within 0.039 % between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench).
+The DAC gives Iref (16 + code)/24, so code 8 gives the nominal 5 mA in M1 and code 15 gives 129 % of it. MB's source joins M1's at the `source` pin, so both see the same drop across Ls whatever the coil's DC resistance, and no resistor is fitted to it. The source pin swings with the input, so MB's gate is tied to it through 5 pF and follows it at RF, and MB does not rectify the swing. The PMOS stack leg and the replica's drains reach MB's gate through 260 ohm, so that their capacitance does not hang on the degeneration node above the band, where mu_source has the least margin. The resistor carries no DC current and costs no headroom. In the sign-off run the bias settles within 0.045 % between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench), and mu_source at the extreme codes is 1.062 or more (`mu_source_extreme_codes` row). The cascode leg's PMOS keeps only 35 mV over its saturation voltage at code 15, ss_cold and 1.62 V (a scratch operating point on the extracted deck).
 
 M1 and M2 in `lna_core`, and MB, its replica and the cascode diode in `lna_bias`, are written finger by finger, as the extraction has them. M1 and M2 are typed out by `spice/fingers.py`. The kit shifts a device's threshold at the corners by its total width, so one nf=150 device does not carry what 150 single fingers carry. In the design review's run it carried 8.3 % more at ss_hot and 13.7 % more at ss_cold, but 10.4 % less at ff_cold.
 
 The code pulls hold an open pin at its default level to well under a millivolt (`pins` bench, `pin_default` row). A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail at every corner (`pin_override` row), drawing 14.5 uA at ff_cold. With every pin driven against its pull the pulls draw 201 uW at ff_cold and 1.98 V, which the power budget carries on top of the 9.9 mW at tt.
 
-The bank spans 4.2 % above and 8.6 % below its centre code at tt, 12.9 % in all, against the specification's span of about +-11 %. Its steps are 42 to 60 MHz over the corners against the 80 MHz limit (`bank_step` row), and three binary bits of such steps span about +-6.5 %. The steps are kept that small because a trimmed part's peak may lie up to half a step from 2.44 GHz at 27 C and then moves with temperature and supply, and with 80 MHz steps half a step would be the whole half-band. What matters is the reach beyond 2.44 GHz that is left at each corner (`bank_reach` row). Code 0 reaches 4.6 % above 2.44 GHz at tt, 2.1 % at ss_hot and 1.9 % at ss_cold, where the tank sits low, and code 7 reaches 4.9 % below at ff_cold, where it sits high. A tolerance of +-3 % on Ld moves the tank by 1.5 %, so the least reach covers it with 0.4 % to spare. The pin routes took 1.6 % of that reach at ss_cold.
+Rq of 900 ohm gives the tank a loaded Q of 3.3 at code 3 in the `model` bench's fit at tt (2.4 with the former 260 ohm), because a narrower response lets the trim place the peak from fewer and less exact readings. The gain rose to about 21 dB, under the 22 dB ceiling of the plan. The bank spans 7.3 % above 2.44 GHz and 7.2 % below at tt, 14.4 % in all, against the specification's span of about +-11 %. It is centred over the corners and the crossings of the ranges, not over the corners alone, because the tank sits lowest at fs, 1.62 V, 85 C with the resistors low and the capacitors high and highest at sf, 1.98 V, -40 C with the resistors high and the capacitors low, 10.9 to 12.1 % apart. Code 0 must reach 1.5 % above 2.44 GHz at the lowest and code 7 1.5 % below at the highest, for a tolerance of +-3 % on Ld, so code 0 sits at least 15.5 % above code 7. Seven binary steps over that span are 38 to 64 MHz over the corners against the 80 MHz limit (`bank_step` row), because binary weighting makes the steps near code 0 about 1.5 times those near code 7. Steps of 40 MHz or less would need a fourth bit or a smaller spread of the tank, and the trim is built for the steps that the reach leaves. The reach left beyond 2.44 GHz (`bank_reach` row) is 7.2 % at tt, 3.1 % at the ss corners and 2.7 % at ff_cold, and 1.7 to 2.4 % at the kept crossings.
 
 ## Layout
 
-The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. A p+ tap ring with two middle bars surrounds M1 and M2, and every bar carries met1 with contacts along its length, tied to the vss strap. M1's gate straps cross the ring's left bar on met2, and the right bar lies beyond the cascode trunk. A met1 network estimate puts the farthest point of the ring about 17 ohm from the strap. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic. `lna/lef.py` writes a LEF abstract of `lna_top` from its GDS at `make layout` (`build/lef/lna_top.lef`), with each pin on the labelled metal of its net and all other metal as obstruction, and the lef check of `signoff/lna_top.toml` judges it. Every pin lies on the cell's edge. The routes from the core to `source`, `tank` and `out` are drawn on met4 and met5, so the extraction holds their capacitance, and `spice/cumin_lna.spice` carries their estimated series inductance and resistance (63 pH and 0.34 ohm on `source`, 8 % of Ls, 41 pH and 0.28 ohm on `tank`, 48 pH and 0.42 ohm on `out`). `tank` leaves at the top beside the bank, because a route to the left edge lowered the tank by 2.5 % and left the bank 1.1 % of reach at ss_hot.
+The top cell is 275 by 342 um (94,066 um2 in `signoff run signoff/lna_top.toml`). The bank sits against the core's tank trunk, and the DAC sits beside the core's vss plate, away from the RF nodes. M1 and M2 are three mirrored row pairs of 50 fingers with an end dummy in each row, and M1's fingers are contacted at their top end alone, which gives the input its loss above 5 GHz. A p+ tap ring with two middle bars surrounds M1 and M2, and every bar carries met1 with contacts along its length, tied to the vss strap. M1's gate straps cross the ring's left bar on met2, and the right bar lies beyond the cascode trunk. A met1 network estimate puts the farthest point of the ring about 17 ohm from the strap. The DAC's code pulls sit in a row above its array, and the bank's code pulls beside its plate pulls under the switch row. Each drawn block has its own configuration of kind analog with one row (`signoff/lna_core.toml`, `lna_dac.toml`, `lna_bank.toml`, `lna_top.toml`), and `signoff/lna.toml` simulates every binding row on the extraction of `lna_top` (capacitance only) with `lna_bias` on its schematic. `lna/lef.py` writes a LEF abstract of `lna_top` from its GDS at `make layout` (`build/lef/lna_top.lef`), with each pin on the labelled metal of its net and all other metal as obstruction, and the lef check of `signoff/lna_top.toml` judges it. Every pin lies on the cell's edge. The routes from the core to `source`, `tank` and `out` are drawn on met4 and met5, so the extraction holds their capacitance, and `spice/cumin_lna.spice` carries their estimated series inductance and resistance (78 pH and 0.55 ohm on `source` with the core's own source trunk of 27 um, 10 % of Ls, 41 pH and 0.28 ohm on `tank`, 48 pH and 0.42 ohm on `out`). Rq is drawn 15 um long on its 5.73 um body, where the extraction reads 915 ohm. `tank` leaves at the top beside the bank, because a route to the left edge lowered the tank by 2.5 % and left the bank 1.1 % of reach at ss_hot.
 
 ## Sizing
 
-`lna/optimize.py` runs NSGA-II (`lna/nsga2.py`) from a first population spread around the inductive-degeneration design of `lna/analytic.py`. Each candidate is typed into copies of the product's netlists by instance name and measured with the benches' environment and the NF and S11 code of `lna/rf.py`, at tt, bias code 8 and cap code 3. It searches W1, Ls, Lg, Ld, the core current and the tank's loaded Q, minimises NF and power and maximises gain, under Lg + Ls of 15 nH or less, S11 of -10 dB or better across the band and gain from 13 to 22 dB. The recorded front (`runs/front.csv`, 1968 points, 46 rows) was run on the schematic with the coils and the 5 ohm gate estimate of that time (Lg 6.2 nH, Ls 0.51 nH). There it read the core as the `trim` bench did, 20.488 dB and 2.557 dB. Row 26 dominates the core by 0.03 dB of NF and 1 mW, at -10.55 dB of S11 against -14.2 dB, and the drawn core was kept for its S11 margin. The coils were then retuned on the extraction (see `doc/failures.rst`).
+`lna/optimize.py` runs NSGA-II (`lna/nsga2.py`) from a first population spread around the inductive-degeneration design of `lna/analytic.py`. Each candidate is typed into copies of the product's netlists by instance name and measured with the benches' environment and the NF and S11 code of `lna/rf.py`, at tt, bias code 8 and cap code 3. It searches W1, Ls, Lg, Ld, the core current and the tank's loaded Q, minimises NF and power and maximises gain, under Lg + Ls of 15 nH or less, S11 of -10 dB or better across the band and gain from 13 to 22 dB. The recorded front (`runs/front.csv`, 1968 points, 46 rows) was run on the schematic with the coils and the 5 ohm gate estimate of that time (Lg 6.2 nH, Ls 0.51 nH). There it read the core as the `trim` bench did, 20.488 dB and 2.557 dB. Row 26 dominates the core by 0.03 dB of NF and 1 mW, at -10.55 dB of S11 against -14.2 dB, and the drawn core was kept for its S11 margin. The coils were then retuned on the extraction (see `doc/failures.rst`). The front predates the raise of Rq from 260 to 900 ohm for the trim and was not run again.
 
 ## Trim
 
-`lna/trim.py` is the tester's procedure. It sees the part only through gain readings at a few frequencies, taken as v(out) over half the source's open-circuit voltage with the mixer in place, at 27 C and 1.8 V. It is built for a tester whose readings at the three fit frequencies agree within 0.02 dB once its fixture is calibrated there. An error common to the three readings, of any size, leaves the fitted peak where it is.
+`lna/trim.py` is the tester's procedure. It sees the part only through gain readings at a few frequencies, taken as v(out) over half the source's open-circuit voltage with the mixer in place, at 27 C and 1.8 V. It is built for readings that agree within 0.1 dB: each within 0.05 dB of an error common to them, of any size. The common error may differ from one cap code to the next, because each code's fit has a level of its own.
 
-1. At cap 3 and bias 8, gain is read at 2.315, 2.44 and 2.565 GHz and a parabola is fitted to 1/|G|^2 against f. A fit whose curvature is not positive is refused. The fit also gives the range in which the peak can lie when each reading is off by up to 0.02 dB about an error common to the three, widened by 4.5 MHz under and 8 MHz over for the fit's own offset from the true peak.
-2. The cap code moves by the fitted offset over the nominal 70 MHz step, at most twice. While the nearest peak is still over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes. Of the codes whose range lies in the band, the one whose peak is nearest 2.44 GHz is kept.
-3. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 20.0 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time. In the sign-off run a corner's gain stands 1.90 to 2.93 dB over the room reading, so the floor keeps 13 dB.
-4. The part fails, with its reason, when no cap code puts the whole range within 2.40 to 2.48 GHz or when the reading stays under the floor.
+1. A cap code is read at bias 8 at 1.90, 2.20, 2.44, 2.50, 2.70 and 3.00 GHz, on both flanks of the response, and the gain's physical shape is fitted to the readings in dB: a level, the tank as a parallel resonance with its Q, the input as the second-order low-pass of its series resonance on Cgs with its Q, and a fixed tilt of f^-1.4 from the output coupling and the coils. A fit is refused when a reading lies further off the shape than readings within the tolerance can leave, or when the shape lies outside what this design takes.
+2. The peak is the fitted shape's peak, corrected by the residuals with the weights of the readings whose sum of magnitudes is least (a small linear programme). Its range is 0.05 dB times that sum, widened by 1.5 MHz under and 3.5 MHz over for the fit's own offset, which on the extracted curves of the corners and crossings reads from 2.8 MHz low to 0.8 MHz high in a code's own fit and from 3.0 MHz low to 0.1 MHz high in the joint fit.
+3. The search starts at cap 3 and moves by the fitted offset over the step, 70 MHz at first and then the step measured between two fits, at most three times. While the nearest peak lies over 25 MHz from 2.44 GHz or its range reaches out of the band, the neighbouring code toward 2.44 GHz is read too, up to four codes.
+4. The codes read are then fitted together, with the tank's Q and the input network shared and each code's level and tank resonance its own. Each code keeps the overlap of its own range and its range from the joint fit, and is refused where they do not overlap.
+5. Of the codes whose range lies within 2.40 to 2.48 GHz, the one whose peak is nearest 2.44 GHz is kept. Bias code 8 is kept while the reading at 2.44 GHz lies from 12.5 to 22.5 dB. Under the floor the bias steps up, and over the ceiling down, to the code that the slope between code 8 and the end code predicts, checked one code at a time.
+6. The part fails, with its reason, when no cap code's range lies within the band or when the reading stays under the floor.
 
-The `trim` bench prints the number of readings (`trim_points`), the fitted peak and its range, and the verdict (`trim_pass`). In the sign-off run the trim took 6 readings at tt, 3 at ff_cold and 9 at each ss corner.
+The `trim` bench prints the readings taken (`trim_points`), the peak and its range, the room peak of the chosen code from a fine AC run, and the verdict (`trim_pass`, a row at every corner). In the sign-off run the trim took 6 readings at tt and 18 at the other corners, and the room peak of the chosen code lay inside its range at every corner, with the fit from 0.1 to 2.0 MHz low (`trim_fit_offset_mhz`). From 27 C and 1.8 V to the corner the peak then moved by -4.5 to +6.1 MHz (`peak_drift_mhz`). The verdict is taken at room temperature, and the `peak` row holds the drifted peak in the band at every corner. A corner's gain stood 2.03 to 2.93 dB over the room reading, so the floor keeps 13 dB.
 
-`python tests/trim_errors.py` counts, over swept tank models, the parts passed with the true peak out of band, the good parts refused and the cases ending two or more codes from the best, for every fixed pattern of 0 or +-0.02 dB (or 0.2 dB) over the three points, a tilt both ways and seeded random errors (`runs/trim_reading_error.txt`). The swept parts have about 53 MHz steps, tanks shifted from -6.5 to +8 % and inputs by +-2 %, in the design's shape and in the extracted shape. These are the counts in the record.
+`make trim-errors` (`tests/trim_errors.py`) runs the trim over 702 part shapes: the bank bench's curves of the landed design at the four corners and 14 crossings, fitted with the trim's shape (`tests/cases/make_trim_shapes.py`, `tests/cases/trim_shapes_design.csv`), each scaled in frequency from -1.5 to +1.5 % for Ld's tolerance and with its input moved by -5, 0 and +5 % for Lg's tolerance and Cgs over the corners. The errors are every sign pattern over the six frequencies, a tilt both ways, ripples across frequency and seeded random draws, each reading within half the spread of an error common to them. A good part has a code whose true peak lies within 30 MHz of 2.44 GHz. These are the counts in `runs/trim_reading_error.txt`, from lna/trim.py at 967c63f.
 
-| Procedure | Errors | Shape | Passed out of band | Good parts refused | Two or more codes off |
-|---|---|---|---|---|---|
-| first procedure, fit at 2.34, 2.44 and 2.54 GHz | 0.2 dB | design | 318 of 6195 | 457 | 129 |
-| peak range for 0.2 dB | 0.2 dB | design | 0 of 6195 | 2031 | 0 |
-| peak range for 0.02 dB (this procedure) | 0.02 dB | design | 0 of 6195 | 0 | 0 |
-| peak range for 0.02 dB (this procedure) | 0.02 dB | extracted | 0 of 6195 | 285 | 0 |
-| peak range for 0.02 dB (this procedure) | 0.2 dB | design | 129 of 6195 | 274 | 6 |
-| peak range for 0.02 dB (this procedure) | 0.2 dB | extracted | 931 of 6195 | 1912 | 527 |
+| Spread of the readings | Cases | Passed out of band | Good parts refused | Two or more codes off |
+|---|---|---|---|---|
+| 0.02 dB | 54756 | 0 | 356 of 54132 (0.66 %) | 0 |
+| 0.05 dB | 54756 | 0 | 359 of 54132 (0.66 %) | 0 |
+| 0.1 dB, as built | 54756 | 0 | 509 of 54132 (0.94 %) | 0 |
+| 0.2 dB | 54756 | 299 | 17420 of 54132 (32.2 %) | 9797 |
 
-The gain curve is flat (tank loaded Q about 3, input Q about 2), so a relative error of 0.2 dB between the readings moves the fitted peak by some 24 MHz at a band edge. A verdict that holds at 0.2 dB leaves a window of about 20 MHz for the peak, narrower than a step, and refused a third of the good parts. The procedure is therefore built for 0.02 dB, and with readings that agree to 0.2 dB it still passes parts out of band. Those cases stay in the tests as listed misses, and the item stands in `signoff/pending`.
-
-At 0.02 dB the range of a fit is about 26 MHz wide, which leaves a window of some 54 MHz in the band against the 70 MHz step at 27 C. A part whose tank lies between two codes is then refused, although one of its codes peaks in the band. In the sign-off run every corner passes. In the run before the pin routes (fd24a3c) the two ss corners were such parts: both trimmed to cap 1 at 2.4682 GHz, whose range ran to 2.4832 GHz, and were refused, while the `trim` bench read their peaks at 2.4703 and 2.4654 GHz. This yield loss stands in `signoff/pending`.
+The parts still refused at 0.1 dB are those whose nearest code peaks 25 to 30 MHz from 2.44 GHz, at the bank's end codes and the widest steps. With exact readings 3 of 694 good parts are refused, each at code 0 some 28 MHz high with its input 5 % low, and one of them stays in `tests/test_trim.py` as a listed miss. Beyond 0.1 dB the procedure is not built to hold, and at 0.2 dB it passes parts out of band; those cases are listed in the record. Three procedures were swept at 0.1 dB on the landed design: the shape fit with least-squares weights and an allowance of 3 and 4 MHz refused 4.01 % of good parts, the allowance narrowed to the landed design's offsets 2.59 %, and the least-sum weights with the joint fit 0.94 %.
 
 ## Model
 
@@ -186,11 +203,11 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner and both Ls DC resistances, 17.2 to 20.3 % against 3 % (configuration `lna`) |
-| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike | `bank_step` at every corner, 160 to 220 MHz against 80 MHz (entry `bank_bit_order_steps`), and `model_tank_linearity` at every corner, 219 to 295 fF against 58 fF (entry `bank_bit_order_model`, a figure of the `model` bench) |
+| `tests/faults/mb_fingers.patch` | MB's sixth finger left out, so M1 runs a fifth over its ratio | `mirror_error` at every corner and both Ls DC resistances, 17.3 to 20.5 % against 3 % (configuration `lna`) |
+| `tests/faults/bank_bit_order.patch` | bank code pins wired in reverse bit order, in the layout and the schematic alike | `bank_step` at every corner, 217 to 231 MHz against 80 MHz (entry `bank_bit_order_steps`), and `model_tank_linearity` at every corner, 211 to 284 fF against 58 fF (entry `bank_bit_order_model`, a figure of the `model` bench) |
 | `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
 
-The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 4.4 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
+The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 4.3 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
 
 ## Documents
 
