@@ -295,9 +295,12 @@ def test_fit_allowance_holds_the_offset_on_the_extracted_curves(name):
             found, _, _, _, reason = trim.fit_shape(POINTS, 10 ** (curve(POINTS) / 20))
             assert not reason, f"{condition} cap {code}: {reason}"
             offsets.append(found - peak_hz)
-    print(f"\n{name}: {len(offsets)} codes, the fit reads {min(offsets) / 1e6:+.1f} to "
-          f"{max(offsets) / 1e6:+.1f} MHz off")
-    assert len(offsets) > 30
+    assert_within_allowance(f"{name}: codes", offsets, 30)
+
+
+def assert_within_allowance(what, offsets, least):
+    print(f"\n{what}: {len(offsets)} fits read {min(offsets) / 1e6:+.1f} to {max(offsets) / 1e6:+.1f} MHz off")
+    assert len(offsets) > least
     assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
 
 
@@ -325,10 +328,7 @@ def test_fit_allowance_holds_the_joint_offset_on_the_extracted_curves(name):
                     POINTS, gains, [starts[condition, cap] for cap in [code] + others])[0]
                 assert not reason, f"{condition} caps {[code] + others}: {reason}"
                 offsets.append(estimate - peak_hz)
-    print(f"\n{name}: {len(offsets)} joint fits with a neighbour or two, the fit reads {min(offsets) / 1e6:+.1f} to "
-          f"{max(offsets) / 1e6:+.1f} MHz off")
-    assert len(offsets) > 80
-    assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
+    assert_within_allowance(f"{name}: joint fits with a neighbour or two", offsets, 80)
 
 
 @pytest.mark.parametrize("name", ["design"])

@@ -113,7 +113,7 @@ Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF 
 
 ![M1's current against the bias code](bias_current.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt in the sign-off run, with each tone at -29.1 dBm, 20 dB under the model's compression point.
+The plots are drawn by `doc/plots.py` (`make plots`) from the output folders of the last `make signoff`, and each names its bench and corners. The two-tone spectrum is the model's at tt in the sign-off run, with each tone at -28.0 dBm, 20 dB under the model's compression point.
 
 ## Trim
 
