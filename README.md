@@ -93,7 +93,7 @@ Longer runs stay out of CI and record their results in `runs/`:
 | `make crossings` | `mirror`, `bank` and `function` at the crossings of the ranges, the skewed process corners against the passives among them | `runs/crossings.txt` |
 | `make trim-errors` | the trim over the swept part shapes under reading errors of 0.02 to 0.2 dB, about 25 min on 4 workers | `runs/trim_reading_error.txt` |
 | `make trim-samples` | the trim over five fixed-seed mismatch samples at tt | `runs/trim_samples.txt` |
-| `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 20 min | `runs/two_tone.txt` |
+| `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 10 min | `runs/two_tone.txt` |
 | `make plots` | the datasheet's curves from the last `make signoff` | `doc/*.png` |
 | `make layout` | the GDS of every drawn cell into `build/gds`, and the LEF abstract of `lna_top` into `build/lef` | |
 
@@ -181,7 +181,7 @@ The parts still refused at 0.1 dB are those whose nearest code peaks 25 to 30 MH
 
 ## Model
 
-`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 1.44, 1.75 and 0.71 dBm at tt, ss_hot and ff_cold against the model's 1.83, 2.01 and 1.16 dBm (`runs/two_tone.txt`, at 939c26b, before the guard ring's straps and the pin routes). The datasheet gives the parameters and how to load them.
+`model/lna.va` is the LNA from `rfin` to `out` in Verilog-A, compiled by OpenVAF, with the same pins as the macro apart from the code and reference pins. The `model` bench trims the transistors at each corner, takes the model's parameters from small-signal block runs and a short power sweep of the extraction at the chosen codes (`lna/model.py`), and compares the model's gain at 2.44 GHz with the transistors'. IIP3 comes from the model's two-tone transient at 2.440 and 2.445 GHz, 20 dB under its own compression point, over a 200 ns window that holds whole periods of both tones. `make two-tone` runs the same two tones on the transistors of the extraction, where IIP3 reads 2.27, 2.15 and 1.72 dBm at tt, ss_hot and ff_cold against the model's 2.92, 2.72 and 2.78 dBm (`runs/two_tone.txt`, at 85548ce). The datasheet gives the parameters and how to load them.
 
 ## Benches
 

@@ -208,7 +208,7 @@ The bank's reach and steps at the crossings where the tank sits lowest and highe
 | sf, 1.98 V, -40 C, res high, cap low | 2.758 | 2.399 | 62.3 | 39.3 | 1.68 |
 <!-- end of crossings -->
 
-Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 38.6 MHz or more, every bias code raises M1's current by 2.83 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.048. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, at 939c26b, before the guard ring's straps and the pin routes) all chose cap 3 and bias 8 and passed, with peaks from 2.4349 to 2.4405 GHz.
+Thirty fixed-seed mismatch samples at tt (sign-off run, extracted) give these worst figures. Every bank code lowers the peak by 38.6 MHz or more, every bias code raises M1's current by 2.83 % or more, and M1's current at code 8 spreads by a sigma/mean of 0.048. Five samples through the whole trim (`make trim-samples`, `runs/trim_samples.txt`, at 85548ce) all chose cap 3 and bias 8 in 6 readings and passed, with peaks from 2.4432 to 2.4446 GHz.
 
 The shortest benches were run at the crossings of the ranges on the extraction (`make crossings`, `runs/crossings.txt`, at a9fe0d0): slow and cold at 1.62 V, fast and hot at 1.62 and 1.98 V, the passives at both ends against typical and extreme transistors, and the skewed process corners against the passives where the tank sits lowest and highest. The mirror bench runs there at Ls DC resistances of 0.05 and 1 ohm. Every row is met. The mirror error comes closest to its row, 1.62 % against 3 % at ff, 1.98 V and 85 C, and the bank's reach, 1.68 % against 1.5 % at sf, 1.98 V, -40 C with the resistors high and the capacitors low.
 
@@ -248,13 +248,13 @@ These are the tt parameters of the sign-off run. The `model` bench writes the ca
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| input 1 dB compression, transistors (dBm) | -7.77 | -7.28 | -8.40 |
-| input 1 dB compression, model (dBm) | -9.10 | -8.81 | -9.95 |
-| IIP3, transistors (dBm) | 1.44 | 1.75 | 0.71 |
-| IIP3, model (dBm) | 1.83 | 2.01 | 1.16 |
-| IM3 slope of the model (dB/dB) | 3.015 | 3.014 | 3.017 |
+| input 1 dB compression, transistors (dBm) | -8.10 | -7.38 | -8.72 |
+| input 1 dB compression, model (dBm) | -8.02 | -8.11 | -8.36 |
+| IIP3, transistors (dBm) | 2.27 | 2.15 | 1.72 |
+| IIP3, model (dBm) | 2.92 | 2.72 | 2.78 |
+| IM3 slope of the model (dB/dB) | 3.015 | 3.013 | 3.017 |
 
-These come from `make two-tone` (`runs/two_tone.txt`, at 939c26b, before the guard ring's straps and the pin routes), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The model's intercept lies 0.26 to 0.45 dB above the transistors', and its small-signal gain 0.42 to 0.53 dB under theirs. The model compresses 1.3 to 1.6 dB early because its single cubic term, fitted 12 to 18 dB under the transistors' compression, keeps growing where the transistors' higher-order terms and their rising average current hold the gain up. The model is therefore pessimistic near compression, and its IIP3 should be read with the 0.45 dB above.
+These come from `make two-tone` (`runs/two_tone.txt`, at 85548ce), where the transistors on the extraction run the same two tones as the model, 20 dB under the model's compression point, and a compression sweep in 2 dB steps. The model's intercept lies 0.57 to 1.06 dB above the transistors', and its small-signal gain 0.27 to 0.38 dB under theirs. The model compresses from 0.73 dB earlier to 0.36 dB later than the transistors, because its single cubic term, fitted well under compression, leaves out the transistors' higher-order terms and their rising average current. Its IIP3 should be read with up to 1.1 dB taken off, which leaves 15 dB of margin on the specification's -14 dBm.
 
 ## Known limits
 
