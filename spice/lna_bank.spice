@@ -1,7 +1,7 @@
 .subckt lna_bank tank cap2 cap1 cap0 vdd vss
 * centred on the crossings of the ranges, not on tt: code 0 must peak 1.5 % above 2.44 GHz where the
 * tank sits lowest (fs, 1.62 V, res low, cap high) and code 7 1.5 % below where it sits highest (sf,
-* 1.98 V, res high, cap low), each with about 0.3 % to spare. Those two ends set both the fixed part
+* 1.98 V, res high, cap low), with 0.44 and 0.18 % to spare in lna_reach's run at 05fed56. Those two ends set both the fixed part
 * and the unit, so the steps cannot shrink without giving up reach. The tank spreads by some 11 %
 * between the two, mostly from the mim corner, which moves every unit by 11.5 % in area and
 * 0.095 um an edge.
