@@ -201,3 +201,25 @@ def test_a_good_part_between_two_codes_passes(condition, tank_shift, input_shift
     assert abs(part.peaks[part.best] - trim.CENTRE) > 25e6
     case = trim_errors.run(trim, part, "exact", lambda freq, order: 0.0)
     assert case.ok, case.describe()
+
+
+# readings that agree within 0.2 dB, twice what the procedure is built for: the sweep at 0.2 dB in
+# runs/trim_reading_error.txt passes 299 of 54756 cases out of band; the first fixed and the first rippled
+# case that it lists are kept here as listed misses
+
+WIDE_ERRORS = ("at 0.2 dB between readings each reading may be off by 0.1 dB, which moves the fitted peak by more "
+               "than the range that the procedure allows for 0.1 dB, so this part passes with its true peak out "
+               "of band (runs/trim_reading_error.txt, 299 of 54756 cases at 0.2 dB)")
+
+
+@pytest.mark.xfail(strict=True, reason=WIDE_ERRORS)
+@pytest.mark.parametrize("condition, tank_shift, input_shift, error_set, label", [
+    ("res_low_cap_high", -0.0075, 0.05, "fixed", "(+, -, +, +, +, -)"),
+    ("ff_room", -0.0025, -0.05, "ripple", "ripple 0.8 GHz at 270 degrees"),
+])
+def test_readings_within_twice_the_tolerance_pass_no_part_out_of_band(condition, tank_shift, input_shift,
+                                                                       error_set, label):
+    part = trim_errors.Part(0, shape_at(condition), tank_shift, input_shift)
+    sets = trim_errors.fixed_patterns(0.2) if error_set == "fixed" else trim_errors.ripples(0.2)
+    case = trim_errors.run(trim, part, label, dict(sets)[label])
+    assert trim_errors.in_band(case.true_hz) or not case.ok, case.describe()

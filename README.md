@@ -177,7 +177,7 @@ The `trim` bench prints the readings taken (`trim_points`), the peak and its ran
 | 0.1 dB, as built | 54756 | 0 | 509 of 54132 (0.94 %) | 0 |
 | 0.2 dB | 54756 | 299 | 17420 of 54132 (32.2 %) | 9797 |
 
-The parts still refused at 0.1 dB are those whose nearest code peaks 25 to 30 MHz from 2.44 GHz, at the bank's end codes and the widest steps. With exact readings 3 of 694 good parts are refused, each at code 0 some 28 MHz high with its input 5 % low, and one of them stays in `tests/test_trim.py` as a listed miss. Beyond 0.1 dB the procedure is not built to hold, and at 0.2 dB it passes parts out of band; those cases are listed in the record. Three procedures were swept at 0.1 dB on the landed design: the shape fit with least-squares weights and an allowance of 3 and 4 MHz refused 4.01 % of good parts, the allowance narrowed to the landed design's offsets 2.59 %, and the least-sum weights with the joint fit 0.94 %.
+The parts still refused at 0.1 dB are those whose nearest code peaks 25 to 30 MHz from 2.44 GHz, at the bank's end codes and the widest steps. With exact readings 3 of 694 good parts are refused, each at code 0 some 28 MHz high with its input 5 % low, and one of them stays in `tests/test_trim_errors.py` as a listed miss. Beyond 0.1 dB the procedure is not built to hold, and at 0.2 dB it passes parts out of band; those cases are listed in the record, and the first fixed and the first rippled one stay in `tests/test_trim_errors.py` as listed misses. Three procedures were swept at 0.1 dB on the landed design: the shape fit with least-squares weights and an allowance of 3 and 4 MHz refused 4.01 % of good parts, the allowance narrowed to the landed design's offsets 2.59 %, and the least-sum weights with the joint fit 0.94 %.
 
 ## Model
 
