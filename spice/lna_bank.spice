@@ -1,10 +1,10 @@
 .subckt lna_bank tank cap2 cap1 cap0 vdd vss
 * centred on the crossings of the ranges, not on tt: code 0 must peak 1.5 % above 2.44 GHz where the
 * tank sits lowest (fs, 1.62 V, res low, cap high) and code 7 1.5 % below where it sits highest (sf,
-* 1.98 V, res high, cap low), with 0.44 and 0.18 % to spare in lna_reach's run at 05fed56. Those two ends set both the fixed part
-* and the unit, so the steps cannot shrink without giving up reach. The tank spreads by some 11 %
-* between the two, mostly from the mim corner, which moves every unit by 11.5 % in area and
-* 0.095 um an edge.
+* 1.98 V, res high, cap low), with 0.44 and 0.18 % to spare in lna_reach's run at 05fed56.
+* Those two ends set both the fixed part and the unit, so the steps cannot shrink without giving
+* up reach. The tank spreads by some 11 % between the two, mostly from the mim corner, which
+* moves every unit by 11.5 % in area and 0.095 um an edge.
 * unit 2 fF/um2 x 7.05 um x 7.05 um, which adds 86 fF a code to the extracted bank at tt once the
 * open switches' share is taken off
 * fixed four 10.73 um units, which put code 3 at 2.441 GHz at tt
