@@ -12,6 +12,8 @@ T0 = 290.0
 BAND = (2.40e9, 2.48e9)
 STABILITY_SPAN = (0.1e9, 10e9)
 MU_FREQUENCIES = (0.1e9, 1e9, 10e9)
+CENTRE = 2.44e9
+FOUR_PORT_VECTORS = tuple(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 
@@ -34,6 +36,20 @@ class PrintoutError(RFError):
 class Pick(NamedTuple):
     value: float
     frequency: float
+
+
+class MixedMode(NamedTuple):
+    differential: skrf.Network
+    common: skrf.Network
+    network: skrf.Network
+
+
+class Conversion(NamedTuple):
+    sdd21_db: float
+    sdc21_db: float
+    scd21_db: float
+    sdc21_below_sdd21_db: float
+    scd21_below_sdd21_db: float
 
 
 # touchstone input
@@ -96,6 +112,69 @@ def read_touchstone(path):
     if network.s.shape != (count, 2, 2):
         raise TouchstoneError(path, f"read as shape {network.s.shape}, expected ({count}, 2, 2)")
     return network
+
+
+# four-port input
+
+def four_port_control(name):
+    """Control lines that write the S-parameters of a four-port sp run to name for read_four_port."""
+    # wr_vecnames is unset again because other wrdata readers expect no header line
+    return "\n".join([
+        "set wr_vecnames",
+        f"wrdata {name} {' '.join(FOUR_PORT_VECTORS)}",
+        "unset wr_vecnames",
+    ])
+
+
+def read_four_port(path):
+    """Four-port S-parameters in 50 ohm from a wrdata table with its vector names, as four_port_control writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RFError(f"{path}: no such file")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise RFError(f"{path}: unreadable ({error})") from None
+    if not lines:
+        raise RFError(f"{path}: empty")
+
+    # wrdata header, frequency and the vector's name twice for each vector
+    header = lines[0]
+    width = 3 * len(FOUR_PORT_VECTORS)
+    if len(header) != width:
+        raise RFError(f"{path}: header has {len(header)} names, a four-port table needs {width}")
+    columns = {}
+    for start in range(0, width, 3):
+        scale, real, imaginary = header[start:start + 3]
+        if scale.lower() != "frequency" or real != imaginary or real not in FOUR_PORT_VECTORS or real in columns:
+            raise RFError(f"{path}: header columns {start + 1} to {start + 3} read "
+                          f"'{scale} {real} {imaginary}', not frequency and one new S_i_j over two columns")
+        columns[real] = start
+
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != width:
+            raise RFError(f"{path}: line {number} has {len(fields)} fields, not {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RFError(f"{path}: line {number} holds a field that is not a number") from None
+    if not rows:
+        raise RFError(f"{path}: no data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise RFError(f"{path}: data holds nan or inf")
+    frequency = table[:, 0]
+    if np.any(table[:, 0::3] != frequency[:, None]):
+        raise RFError(f"{path}: the vectors' frequency columns differ")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RFError(f"{path}: frequencies are not positive and strictly rising")
+
+    s = np.empty((len(frequency), 4, 4), dtype=complex)
+    for name, start in columns.items():
+        _, row, column = name.split("_")
+        s[:, int(row) - 1, int(column) - 1] = table[:, start + 1] + 1j * table[:, start + 2]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50)
 
 
 def _network(source):
@@ -210,6 +289,54 @@ def mu_at(source, kind, frequency=MU_FREQUENCIES):
     _span(network.f, wanted.min(), wanted.max(), f"mu_{kind}")
     values = np.interp(wanted, network.f, _mu_kind(network, kind))
     return float(values) if values.ndim == 0 else values
+
+
+# mixed mode
+
+def mixed_mode(source):
+    """Differential (100 ohm) and common-mode (25 ohm) two-ports of a 50 ohm four-port.
+
+    source is a Network or a read_four_port file with its ports in the order rfin_p, rfin_n, out_p, out_n.
+    network holds all four mixed-mode ports in the order d1, d2, c1, c2.
+    """
+    network = source if isinstance(source, skrf.Network) else read_four_port(source)
+    if network.nports != 4:
+        raise RFError(f"mixed mode: needs a four-port, not {network.nports} ports")
+    if not np.allclose(network.z0, 50):
+        raise RFError("mixed mode: every port must be referred to 50 ohm")
+
+    # se2gmm pairs port 0 with 1 and 2 with 3 and takes the first of each pair as its positive side,
+    # which is already the order rfin_p, rfin_n, out_p, out_n, so the ports are not renumbered
+    network = network.copy()
+    network.se2gmm(p=2)
+
+    def two_port(first):
+        ports = slice(first, first + 2)
+        return skrf.Network(frequency=network.frequency, s=network.s[:, ports, ports], z0=network.z0[:, ports])
+
+    return MixedMode(two_port(0), two_port(2), network)
+
+
+def mode_conversion(source, frequency=CENTRE):
+    """Sdd21, Sdc21 and Scd21 in dB at one frequency, and how far the last two lie below Sdd21.
+
+    Magnitudes are linear between data points and never extrapolated. A term that is exactly zero reads -inf dB.
+    """
+    modes = source if isinstance(source, MixedMode) else mixed_mode(source)
+    network = modes.network
+    _span(network.f, frequency, frequency, "mode conversion")
+
+    def level(values):
+        magnitude = np.interp(frequency, network.f, np.abs(values))
+        with np.errstate(divide="ignore"):
+            return float(20 * np.log10(magnitude))
+
+    sdd21 = level(network.s[:, 1, 0])
+    if not math.isfinite(sdd21):
+        raise RFError(f"mode conversion: no differential transmission at {frequency:g} Hz")
+    sdc21 = level(network.s[:, 1, 2])
+    scd21 = level(network.s[:, 3, 0])
+    return Conversion(sdd21, sdc21, scd21, sdd21 - sdc21, sdd21 - scd21)
 
 
 # noise figure
