@@ -1,4 +1,4 @@
-"""Types out M1's and M2's rows in lna_core.spice, one instance a finger, from each row's heading."""
+"""Types out the finger rows of the cores and the bias, one instance a finger, from each row's heading."""
 
 import sys
 from pathlib import Path
@@ -8,16 +8,22 @@ sys.path.insert(0, str(ROOT))
 
 from lna import fingers  # noqa: E402
 
-CORE = ROOT / "spice" / "lna_core.spice"
-ROWS = ("m1", "m2")
+ROWS = {
+    "lna_core.spice": ("m1", "m2"),
+    "lna_diff_core.spice": ("m1_p", "m1_n", "m2_p", "m2_n"),
+    "lna_diff_bias.spice": ("mb_p", "mb_n", "m2r_p", "m2r_n"),
+}
 
 
-def typed(text):
-    for name in ROWS:
+def typed(text, names):
+    for name in names:
         count, finger, length = fingers.heading(text, name)
         text = fingers.retype(text, name, count, finger, length)
     return text
 
 
 if __name__ == "__main__":
-    CORE.write_text(typed(CORE.read_text()))
+    for file, names in ROWS.items():
+        path = ROOT / "spice" / file
+        if path.exists():
+            path.write_text(typed(path.read_text(), names))
