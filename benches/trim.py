@@ -8,15 +8,62 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lna import rf, trim  # noqa: E402
-from lna.bench import CEILING_DB, CENTRE, FLOOR_DB, BAND, Bench, complex_columns  # noqa: E402
+from lna.bench import (CEILING_DB, CENTRE, DIFF_CEILING_DB, DIFF_FLOOR_DB, FLOOR_DB, BAND, Bench,  # noqa: E402
+                       DiffBench, complex_columns)
 from lna.spice import SimulationError  # noqa: E402
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    bench = Bench(folder, Path(os.environ["SIGNOFF_HEADER"]).read_text())
+EXTREME_CODES = ((0, 0), (0, 15), (7, 0), (7, 15))
 
-    result = trim.trim(bench.measure, FLOOR_DB, CEILING_DB)
+
+def print_mu(network, tag=""):
+    least_load = rf.least_mu(network, "load")
+    least_source = rf.least_mu(network, "source")
+    print(f"mu{tag}_load = {least_load.value:.4f}")
+    print(f"mu{tag}_source = {least_source.value:.4f}")
+    print(f"mu{tag}_load_at_ghz = {least_load.frequency / 1e9:.2f}")
+    print(f"mu{tag}_source_at_ghz = {least_source.frequency / 1e9:.2f}")
+    for freq_ghz in (0.1, 1, 10):
+        label = str(freq_ghz).replace(".", "p")
+        print(f"mu{tag}_load_{label}ghz = {rf.mu_at(network, 'load', freq_ghz * 1e9):.4f}")
+        print(f"mu{tag}_source_{label}ghz = {rf.mu_at(network, 'source', freq_ghz * 1e9):.4f}")
+
+
+def print_extremes(networks, tag=""):
+    loads = [rf.least_mu(network, "load").value for network in networks]
+    sources = [rf.least_mu(network, "source").value for network in networks]
+    print(f"mu{tag}_load_extreme_codes = {min(loads):.4f}")
+    print(f"mu{tag}_source_extreme_codes = {min(sources):.4f}")
+
+
+def single_stability(bench, cap, bias):
+    print_mu(bench.sp(cap, bias, "trimmed"))
+    print_extremes([bench.sp(cap, bias, f"c{cap}_b{bias}") for cap, bias in EXTREME_CODES])
+
+
+def differential_stability(bench, cap, bias):
+    """Differential-mode mu under the locked names, common-mode mu under _cm, and mode conversion."""
+    four_port = bench.sp(cap, bias, "trimmed")
+    trimmed = rf.mixed_mode(four_port)
+    print_mu(trimmed.differential)
+    print_mu(trimmed.common, "_cm")
+    conversion = rf.mode_conversion(four_port)
+    print(f"sdd21_db = {conversion.sdd21_db:.3f}")
+    print(f"sdc21_under_sdd21_db = {conversion.sdc21_below_sdd21_db:.2f}")
+    print(f"scd21_under_sdd21_db = {conversion.scd21_below_sdd21_db:.2f}")
+    extremes = [rf.mixed_mode(bench.sp(cap, bias, f"c{cap}_b{bias}")) for cap, bias in EXTREME_CODES]
+    print_extremes([modes.differential for modes in extremes])
+    print_extremes([modes.common for modes in extremes], "_cm")
+
+
+def main():
+    differential = "--differential" in sys.argv[1:]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    bench = DiffBench(folder, header) if differential else Bench(folder, header)
+    floor_db, ceiling_db = (DIFF_FLOOR_DB, DIFF_CEILING_DB) if differential else (FLOOR_DB, CEILING_DB)
+
+    result = trim.trim(bench.measure, floor_db, ceiling_db)
     print(f"cap_code = {result.cap}")
     print(f"bias_code = {result.bias}")
     print(f"trim_points = {bench.points}")
@@ -47,23 +94,10 @@ def main():
     print(f"m1_noise_pct = {100 * shares['m1']:.2f}")
     print(f"rb_under_m1_pct = {100 * (shares['m1'] - shares['rb']):.2f}")
 
-    network = bench.sp(result.cap, result.bias, "trimmed")
-    least_load = rf.least_mu(network, "load")
-    least_source = rf.least_mu(network, "source")
-    print(f"mu_load = {least_load.value:.4f}")
-    print(f"mu_source = {least_source.value:.4f}")
-    for freq_ghz in (0.1, 1, 10):
-        tag = str(freq_ghz).replace(".", "p")
-        print(f"mu_load_{tag}ghz = {rf.mu_at(network, 'load', freq_ghz * 1e9):.4f}")
-        print(f"mu_source_{tag}ghz = {rf.mu_at(network, 'source', freq_ghz * 1e9):.4f}")
-
-    extremes = []
-    for cap, bias in ((0, 0), (0, 15), (7, 0), (7, 15)):
-        corner = bench.sp(cap, bias, f"c{cap}_b{bias}")
-        extremes.append((rf.least_mu(corner, "load").value,
-                         rf.least_mu(corner, "source").value))
-    print(f"mu_load_extreme_codes = {min(load for load, _ in extremes):.4f}")
-    print(f"mu_source_extreme_codes = {min(src for _, src in extremes):.4f}")
+    if differential:
+        differential_stability(bench, result.cap, result.bias)
+    else:
+        single_stability(bench, result.cap, result.bias)
 
     tran_gain_db, power_mw, settle_pct = bench.transient(result.cap, result.bias)
     print(f"tran_gain_db = {tran_gain_db:.3f}")

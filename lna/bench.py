@@ -19,6 +19,10 @@ CODE_PINS = {"bias": ["bias3", "bias2", "bias1", "bias0"], "cap": ["cap2", "cap1
 FLOOR_DB = 12.5
 CEILING_DB = 22.5
 
+# differential deadband, on the reading of out_p less out_n through the bench balun
+DIFF_FLOOR_DB = 12.5
+DIFF_CEILING_DB = 30.0
+
 # noise contributions printed at every corner
 RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
 
@@ -36,15 +40,16 @@ def room_header(header):
     return re.sub(r"^\.param vdd=.*$", f".param vdd={TRIM_VDD}", header, flags=re.M)
 
 
-def deck(header, body, control, netlist=None, read=source):
+SINGLE_FILES = ("spice/coil.spice", "benches/fixtures.spice", "spice/cumin_lna.spice")
+
+
+def deck(header, body, control, netlist=None, read=source, files=SINGLE_FILES):
     """One run: the cells from signoff, or netlist where given, and the project files through read."""
     return "\n".join([
         "cumin-lna trim bench",
         header,
         Path(os.environ["SIGNOFF_NETLIST"]).read_text() if netlist is None else netlist,
-        read("spice/coil.spice"),
-        read("benches/fixtures.spice"),
-        read("spice/cumin_lna.spice"),
+        *(read(name) for name in files),
         body,
         ".control",
         "set num_threads=1",
@@ -67,19 +72,30 @@ def code_alters(cap, bias):
 
 
 class Bench:
+    FILES = SINGLE_FILES
+    BODY = "benches/lna_bench.spice"
+    SP_BODY = "benches/sp_bench.spice"
+    TOP = "cumin_lna"
+    GATES = ("gate",)
+    RB_NOISE = RB_NOISE
+    # the gain is read on this vector, which each analysis's plot needs again
+    OUTPUT = "let output = v(out)"
+    NOISE_OUTPUT = "v(out)"
+    DRAINS = ("vdrain",)
+
     def __init__(self, folder, header):
         self.folder = Path(folder)
         self.header = header
         self.trim_header = room_header(header)
         drivers = source("benches/drivers.spice") + source("benches/codes.spice")
-        self.body = source("benches/lna_bench.spice") + drivers
-        self.sp_body = source("benches/sp_bench.spice") + drivers
+        self.body = source(self.BODY) + drivers
+        self.sp_body = source(self.SP_BODY) + drivers
         self.points = 0
         self.runs = 0
 
     def simulate(self, header, body, control, name):
         self.runs += 1
-        return run(deck(header, body, control), self.folder, f"{self.runs:02d}_{name}")
+        return run(deck(header, body, control, files=self.FILES), self.folder, f"{self.runs:02d}_{name}")
 
     def measure(self, cap, bias, freqs):
         """Gain against half the source's open-circuit voltage, as the tester reads it."""
@@ -87,7 +103,8 @@ class Bench:
         for index, freq in enumerate(freqs):
             lines += [
                 f"ac lin 1 {freq:.6e} {freq:.6e}",
-                "let reading = mag(v(out))",
+                self.OUTPUT,
+                "let reading = mag(output)",
                 f'echo "reading_{index} = $&reading"',
             ]
         found = self.simulate(self.trim_header, self.body, "\n".join(lines), f"trim_c{cap}_b{bias}")
@@ -102,7 +119,8 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "ac lin 1101 1.9g 3.0g",
-            "wrdata room_out.txt v(out)",
+            self.OUTPUT,
+            "wrdata room_out.txt output",
         ])
         self.simulate(self.trim_header, self.body, control, f"room_c{cap}_b{bias}")
         table = np.loadtxt(self.folder / "room_out.txt")
@@ -112,13 +130,14 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "ac lin 901 2.0g 2.9g",
-            "wrdata ac_out.txt v(out) v(port)",
-            f"noise v(out) vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
+            self.OUTPUT,
+            "wrdata ac_out.txt output v(port)",
+            f"noise {self.NOISE_OUTPUT} vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
             "setplot noise1",
             "let vn = inoise_spectrum",
             'echo "vn_input = $&vn"',
             "print all > noise_parts.txt",
-            "noise v(out) vsource lin 31 2.3g 2.6g",
+            f"noise {self.NOISE_OUTPUT} vsource lin 31 2.3g 2.6g",
             "setplot previous",
             "wrdata noise_band.txt inoise_spectrum",
         ])
@@ -126,7 +145,7 @@ class Bench:
         table = np.loadtxt(self.folder / "ac_out.txt")
         parts = (self.folder / "noise_parts.txt").read_text()
         shares = {name: rf.noise_share(parts, pattern, "noise_parts.txt")
-                  for name, pattern in (("rb", RB_NOISE), ("m1", m1_noise()))}
+                  for name, pattern in (("rb", self.RB_NOISE), ("m1", m1_noise(self.FILES[-1], self.TOP, self.GATES)))}
         return table, found["vn_input"], shares
 
     def sp(self, cap, bias, name):
@@ -140,21 +159,26 @@ class Bench:
         return rf.read_touchstone(path)
 
     def transient(self, cap, bias):
+        outputs = self.NOISE_OUTPUT.replace("v(", "").rstrip(")").split(",")
+        probes = " ".join([*(f"v({name.strip()})" for name in outputs), "v(port)", "i(vsupply)",
+                           *(f"i({name})" for name in self.DRAINS)])
         control = "\n".join([
             code_alters(cap, bias),
-            "save v(out) v(port) i(vsupply) i(vdrain)",
+            f"save {probes}",
             "tran 5p 600n 500n 25p",
-            "linearize v(out) v(port) i(vsupply) i(vdrain)",
+            f"linearize {probes}",
+            self.OUTPUT,
+            "let drain = " + " + ".join(f"i({name})" for name in self.DRAINS),
             "let phase = 2*pi*2.44e9*time",
-            "let out_re = 2*mean(v(out)*cos(phase))",
-            "let out_im = 2*mean(v(out)*sin(phase))",
+            "let out_re = 2*mean(output*cos(phase))",
+            "let out_im = 2*mean(output*sin(phase))",
             "let port_re = 2*mean(v(port)*cos(phase))",
             "let port_im = 2*mean(v(port)*sin(phase))",
             "let tran_gain = 10*log10((out_re^2 + out_im^2)/(port_re^2 + port_im^2))",
             "let supply = -mean(i(vsupply))*@vsupply[dc]",
             "let half = floor(length(time)/2)",
-            "let early = mean(i(vdrain)[0,half-1])",
-            "let late = mean(i(vdrain)[half,length(time)-1])",
+            "let early = mean(drain[0,half-1])",
+            "let late = mean(drain[half,length(time)-1])",
             "let drift = 100*abs(late - early)/abs(early)",
             'echo "tran_gain_db = $&tran_gain"',
             'echo "supply_w = $&supply"',
@@ -164,12 +188,15 @@ class Bench:
         return found["tran_gain_db"], 1e3 * found["supply_w"], found["settle_pct"]
 
 
-def m1_noise():
-    """Noise entries of M1's fingers, found as the nfets whose gate is the gate net, so that an extraction's names work too."""
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + source("spice/cumin_lna.spice")
-    fingers = [path for path, model in devices_on(text, "cumin_lna", "gate", 1, "xdut") if "nfet" in model]
-    if not fingers:
-        raise SimulationError("no nfet has its gate on the gate net")
+def m1_noise(top_file="spice/cumin_lna.spice", top="cumin_lna", gates=("gate",)):
+    """Noise entries of M1's fingers, found as the nfets whose gate is a gate net, so that an extraction's names work too."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + source(top_file)
+    fingers = []
+    for gate in gates:
+        found = [path for path, model in devices_on(text, top, gate, 1, "xdut") if "nfet" in model]
+        if not found:
+            raise SimulationError(f"no nfet has its gate on the {gate} net")
+        fingers += found
     return r"onoise\.m\.(" + "|".join(re.escape(path) for path in fingers) + r")\.msky130_fd_pr__nfet_01v8"
 
 
@@ -179,3 +206,28 @@ def complex_columns(table):
     out = table[:, 1] + 1j * table[:, 2]
     port = table[:, 4] + 1j * table[:, 5]
     return freq, out, port
+
+
+class DiffBench(Bench):
+    """The differential macro behind the bench balun, read as out_p less out_n."""
+
+    FILES = ("spice/coil.spice", "benches/diff_fixtures.spice", "benches/balun.spice", "spice/cumin_lna_diff.spice")
+    BODY = "benches/diff_bench.spice"
+    SP_BODY = "benches/diff_sp_bench.spice"
+    TOP = "cumin_lna_diff"
+    GATES = ("gate_p", "gate_n")
+    RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb_[pn]\.r(body|head)"
+    OUTPUT = "let output = v(out_p) - v(out_n)"
+    NOISE_OUTPUT = "v(out_p,out_n)"
+    DRAINS = ("vdrain_p", "vdrain_n")
+
+    def sp(self, cap, bias, name):
+        """Four-port run at the rfin and out pin pairs, in the order rfin_p, rfin_n, out_p, out_n."""
+        path = self.folder / f"sp_{name}.txt"
+        control = "\n".join([
+            code_alters(cap, bias),
+            "sp lin 496 0.1g 10g",
+            rf.four_port_control(path.name),
+        ])
+        self.simulate(self.header, self.sp_body, control, f"sp_{name}")
+        return rf.read_four_port(path)
