@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 ABSTRACTS := build/lef/lna_top.lef
 
-.PHONY: all test signoff check sim optimize crossings trim-samples trim-errors two-tone plots results layout clean
+.PHONY: all test signoff check sim optimize crossings crossings-diff trim-samples trim-errors two-tone plots results results-diff layout clean
 
 all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
@@ -49,9 +49,22 @@ sim: all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/sim/$(BENCH)_$(CORNER)
 
 # every configuration, then the open items
+# The two model configurations run side by side, each into its own log, which ends with its time.
+MODELS := signoff/lna.toml signoff/lna_diff.toml
 check: test layout
+	mkdir -p build/check
 	status=0; \
+	for config in $(MODELS); do \
+	    name=$$(basename $$config .toml); \
+	    ( start=$$(date +%s); signoff run $$config > build/check/$$name.log 2>&1; code=$$?; \
+	      echo "$$name took $$(( $$(date +%s) - start )) s" >> build/check/$$name.log; exit $$code ) & \
+	    eval pid_$$name=$$!; \
+	done; \
+	wait $$pid_lna || status=1; \
+	wait $$pid_lna_diff || status=1; \
+	for config in $(MODELS); do cat build/check/$$(basename $$config .toml).log; done; \
 	for config in signoff/*.toml; do \
+	    case " $(MODELS) " in *" $$config "*) continue ;; esac; \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
 	done; \
@@ -64,6 +77,10 @@ optimize: all
 # shortest benches at the crossings of the ranges, outside CI
 crossings: all layout
 	$(PYTHON) benches/crossings.py --workers $(WORKERS)
+
+# the same for the differential blocks, on the schematic
+crossings-diff: all
+	$(PYTHON) benches/crossings.py --differential --workers $(WORKERS)
 
 # the trim over five fixed-seed mismatch samples at tt, outside CI
 trim-samples: all layout
@@ -85,6 +102,10 @@ plots: all
 LABEL ?= $(shell git describe --always --dirty)
 results: all
 	$(PYTHON) doc/results.py --label "$(LABEL)"
+
+# the README's differential table, from the last signoff run signoff/lna_diff.toml
+results-diff: all
+	$(PYTHON) doc/results.py --differential --label "$(LABEL)"
 
 clean:
 	rm -rf build

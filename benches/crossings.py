@@ -17,6 +17,11 @@ BENCHES = {
     "bank": "lna_bank with the core",
     "function": "lna_core, whole circuit at its default codes",
 }
+DIFF_BENCHES = {
+    "mirror": "lna_diff_bias and lna_dac",
+    "bank": "lna_diff_bank with the core",
+    "function": "lna_diff_core, whole circuit at its default codes",
+}
 
 
 def crossing_corners():
@@ -24,9 +29,21 @@ def crossing_corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def simulate(bench, corner, folder):
+def differential_config(folder):
+    """The crossings of benches/crossings.toml on signoff/lna_diff.toml, written into folder."""
+    text = (ROOT / CONFIG).read_text()
+    single = 'include = "signoff/lna.toml"'
+    if text.count(single) != 1:
+        raise SystemExit(f"{CONFIG} does not include signoff/lna.toml once")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "diff_crossings.toml"
+    path.write_text(text.replace(single, 'include = "signoff/lna_diff.toml"'))
+    return str(path.relative_to(ROOT))
+
+
+def simulate(config, bench, corner, folder):
     out = folder / f"{corner}_{bench}"
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
     figures = [line for line in log.splitlines() if re.match(rf"{bench} {corner}( \S+)?:", line)]
@@ -41,23 +58,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "crossings")
-    parser.add_argument("--output", type=Path, default=ROOT / "runs" / "crossings.txt")
+    parser.add_argument("--output", type=Path)
+    parser.add_argument("--differential", action="store_true", help="the differential blocks on signoff/lna_diff.toml")
     args = parser.parse_args(argv)
 
-    jobs = [(bench, corner) for corner in crossing_corners() for bench in BENCHES]
-    with ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda job: simulate(*job, args.folder), jobs))
+    if args.differential:
+        config, benches = differential_config(args.folder), DIFF_BENCHES
+        output = args.output or ROOT / "runs" / "crossings_diff.txt"
+        title = (f"# python3 benches/crossings.py --differential (make crossings-diff), {CONFIG} on "
+                 "signoff/lna_diff.toml, schematic with estimated wire loads, nominal samples only")
+    else:
+        config, benches = CONFIG, BENCHES
+        output = args.output or ROOT / "runs" / "crossings.txt"
+        title = (f"# python3 benches/crossings.py (make crossings), {CONFIG}, extracted lna_top with lna_bias "
+                 "on its schematic, nominal samples only")
+    folder = args.folder / "diff" if args.differential else args.folder
 
-    lines = [f"# python3 benches/crossings.py (make crossings), {CONFIG}, extracted lna_top with lna_bias on its schematic, nominal samples only", ""]
+    jobs = [(bench, corner) for corner in crossing_corners() for bench in benches]
+    with ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda job: simulate(config, *job, folder), jobs))
+
+    lines = [title, ""]
     missed = 0
     for bench, corner, status, rows in results:
-        lines.append(f"{corner} {bench} ({BENCHES[bench]}): {status}")
+        lines.append(f"{corner} {bench} ({benches[bench]}): {status}")
         for row in rows:
             missed += row.startswith(("row ", "no figures")) and not re.match(r"row \S+, met", row)
             lines.append(f"    {row}")
     lines.append("")
     lines.append(f"{missed} lines not met")
-    args.output.write_text("\n".join(lines) + "\n")
+    output.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

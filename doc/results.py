@@ -14,7 +14,10 @@ from lna import rf  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CONFIGS = ("signoff/lna.limits.toml", "signoff/lna.toml")
+DIFF_CONFIGS = ("signoff/lna_diff.limits.toml", "signoff/lna_diff.toml")
 NETLISTS = {"extracted": "extracted", "schematic": "extracted lna_top, lna_bias on its schematic"}
+# rows whose bench is not built yet, which the differential table shows as such
+NOT_BUILT = "not built"
 BANK_CODES = range(8)
 BIAS_CODES = range(16)
 MARK = "<!-- {name}: written by doc/results.py from {source}; edit the script, not the table -->"
@@ -25,10 +28,10 @@ class ResultsError(RuntimeError):
     pass
 
 
-def rows():
+def rows(configs=CONFIGS):
     """Every [[spec]] row of the configuration, in its order."""
     found = []
-    for name in CONFIGS:
+    for name in configs:
         with open(ROOT / name, "rb") as handle:
             found += tomllib.load(handle).get("spec", [])
     return found
@@ -115,6 +118,25 @@ def table_lines(table, with_source):
     return lines
 
 
+def diff_table_lines(table, pending):
+    """Every row of the differential configuration at the four corners, on the schematic."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Bench |", "|" + "---|" * (len(CORNERS) + 3)]
+    for row in rows(DIFF_CONFIGS):
+        bench = row["figure"].split(".")[0]
+        if not any(entry["row"] == row["name"] for entry in table):
+            if f"lna_diff:spec:{row['name']}" not in pending:
+                raise ResultsError(f"row {row['name']}: no value in the run, and not pending")
+            text = [NOT_BUILT] * len(CORNERS)
+        else:
+            values, netlists = cells(row, table)
+            if netlists != {"schematic"}:
+                raise ResultsError(f"row {row['name']}: run on {', '.join(sorted(netlists))}, not the schematic")
+            text = [number(values[corner]) if corner in values else "" for corner in CORNERS]
+        about = row["about"].removesuffix(", after trim")
+        lines.append("| " + " | ".join([about, limit_text(row), *text, f"`{bench}`"]) + " |")
+    return lines
+
+
 def printed(spec, bench, corner, names):
     """Figures a bench printed at a corner, from its nominal run or, failing that, its first bench-parameter run."""
     folders = sorted(path for path in (spec / bench).glob(f"{corner}*")
@@ -184,7 +206,17 @@ def main(argv=None):
     parser.add_argument("--reach-run", type=Path, default=ROOT / "build" / "signoff" / "lna_reach",
                         help="output folder of signoff run signoff/lna_reach.toml")
     parser.add_argument("--label", required=True, help="the run, as the tables name it, such as the commit")
+    parser.add_argument("--differential", action="store_true",
+                        help="the README's differential table from signoff run signoff/lna_diff.toml")
     args = parser.parse_args(argv)
+    if args.differential:
+        run = ROOT / "build" / "signoff" / "lna_diff"
+        table = read_values(run / "spec" / "values.csv")
+        pending = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
+        readme = ROOT / "README.md"
+        source = f"signoff run signoff/lna_diff.toml at {args.label}, schematic"
+        readme.write_text(replace(readme.read_text(), "diff_results", diff_table_lines(table, pending), source, readme))
+        return
     spec = args.run / "spec"
     crossings = crossing_lines(args.reach_run / "spec")
     table = read_values(spec / "values.csv")
