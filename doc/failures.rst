@@ -384,3 +384,20 @@ The refused parts sit 25 to 30 MHz from 2.44 GHz, where a range of about
 +-13 MHz crosses a band edge, and the bank's steps cannot shrink. Bounding the
 peak with the weights of least sum and fitting the codes read together brought
 it to 0.94 %.
+
+Common mode of the differential tanks
+-------------------------------------
+
+The first differential circuit had its fixed bank capacitors from each tank to
+the die's vss, as the single-ended bank has them, while Ld_p and Ld_n return
+at the board supply. In the common mode the tank loop then closes through the
+vdd and vss bond wires, and the die's rails move against the board at 2.1 GHz,
+where they drive M2's gate, M1's body and the tank's bottom plates. The
+four-port run of the schematic at ss_cold read a common-mode mu_load of 0.016
+at 2.08 GHz with the differential mode untouched (1.099), and the gain curve
+carried a narrow spike of 28.6 dB at 1.94 GHz. The fixed capacitors' bottom
+plates of both tanks are now joined and reach vss through 50 ohm, which carries
+no differential current and damps the common mode alone. The same run then read
+a common-mode mu_load of 1.099 and mu_source of 1.064. A resistor of up to
+1 kohm in series with the cascode node's decoupling, tried first, left the
+common-mode mu_load at 0.43.
