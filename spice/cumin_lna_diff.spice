@@ -45,9 +45,11 @@ cw_bank_p tank_core_p vss 30f
 cw_bank_n tank_core_n vss 30f
 
 * wire loads, lna_diff_bias
-* each follow capacitor's bottom plate and route on its own source, as in the single-ended macro
-cw_follow_p source_core_p vss 46f
-cw_follow_n source_core_n vss 46f
+* each follow capacitor's bottom plate and route on its own source
+* A 2.5 pF plate is 35.4 um square of met3, 15.5 fF at the kit's 12.37 aF/um2, with the single-ended
+* route's 6.2 fF.
+cw_follow_p source_core_p vss 22f
+cw_follow_n source_core_n vss 22f
 cw_bias_cascode cascode vss 10f
 cw_bias_gate_p gate_p vss 10f
 cw_bias_gate_n gate_n vss 10f
