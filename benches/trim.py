@@ -42,15 +42,13 @@ def single_stability(bench, cap, bias):
 
 
 def differential_stability(bench, cap, bias):
-    """Differential-mode mu under the locked names, common-mode mu under _cm, and mode conversion."""
+    """Differential-mode mu under the locked names and common-mode mu under _cm."""
     four_port = bench.sp(cap, bias, "trimmed")
     trimmed = rf.mixed_mode(four_port)
     print_mu(trimmed.differential)
     print_mu(trimmed.common, "_cm")
-    conversion = rf.mode_conversion(four_port)
-    print(f"sdd21_db = {conversion.sdd21_db:.3f}")
-    print(f"sdc21_under_sdd21_db = {conversion.sdc21_below_sdd21_db:.2f}")
-    print(f"scd21_under_sdd21_db = {conversion.scd21_below_sdd21_db:.2f}")
+    # the nominal halves are exactly alike, so mode conversion is left to the modes bench's mismatch samples
+    print(f"sdd21_db = {rf.mode_conversion(four_port).sdd21_db:.3f}")
     extremes = [rf.mixed_mode(bench.sp(cap, bias, f"c{cap}_b{bias}")) for cap, bias in EXTREME_CODES]
     print_extremes([modes.differential for modes in extremes])
     print_extremes([modes.common for modes in extremes], "_cm")

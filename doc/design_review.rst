@@ -374,3 +374,72 @@ crossings that the project did not run.
        now 78 pH and 0.55 ohm.
      - the application circuit, and the ``mu_source`` and ``nf`` rows with
        the route.
+
+Review of the plan for the differential version
+-----------------------------------------------
+
+The plan for the differential version was reviewed before its circuits were
+written, with the reviewer's own decks on the kit's models. The fixes below are
+built into the schematic of ``cumin_lna_diff``, and each is covered by the
+rows of ``signoff/lna_diff.toml``. The figures are from the schematic with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A double-balanced mixer with all four switches on joins the two
+       outputs through its IF nodes, and the gain from the port falls under
+       13 dB.
+     - gain
+     - The bench's mixer holds one diagonal pair on and the other off, the
+       state of one LO phase (``mixer_quad`` in
+       ``benches/diff_bench.spice``). A scratch AC run at tt, cap 3 and bias
+       8 read 10.1 dB with all four on, against 24.9 dB with one pair.
+     - ``gain`` and ``function`` at every corner.
+   * - A common-mode rejection row of 25 dB cannot be met by a
+       pseudo-differential core, whose common-mode half circuit is its
+       differential one.
+     - scope
+     - No rejection row and no tail device. Mode conversion is held over
+       mismatch, and the common mode is held stable. The four-port runs of
+       the trim bench read Scc21 6.4 to 6.8 dB under Sdd21 at 2.44 GHz.
+     - ``mode_conversion`` (at least 30 dB under Sdd21 over 30 samples at
+       tt), ``mu_cm_load`` and ``mu_cm_source`` at every corner.
+   * - The series-pair bank with pairs of twice the unit doubles the step,
+       and with its plates at vdd/2 the on switch has almost no gate drive
+       at ss_cold.
+     - bank_step, nf
+     - One unit on each side of a series switch, so each tank moves by the
+       single-ended step, and a 1 um shunt switch on each plate that pulls
+       it to vss on the same code. The unit is 6.91 um, because the open
+       series switch loads its plates less than the single-ended switch.
+       Branch Q is 24.1 at tt and 21.4 at ss_cold in the bank designer's
+       run.
+     - ``bank_step``, ``bank_monotonic`` over 30 samples, ``bank_reach``,
+       ``device_voltage`` on the series and shunt switches, and the planted
+       fault ``tests/faults/diff_bank_shunt.patch``.
+   * - MB as its own island at a row's end would carry 20 to 28 % less
+       current a finger than M1, so M1 would run that much over its ratio.
+     - power, mirror
+     - MB and the replica of M2 sit inside the rows of M1 and M2 between
+       grounded-gate dummies, and every finger carries the sa, sb and sd of
+       its place in the row (``lna/fingers.py``, typed by
+       ``spice/fingers.py``). M1's end fingers still carry 1.0 to 1.5 % less
+       than the inner ones, which the replica's size centres over the
+       corners.
+     - ``mirror_error`` at every corner on the schematic with sa, sb and
+       sd. The drawn bias's LVS follows with its layout
+       (``lna_diff_layout`` in ``signoff/pending``).
+   * - A second full configuration would take CI past 30 minutes.
+     - CI
+     - ``make check`` runs the two model configurations side by side, each
+       into its own log that ends with its time. The four-port runs are
+       limited to the trimmed codes and the four extreme code pairs, and the
+       mismatch samples of mode conversion to one four-port run each.
+     - the clean-clone CI time in the README, with each configuration's
+       own time.
