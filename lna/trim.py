@@ -47,6 +47,37 @@ INPUT_LIMITS = (2.0e9, 3.2e9)
 PEAK_LIMITS = (1.6e9, 3.4e9)
 
 
+@dataclass(frozen=True)
+class Profile:
+    """What the fit takes from the macro's reading: the shape's tilt, the allowance for its offset and its limits."""
+    name: str
+    tilt: float
+    fit_allowance: tuple
+    frequencies: tuple = FIT_FREQUENCIES
+    misfit_db: float = MISFIT_DB
+    tank_q_limits: tuple = TANK_Q_LIMITS
+    input_q_limits: tuple = INPUT_Q_LIMITS
+    input_limits: tuple = INPUT_LIMITS
+    peak_limits: tuple = PEAK_LIMITS
+
+
+def single_ended():
+    """The single-ended profile, read from the constants above at each call so that a change to them holds."""
+    return Profile("single-ended", TILT, FIT_ALLOWANCE, FIT_FREQUENCIES, MISFIT_DB, TANK_Q_LIMITS, INPUT_Q_LIMITS,
+                   INPUT_LIMITS, PEAK_LIMITS)
+
+
+# differential reading, out_p less out_n through the bench balun
+# Fitted to differential runs of the whole macro on its schematic at 718c26f, at the four corners and
+# 14 crossings, eight codes each (tests/cases/trim_shapes_diff.csv). A tilt of -0.12 leaves the least
+# rms residual over the 144 curves, 0.0026 dB from 1.9 to 3.0 GHz. On those curves a code's own fit
+# reads from 0.26 to 0.03 MHz low and the joint fit from 1.12 MHz low to 0.33 MHz high. The tank
+# fits there with a Q near 5 and the input with a Q near 1.3, and the six readings fit 27 of the 144
+# codes the other way round, so the Q limits admit both.
+DIFFERENTIAL = Profile("differential", tilt=-0.12, fit_allowance=(1.0e6, 1.6e6), tank_q_limits=(1.0, 12.0),
+                       input_q_limits=(0.8, 8.0))
+
+
 class TrimError(RuntimeError):
     pass
 
@@ -107,7 +138,7 @@ LOWER = np.array([-np.inf, 1.0, 0.3, 1.0, 0.3])
 UPPER = np.array([np.inf, 6.0, 30.0, 6.0, 30.0])
 
 
-def _model(freq_ghz, params):
+def _model(freq_ghz, params, tilt=TILT):
     """Shape in dB and its Jacobian for each row of scaled parameters."""
     level, tank, tank_q, source, source_q = (params[:, index, None] for index in range(5))
     ratio = freq_ghz / tank
@@ -115,7 +146,7 @@ def _model(freq_ghz, params):
     swing = freq_ghz / source
     denominator = (1 - swing ** 2) ** 2 + (swing / source_q) ** 2
     value = (level - 10 * np.log10(1 + detune ** 2) - 10 * np.log10(denominator)
-             + 20 * TILT * np.log10(freq_ghz * 1e9 / CENTRE))
+             + 20 * tilt * np.log10(freq_ghz * 1e9 / CENTRE))
     decibel = 10 / math.log(10)
     by_detune = -2 * decibel * detune / (1 + detune ** 2)
     by_swing = -decibel * (-4 * swing * (1 - swing ** 2) + 2 * swing / source_q ** 2) / denominator
@@ -151,51 +182,55 @@ def _least_squares(model, gain_db, starts, lower, upper, iterations=100):
     return params, cost
 
 
-def _fit_one(freq_ghz, gain_db):
+def _fit_one(freq_ghz, gain_db, profile=None):
     """Scaled parameters of the shape fitted to one code's readings in dB."""
+    tilt = (profile or single_ended()).tilt
     starts = np.array(STARTS)
-    value, _ = _model(freq_ghz, starts)
+    value, _ = _model(freq_ghz, starts, tilt)
     starts[:, 0] += np.mean(gain_db - value, axis=1)
-    found, cost = _least_squares(lambda params: _model(freq_ghz, params), gain_db, starts, LOWER, UPPER)
+    found, cost = _least_squares(lambda params: _model(freq_ghz, params, tilt), gain_db, starts, LOWER, UPPER)
     return found[int(np.argmin(cost))]
 
 
-def _shape_reason(physical):
+def _shape_reason(physical, profile):
     """Why a fitted shape is one that no part of this design takes, or an empty string."""
-    if not TANK_Q_LIMITS[0] <= physical[2] <= TANK_Q_LIMITS[1]:
-        return f"fitted tank Q of {physical[2]:.2f} is outside {TANK_Q_LIMITS[0]:g} to {TANK_Q_LIMITS[1]:g}"
-    if not INPUT_Q_LIMITS[0] <= physical[4] <= INPUT_Q_LIMITS[1]:
-        return f"fitted input Q of {physical[4]:.2f} is outside {INPUT_Q_LIMITS[0]:g} to {INPUT_Q_LIMITS[1]:g}"
-    if not INPUT_LIMITS[0] <= physical[3] <= INPUT_LIMITS[1]:
+    tank_q, input_q, inputs, peaks = (profile.tank_q_limits, profile.input_q_limits, profile.input_limits,
+                                      profile.peak_limits)
+    if not tank_q[0] <= physical[2] <= tank_q[1]:
+        return f"fitted tank Q of {physical[2]:.2f} is outside {tank_q[0]:g} to {tank_q[1]:g}"
+    if not input_q[0] <= physical[4] <= input_q[1]:
+        return f"fitted input Q of {physical[4]:.2f} is outside {input_q[0]:g} to {input_q[1]:g}"
+    if not inputs[0] <= physical[3] <= inputs[1]:
         return (f"fitted input resonance of {physical[3] / 1e9:.3f} GHz is outside "
-                f"{INPUT_LIMITS[0] / 1e9:g} to {INPUT_LIMITS[1] / 1e9:g} GHz")
-    if not math.isfinite(shape_peak(*physical)):
-        return f"fitted shape has no peak from {PEAK_LIMITS[0] / 1e9:g} to {PEAK_LIMITS[1] / 1e9:g} GHz"
+                f"{inputs[0] / 1e9:g} to {inputs[1] / 1e9:g} GHz")
+    if not math.isfinite(shape_peak(*physical, tilt=profile.tilt, limits=peaks)):
+        return f"fitted shape has no peak from {peaks[0] / 1e9:g} to {peaks[1] / 1e9:g} GHz"
     return ""
 
 
-def _peak_gradient(params):
+def _peak_gradient(params, profile):
     """Peak of the shape at scaled parameters and its change with each, from the change of the slope at the peak."""
+    tilt = profile.tilt
     physical = tuple(params * SCALE)
-    peak = shape_peak(*physical)
-    curvature = (_slope(peak + 1e6, physical) - _slope(peak - 1e6, physical)) / 2e6
+    peak = shape_peak(*physical, tilt=tilt, limits=profile.peak_limits)
+    curvature = (_slope(peak + 1e6, physical, tilt) - _slope(peak - 1e6, physical, tilt)) / 2e6
     gradient = np.zeros(params.size)
     for index in range(1, params.size):
         step = np.zeros(params.size)
         step[index] = 1e-6 * params[index]
-        above = _slope(peak, tuple((params + step) * SCALE))
-        below = _slope(peak, tuple((params - step) * SCALE))
+        above = _slope(peak, tuple((params + step) * SCALE), tilt)
+        below = _slope(peak, tuple((params - step) * SCALE), tilt)
         gradient[index] = -(above - below) / (2 * step[index]) / curvature
     return peak, gradient
 
 
-def _misfit(jacobian, residual, tolerance_db, names):
+def _misfit(jacobian, residual, tolerance_db, names, misfit_db):
     """Why the readings do not fit the shape within the tolerance, or an empty string."""
     normal = jacobian.T @ jacobian
     if not np.linalg.cond(normal) < 1e12:
         return "fitted shape is degenerate at these readings"
     projector = np.eye(residual.size) - jacobian @ np.linalg.solve(normal, jacobian.T)
-    allowed = (tolerance_db / 2 + MISFIT_DB) * np.abs(projector).sum(axis=1)
+    allowed = (tolerance_db / 2 + misfit_db) * np.abs(projector).sum(axis=1)
     worst = int(np.argmax(np.abs(residual) - allowed))
     if abs(residual[worst]) > allowed[worst] + 1e-9:
         return (f"{names[worst]} lies {residual[worst]:+.3f} dB off the fitted shape, more than the "
@@ -243,13 +278,14 @@ class Fit:
         return self.peak_hz if self.usable else self.highest_hz
 
 
-def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB):
+def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB, profile=None):
     """The gain shape fitted to linear gain magnitudes.
 
     Returns the estimated peak, the lowest and highest peak when each reading may lie up to half of
-    tolerance_db from an error common to them all (linearised, before FIT_ALLOWANCE), the
-    parameters and the reason when the fit is refused.
+    tolerance_db from an error common to them all (linearised, before the profile's fit allowance),
+    the parameters and the reason when the fit is refused. profile is the single-ended one when not given.
     """
+    profile = profile or single_ended()
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=float)
     if frequency.ndim != 1 or frequency.size < 5 or gain.shape != frequency.shape:
@@ -262,22 +298,23 @@ def fit_shape(frequency, gain, tolerance_db=TOLERANCE_DB):
     gain_db = 20 * np.log10(gain)
     freq_ghz = frequency / 1e9
 
-    params = _fit_one(freq_ghz, gain_db)
-    value, jacobian = _model(freq_ghz, params[None, :])
+    params = _fit_one(freq_ghz, gain_db, profile)
+    value, jacobian = _model(freq_ghz, params[None, :], profile.tilt)
     residual = gain_db - value[0]
     jacobian = jacobian[0]
     physical = tuple(params * SCALE)
     refused = math.nan, math.nan, math.nan, physical
-    reason = _shape_reason(physical)
+    reason = _shape_reason(physical, profile)
     if reason:
         return *refused, reason
 
     # a garbled reading leaves more residual than readings within the tolerance can
-    reason = _misfit(jacobian, residual, tolerance_db, [f"reading at {freq / 1e9:.3f} GHz" for freq in frequency])
+    reason = _misfit(jacobian, residual, tolerance_db, [f"reading at {freq / 1e9:.3f} GHz" for freq in frequency],
+                     profile.misfit_db)
     if reason:
         return *refused, reason
 
-    peak, gradient = _peak_gradient(params)
+    peak, gradient = _peak_gradient(params, profile)
     weights = _least_sum_weights(jacobian, gradient)
     if weights is None:
         return *refused, "fitted shape is degenerate at these readings"
@@ -306,11 +343,11 @@ def _columns(count):
     return columns
 
 
-def _joint_model(freq_ghz, columns, params):
+def _joint_model(freq_ghz, columns, params, tilt=TILT):
     """Every code's shape in dB, one code after another, and the Jacobian for each row of joint parameters."""
     values, jacobians = [], []
     for code_columns in columns:
-        value, jacobian = _model(freq_ghz, params[:, code_columns])
+        value, jacobian = _model(freq_ghz, params[:, code_columns], tilt)
         full = np.zeros((params.shape[0], freq_ghz.size, params.shape[1]))
         full[:, :, code_columns] = jacobian
         values.append(value)
@@ -318,13 +355,16 @@ def _joint_model(freq_ghz, columns, params):
     return np.concatenate(values, axis=1), np.concatenate(jacobians, axis=1)
 
 
-def fit_joint(frequency, gains, starts, tolerance_db=TOLERANCE_DB):
+def fit_joint(frequency, gains, starts, tolerance_db=TOLERANCE_DB, profile=None):
     """Each code's peak from one fit over the readings of every code, taken at one bias.
 
     gains holds each code's linear gain magnitudes at frequency, and starts each code's scaled
     parameters from its own fit. Returns for each code its estimated peak, the lowest and highest
-    peak (linearised, before FIT_ALLOWANCE), its parameters and the reason when it is refused.
+    peak (linearised, before the profile's fit allowance), its parameters and the reason when it is
+    refused. profile is the single-ended one when not given.
     """
+    profile = profile or single_ended()
+    tilt = profile.tilt
     frequency = np.asarray(frequency, dtype=float)
     gains = [np.asarray(gain, dtype=float) for gain in gains]
     if len(gains) < 2 or len(starts) != len(gains):
@@ -354,29 +394,29 @@ def fit_joint(frequency, gains, starts, tolerance_db=TOLERANCE_DB):
             start[code_columns] += (params[[0, 3, 4, 1, 2]] if swap else params) / shares[code_columns]
         joint_starts.append(start)
     joint_starts = np.array(joint_starts)
-    value, _ = _joint_model(freq_ghz, columns, joint_starts)
+    value, _ = _joint_model(freq_ghz, columns, joint_starts, tilt)
     for level in np.unique(columns[:, 0]):
         readings = np.repeat(columns[:, 0] == level, frequency.size)
         joint_starts[:, level] += np.mean((gain_db - value)[:, readings], axis=1)
-    found, cost = _least_squares(lambda params: _joint_model(freq_ghz, columns, params), gain_db, joint_starts,
-                                 lower, upper)
+    found, cost = _least_squares(lambda params: _joint_model(freq_ghz, columns, params, tilt), gain_db,
+                                 joint_starts, lower, upper)
     found = found[int(np.argmin(cost))]
-    value, jacobian = _joint_model(freq_ghz, columns, found[None, :])
+    value, jacobian = _joint_model(freq_ghz, columns, found[None, :], tilt)
     residual = gain_db - value[0]
     jacobian = jacobian[0]
 
     # readings that no one input network fits
     names = [f"reading at {freq / 1e9:.3f} GHz of the code in place {place + 1}" for place in range(len(gains))
              for freq in frequency]
-    misfit = _misfit(jacobian, residual, tolerance_db, names)
+    misfit = _misfit(jacobian, residual, tolerance_db, names, profile.misfit_db)
 
     results = []
     for code_columns in columns:
         params = found[code_columns]
         physical = tuple(params * SCALE)
-        reason = misfit or _shape_reason(physical)
+        reason = misfit or _shape_reason(physical, profile)
         if not reason:
-            peak, code_gradient = _peak_gradient(params)
+            peak, code_gradient = _peak_gradient(params, profile)
             gradient = np.zeros(size)
             gradient[code_columns] = code_gradient
             weights = _least_sum_weights(jacobian, gradient)
@@ -416,10 +456,16 @@ class TrimResult:
 class _Tester:
     """Reads gain through the caller's measure function, once for each point."""
 
-    def __init__(self, measure, correction_db, tolerance_db):
+    def __init__(self, measure, correction_db, tolerance_db, profile=None):
         self.measure = measure
         self.correction_db = correction_db
         self.tolerance_db = tolerance_db
+        self.profile = profile or single_ended()
+        self.frequencies = self.profile.frequencies
+        self.allowance = self.profile.fit_allowance
+
+        # the single-ended profile is left to the fits' own default
+        self.options = {} if profile is None else {"profile": profile}
         self.readings = {}
 
     @property
@@ -444,12 +490,13 @@ class _Tester:
         return 20 * math.log10(self.gains(cap, bias, [CENTRE])[0]) + self.correction_db
 
     def fit(self, cap):
-        gains = self.gains(cap, START_BIAS, FIT_FREQUENCIES)
-        peak_hz, low_hz, high_hz, params, reason = fit_shape(FIT_FREQUENCIES, gains, self.tolerance_db)
-        highest_hz = FIT_FREQUENCIES[int(np.argmax(gains))]
+        gains = self.gains(cap, START_BIAS, self.frequencies)
+        peak_hz, low_hz, high_hz, params, reason = fit_shape(self.frequencies, gains, self.tolerance_db,
+                                                             **self.options)
+        highest_hz = self.frequencies[int(np.argmax(gains))]
         if reason:
             return Fit(cap, peak_hz, f"fit at cap {cap} refused: {reason}", params=params, highest_hz=highest_hz)
-        return Fit(cap, peak_hz, "", low_hz - FIT_ALLOWANCE[0], high_hz + FIT_ALLOWANCE[1], params, highest_hz)
+        return Fit(cap, peak_hz, "", low_hz - self.allowance[0], high_hz + self.allowance[1], params, highest_hz)
 
     def refit(self, fits):
         """Fits of the usable codes again, in one fit over all of their readings.
@@ -460,20 +507,20 @@ class _Tester:
         usable = [fit for fit in fits.values() if fit.usable]
         if len(usable) < 2:
             return fits
-        gains = [self.gains(fit.cap, START_BIAS, FIT_FREQUENCIES) for fit in usable]
+        gains = [self.gains(fit.cap, START_BIAS, self.frequencies) for fit in usable]
         starts = [np.array(fit.params) / SCALE for fit in usable]
         found = dict(fits)
         for fit, (_, low_hz, high_hz, params, reason) in zip(
-                usable, fit_joint(FIT_FREQUENCIES, gains, starts, self.tolerance_db)):
+                usable, fit_joint(self.frequencies, gains, starts, self.tolerance_db, **self.options)):
             if reason:
                 continue
-            low_hz = max(fit.low_hz, low_hz - FIT_ALLOWANCE[0])
-            high_hz = min(fit.high_hz, high_hz + FIT_ALLOWANCE[1])
+            low_hz = max(fit.low_hz, low_hz - self.allowance[0])
+            high_hz = min(fit.high_hz, high_hz + self.allowance[1])
             if low_hz > high_hz:
                 found[fit.cap] = Fit(fit.cap, math.nan, f"fit at cap {fit.cap} refused: its own and the joint fit "
                                      "leave no peak in common", params=params, highest_hz=fit.highest_hz)
                 continue
-            peak_hz = 0.5 * (low_hz + FIT_ALLOWANCE[0] + high_hz - FIT_ALLOWANCE[1])
+            peak_hz = 0.5 * (low_hz + self.allowance[0] + high_hz - self.allowance[1])
             found[fit.cap] = Fit(fit.cap, peak_hz, "", low_hz, high_hz, params, fit.highest_hz)
         return found
 
@@ -541,7 +588,7 @@ def _bias(tester, cap, floor_db, ceiling_db):
     return START_BIAS
 
 
-def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANCE_DB):
+def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANCE_DB, profile=None):
     """Cap and bias codes for one part from gain readings at a few frequencies.
 
     measure(cap, bias, frequencies) returns linear voltage-gain magnitudes, and correction_db is
@@ -550,10 +597,13 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANC
     it falls to the lowest code that still reads the ceiling. The part passes only when every peak
     that its readings allow, each within half of tolerance_db of an error common to the readings
     of its code, lies in the band, as its own fit and the joint fit of every code read both bound it.
+    profile holds the shape of the macro's reading (DIFFERENTIAL for the differential macro), the
+    single-ended one when not given.
     """
     if not floor_db < ceiling_db:
         raise TrimError(f"floor {floor_db:g} dB is not under ceiling {ceiling_db:g} dB")
-    tester = _Tester(measure, correction_db, tolerance_db)
+    tester = _Tester(measure, correction_db, tolerance_db, profile)
+    allowance = tester.allowance
     fits = tester.refit(_tune(tester))
     peaks = {cap: fit.peak_hz for cap, fit in fits.items()}
     refused = [fit.reason for fit in fits.values() if not fit.usable]
@@ -575,7 +625,7 @@ def trim(measure, floor_db, ceiling_db, correction_db=0.0, tolerance_db=TOLERANC
     if not best.certain:
         reasons.append(f"no cap code puts the fitted peak within {BAND[0] / 1e9:.2f} to "
                        f"{BAND[1] / 1e9:.2f} GHz, allowing {tolerance_db:g} dB between readings and "
-                       f"{FIT_ALLOWANCE[0] / 1e6:g} MHz under and {FIT_ALLOWANCE[1] / 1e6:g} MHz over "
+                       f"{allowance[0] / 1e6:g} MHz under and {allowance[1] / 1e6:g} MHz over "
                        f"the fit; nearest is cap {best.cap} at "
                        f"{best.peak_hz / 1e9:.4f} GHz, which could lie from {best.low_hz / 1e9:.4f} to "
                        f"{best.high_hz / 1e9:.4f} GHz")

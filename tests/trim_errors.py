@@ -24,6 +24,12 @@ BIAS_SLOPE_DB = 0.1
 
 DESIGNS = {
     "design": "this design",
+    "diff": "the differential macro",
+}
+
+# designs read with a profile other than the single-ended one
+PROFILES = {
+    "diff": trim.DIFFERENTIAL,
 }
 TOLERANCES = (0.02, 0.05, 0.1, 0.2)
 INPUT_SHIFTS = (-0.05, 0.0, 0.05)
@@ -52,14 +58,20 @@ class Shape:
     design: str
     condition: str
     params: np.ndarray
+    profile: trim.Profile = None
 
     def shifted(self, cap, tank_shift=0.0, input_shift=0.0):
         """One code's shape with every resonance scaled by the tank's shift and the input's by its own too."""
         level, tank, tank_q, source, source_q = self.params[cap]
         return level, tank * (1 + tank_shift), tank_q, source * (1 + tank_shift) * (1 + input_shift), source_q
 
+    @property
+    def tilt(self):
+        return (self.profile or trim.single_ended()).tilt
+
     def peak_hz(self, cap, tank_shift=0.0, input_shift=0.0):
-        return trim.shape_peak(*self.shifted(cap, tank_shift, input_shift))
+        limits = (self.profile or trim.single_ended()).peak_limits
+        return trim.shape_peak(*self.shifted(cap, tank_shift, input_shift), tilt=self.tilt, limits=limits)
 
 
 def shapes(design):
@@ -78,7 +90,7 @@ def shapes(design):
     for condition, codes in found.items():
         if sorted(codes) != list(range(8)):
             raise ErrorSetError(f"{path.name}: {condition} holds codes {sorted(codes)}, not 0 to 7")
-        table.append(Shape(design, condition, np.array([codes[cap] for cap in range(8)])))
+        table.append(Shape(design, condition, np.array([codes[cap] for cap in range(8)]), PROFILES.get(design)))
     if not table:
         raise ErrorSetError(f"{path.name} holds no shapes")
     return table
@@ -92,7 +104,8 @@ class Part:
     input_shift: float
 
     def response(self, cap, bias, freqs):
-        gain_db = trim.shape_db(freqs, *self.shape.shifted(cap, self.tank_shift, self.input_shift))
+        gain_db = trim.shape_db(freqs, *self.shape.shifted(cap, self.tank_shift, self.input_shift),
+                                tilt=self.shape.tilt)
         return 10 ** ((gain_db + BIAS_SLOPE_DB * (bias - trim.START_BIAS)) / 20)
 
     @cached_property
@@ -248,7 +261,7 @@ def random_errors(part_index, draw, tolerance_db):
 
 def errors(error_set, part, tolerance_db):
     if error_set == "fixed":
-        return fixed_patterns(tolerance_db)
+        return fixed_patterns(tolerance_db, (part.shape.profile or trim.single_ended()).frequencies)
     if error_set == "tilt":
         return tilts(tolerance_db)
     if error_set == "ripple":
@@ -268,7 +281,8 @@ def run(procedure, part, label, error_db):
             taken.append(freq)
         return part.response(cap, bias, freqs) * 10 ** (np.array(values) / 20)
 
-    result = procedure.trim(measure, FLOOR_DB, CEILING_DB)
+    profile = part.shape.profile
+    result = procedure.trim(measure, FLOOR_DB, CEILING_DB, **({} if profile is None else {"profile": profile}))
     return Case(part, label, result.cap, result.ok, result.peak_hz, result.points,
                 getattr(result, "peak_range", (math.nan, math.nan)), result.reason)
 
@@ -323,8 +337,10 @@ def distance(frequency):
 def report(design, tolerance_db, found):
     swept = parts(design)
     conditions = sorted({part.shape.condition for part in swept})
+    profile = PROFILES.get(design)
     lines = [
         f"## {design} at {tolerance_db:g} dB",
+        *([] if profile is None else [describe(profile)]),
         f"parts: {len(swept)}, {DESIGNS[design]}, from tests/cases/trim_shapes_{design}.csv at "
         f"{len(conditions)} corners and crossings, each scaled in frequency in {len(TANK_SHIFTS)} steps from "
         f"{100 * TANK_SHIFTS[0]:+.1f} to {100 * TANK_SHIFTS[-1]:+.1f} % and its input moved by "
@@ -352,6 +368,13 @@ def report(design, tolerance_db, found):
     return "\n".join(lines) + "\n"
 
 
+def describe(profile):
+    return (f"profile: {profile.name}, tilt {profile.tilt:g}, fit allowance {profile.fit_allowance[0] / 1e6:g} MHz "
+            f"under and {profile.fit_allowance[1] / 1e6:g} MHz over, tank Q {profile.tank_q_limits[0]:g} to "
+            f"{profile.tank_q_limits[1]:g}, input Q {profile.input_q_limits[0]:g} to {profile.input_q_limits[1]:g}, "
+            f"readings at {', '.join(f'{freq / 1e9:.2f}' for freq in profile.frequencies)} GHz")
+
+
 def summary(design, tolerance_db, found):
     """The line that doc/plots.py reads, with the counts over every error set."""
     total = Counts("all", [case for counts in found for case in counts.cases])
@@ -363,13 +386,13 @@ def summary(design, tolerance_db, found):
 def main():
     parser = argparse.ArgumentParser(description="the trim over the swept part shapes under reading errors")
     parser.add_argument("--design", choices=sorted(DESIGNS), action="append",
-                        help="table of part shapes, every one when not given")
+                        help="table of part shapes, design (the single-ended macro) when not given")
     parser.add_argument("--tolerance", type=float, action="append",
                         help=f"spread of the readings in dB, {', '.join(map(str, TOLERANCES))} when not given")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--output", type=Path, help="file for the report, printed when not given")
     arguments = parser.parse_args()
-    designs = arguments.design or list(DESIGNS)
+    designs = arguments.design or ["design"]
     tolerances = arguments.tolerance or list(TOLERANCES)
 
     command = "python tests/trim_errors.py" + "".join(f" --design {design}" for design in arguments.design or []) \
