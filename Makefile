@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/parts.py,$(wildcard layout/*.py)))
 ABSTRACTS := build/lef/lna_top.lef
 
-.PHONY: all test signoff check sim optimize crossings trim-samples trim-errors two-tone plots results layout clean
+.PHONY: all test signoff check sim optimize crossings trim-samples trim-errors trim-errors-diff two-tone plots results layout clean
 
 all: $(VENV)/done build/osdi/lna.osdi
 	$(PYTHON) -m compileall -q lna benches
@@ -72,6 +72,11 @@ trim-samples: all layout
 # the trim over the swept part shapes under reading errors, outside CI
 trim-errors: all
 	$(PYTHON) tests/trim_errors.py --workers $(WORKERS) --output runs/trim_reading_error.txt
+
+# the differential part shapes from their own runs, then the trim over them under reading errors, outside CI
+trim-errors-diff: all
+	$(PYTHON) tests/cases/make_trim_shapes.py --differential --workers 2
+	$(PYTHON) tests/trim_errors.py --design diff --workers $(WORKERS) --output runs/trim_reading_error_diff.txt
 
 # the transistors' compression and two-tone runs beside the model's, outside CI
 two-tone: all layout

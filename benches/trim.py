@@ -63,7 +63,7 @@ def main():
     bench = DiffBench(folder, header) if differential else Bench(folder, header)
     floor_db, ceiling_db = (DIFF_FLOOR_DB, DIFF_CEILING_DB) if differential else (FLOOR_DB, CEILING_DB)
 
-    result = trim.trim(bench.measure, floor_db, ceiling_db)
+    result = trim.trim(bench.measure, floor_db, ceiling_db, profile=trim.DIFFERENTIAL if differential else None)
     print(f"cap_code = {result.cap}")
     print(f"bias_code = {result.bias}")
     print(f"trim_points = {bench.points}")

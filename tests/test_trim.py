@@ -488,3 +488,159 @@ def test_gain_that_does_not_rise_with_the_code_raises(span_db):
 def test_floor_over_ceiling_raises():
     with pytest.raises(trim.TrimError, match="not under ceiling"):
         trim.trim(ShapePart().measure, 20.0, 19.0)
+
+
+# differential profile
+
+DIFF = trim.DIFFERENTIAL
+
+
+class DiffShapePart(ShapePart):
+    """A bank of eight codes in the differential reading's shape, a sharper tank over a broad input."""
+
+    def __init__(self, tank_shift=0.0, **options):
+        super().__init__(tank_shift, **{"tank_q": 4.9, "input_q": 1.3, "unit": 0.053, "level_db": 22.0} | options)
+
+    def params(self, cap):
+        tank = 2.435e9 * (1 + self.tank_shift) / math.sqrt(1 + (cap - 3) * self.unit)
+        return self.level_db, tank, self.tank_q, 2.68e9 * (1 + self.input_shift), self.input_q
+
+    def response(self, cap, bias, freqs):
+        gain_db = trim.shape_db(freqs, *self.params(cap), tilt=DIFF.tilt) + self.bias_span_db * (bias - 8) / 15
+        return 10 ** (gain_db / 20)
+
+    def peak_hz(self, cap):
+        return trim.shape_peak(*self.params(cap), tilt=DIFF.tilt, limits=DIFF.peak_limits)
+
+
+def diff_part_at(peak_hz, cap=3, **options):
+    shift = brentq(lambda tank_shift: DiffShapePart(tank_shift, **options).peak_hz(cap) - peak_hz, -0.2, 0.2,
+                   xtol=1e-9)
+    return DiffShapePart(shift, **options)
+
+
+def test_single_ended_profile_is_the_default():
+    assert trim.single_ended() == trim.Profile("single-ended", trim.TILT, trim.FIT_ALLOWANCE, trim.FIT_FREQUENCIES,
+                                               trim.MISFIT_DB, trim.TANK_Q_LIMITS, trim.INPUT_Q_LIMITS,
+                                               trim.INPUT_LIMITS, trim.PEAK_LIMITS)
+    part = part_at(2.468e9)
+    gains = part.response(3, 8, POINTS)
+    assert trim.fit_shape(POINTS, gains, profile=trim.single_ended())[:3] == trim.fit_shape(POINTS, gains)[:3]
+    default = trim.trim(part.measure, FLOOR_DB, CEILING_DB)
+    named = trim.trim(part.measure, FLOOR_DB, CEILING_DB, profile=trim.single_ended())
+    assert (named.cap, named.bias, named.peak_hz, named.peak_range) == (
+        default.cap, default.bias, default.peak_hz, default.peak_range)
+
+
+def test_differential_profile_differs_from_the_single_ended_one():
+    assert DIFF.tilt != trim.TILT
+    assert DIFF.frequencies == trim.FIT_FREQUENCIES
+    assert DIFF.fit_allowance[0] < trim.FIT_ALLOWANCE[0] and DIFF.fit_allowance[1] < trim.FIT_ALLOWANCE[1]
+
+
+@pytest.mark.parametrize("peak_hz", [2.40e9, 2.44e9, 2.48e9])
+def test_differential_fit_finds_a_known_peak_and_its_shape(peak_hz):
+    part = diff_part_at(peak_hz)
+    found, low, high, params, reason = trim.fit_shape(POINTS, part.response(3, 8, POINTS), profile=DIFF)
+    assert not reason
+    assert found == pytest.approx(peak_hz, abs=0.2e6)
+    assert low < found < high
+    assert high - found == pytest.approx(found - low, abs=1.0)
+
+    # the tank and the input may come back either way round, and the peak stays
+    tank, source = sorted([params[1:3], params[3:5]], key=lambda pair: -pair[1])
+    assert tank == pytest.approx(part.params(3)[1:3], rel=1e-3)
+    assert source == pytest.approx(part.params(3)[3:5], rel=2e-2)
+
+
+def test_single_ended_profile_misreads_a_differential_shape():
+    part = diff_part_at(2.48e9)
+    found, _, _, _, reason = trim.fit_shape(POINTS, part.response(3, 8, POINTS))
+    assert reason or abs(found - 2.48e9) > 5e6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_differential_range_holds_the_true_peak_under_unequal_readings(sign):
+    part = diff_part_at(2.47e9)
+    errors = sign * trim.TOLERANCE_DB / 2 * np.sign(POINTS - CENTRE)
+    found, low, high, _, reason = trim.fit_shape(POINTS, part.response(3, 8, POINTS) * 10 ** (errors / 20),
+                                                 profile=DIFF)
+    assert not reason
+    assert low <= part.peak_hz(3) <= high
+
+
+@pytest.mark.parametrize("peak_hz", np.linspace(2.32e9, 2.58e9, 7))
+def test_differential_search_reaches_the_nearest_code(peak_hz):
+    part = diff_part_at(peak_hz)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB, profile=DIFF)
+    nearest = part.nearest_cap()
+    assert result.cap == nearest or (result.ok and abs(part.peak_hz(result.cap) - CENTRE) <= trim.SETTLED)
+    if result.ok:
+        assert result.peak_range[0] <= part.peak_hz(result.cap) <= result.peak_range[1]
+        assert trim.BAND[0] <= part.peak_hz(result.cap) <= trim.BAND[1]
+
+
+def test_differential_reason_gives_its_own_allowance():
+    # steps of about 100 MHz leave the nearest code 38 MHz off, where the range crosses the band's edge
+    part = diff_part_at(2.402e9, unit=0.09)
+    result = trim.trim(part.measure, FLOOR_DB, CEILING_DB, profile=DIFF)
+    assert not result.ok
+    assert (f"{DIFF.fit_allowance[0] / 1e6:g} MHz under and {DIFF.fit_allowance[1] / 1e6:g} MHz over"
+            in result.reason)
+
+
+# the differential profile on the differential runs
+
+def test_differential_fit_allowance_holds_the_offset_on_the_differential_curves():
+    offsets = []
+    for condition, code, curve, peak_hz in curves("diff"):
+        if 2.37e9 <= peak_hz <= 2.51e9:
+            found, _, _, _, reason = trim.fit_shape(POINTS, 10 ** (curve(POINTS) / 20), profile=DIFF)
+            assert not reason, f"{condition} cap {code}: {reason}"
+            offsets.append(found - peak_hz)
+    assert_within_diff_allowance("diff: codes", offsets, 35)
+
+
+def assert_within_diff_allowance(what, offsets, least):
+    print(f"\n{what}: {len(offsets)} fits read {min(offsets) / 1e6:+.2f} to {max(offsets) / 1e6:+.2f} MHz off")
+    assert len(offsets) > least
+    assert -DIFF.fit_allowance[1] < min(offsets) and max(offsets) < DIFF.fit_allowance[0]
+
+
+def test_differential_fit_allowance_holds_the_joint_offset_on_the_differential_curves():
+    found = {}
+    for condition, code, curve, peak_hz in curves("diff"):
+        found.setdefault(condition, {})[code] = (10 ** (curve(POINTS) / 20), peak_hz)
+    starts = {}
+    offsets = []
+    for condition, codes in found.items():
+        for code, (_, peak_hz) in codes.items():
+            if not 2.37e9 <= peak_hz <= 2.51e9:
+                continue
+            toward = code + 1 if peak_hz > CENTRE else code - 1
+            for others in ([toward], [code - 1, code + 1]):
+                if not all(other in codes for other in others):
+                    continue
+                caps = [code] + others
+                for cap in caps:
+                    if (condition, cap) not in starts:
+                        starts[condition, cap] = trim._fit_one(POINTS / 1e9, 20 * np.log10(codes[cap][0]), DIFF)
+                estimate, _, _, _, reason = trim.fit_joint(POINTS, [codes[cap][0] for cap in caps],
+                                                           [starts[condition, cap] for cap in caps], profile=DIFF)[0]
+                assert not reason, f"{condition} caps {caps}: {reason}"
+                offsets.append(estimate - peak_hz)
+    assert_within_diff_allowance("diff: joint fits with a neighbour or two", offsets, 70)
+
+
+@pytest.mark.parametrize("condition", ["tt", "ss_room", "ff_room"])
+def test_trim_of_a_differential_response_passes_at_the_nearest_code(condition):
+    found = {code: (curve, peak_hz) for where, code, curve, peak_hz in curves("diff") if where == condition}
+
+    def measure(cap, bias, freqs):
+        return 10 ** (found[cap][0](np.asarray(freqs)) / 20)
+
+    result = trim.trim(measure, 0.0, 40.0, profile=DIFF)
+    nearest = min(found, key=lambda code: abs(found[code][1] - CENTRE))
+    assert result.ok, result.reason
+    assert result.cap == nearest
+    assert result.peak_range[0] <= found[nearest][1] <= result.peak_range[1]
