@@ -37,6 +37,7 @@ ROOM = [
 
 # the curves are kept every 20 MHz, where a cubic spline holds them within 1e-5 dB
 CURVE_STEP = 2
+
 # differential runs, the whole macro through the bench balun at bias code 8
 DIFF_CELLS = ("lna_diff_core", "lna_diff_bank", "lna_diff_bias", "lna_dac")
 DIFF_DRIVERS = ("benches/drivers.spice", "benches/codes.spice")
