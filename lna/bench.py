@@ -20,8 +20,13 @@ FLOOR_DB = 12.5
 CEILING_DB = 22.5
 
 # differential deadband, on the reading of out_p less out_n through the bench balun
-DIFF_FLOOR_DB = 12.5
-DIFF_CEILING_DB = 30.0
+# In differential runs of the schematic at 718c26f (four corners and 14 crossings, bias 8) each
+# corner's gain stood 0.21 dB or more over the room reading at the same codes, so a floor of 14.3 dB
+# keeps 13 dB with 1.5 dB to spare. The ceiling is the reading at tt (24.9 dB) plus 3.8 dB, 3.3 dB
+# over the highest corner, so every corner keeps code 8. Codes 13 to 15 pass 16 mW at tt, and the
+# trim steps there only for a part reading far under the floor, which it then refuses.
+DIFF_FLOOR_DB = 14.3
+DIFF_CEILING_DB = 28.7
 
 # noise contributions printed at every corner
 RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb\.r(body|head)"
