@@ -401,3 +401,16 @@ no differential current and damps the common mode alone. The same run then read
 a common-mode mu_load of 1.099 and mu_source of 1.064. A resistor of up to
 1 kohm in series with the cascode node's decoupling, tried first, left the
 common-mode mu_load at 0.43.
+
+The single-ended trim on the differential reading
+-------------------------------------------------
+
+The first differential trim bench used the single-ended shape profile, whose
+tilt of f^-1.4 was fitted to the single-ended extracted curves. Through the
+balun the differential response has almost no tilt, so the fits read 11 to
+15 MHz low at every corner, the peak row failed at tt (2.4817 GHz), and at
+ss_hot and ss_cold the fit was refused for an input Q of 5.72, outside its
+limit of 5. The trim now takes a shape profile, and the differential one
+(tilt -0.12, input Q up to 8, a smaller fit allowance) is fitted to
+differential runs of the schematic at the four corners and 14 crossings. The
+single-ended profile is unchanged.

@@ -124,7 +124,10 @@ def diff_table_lines(table, pending):
     for row in rows(DIFF_CONFIGS):
         bench = row["figure"].split(".")[0]
         if not any(entry["row"] == row["name"] for entry in table):
-            if f"lna_diff:spec:{row['name']}" not in pending:
+            # a stretch row gates nothing, so it is not pending itself but shares a pending row's figure
+            shared = [other["name"] for other in rows(DIFF_CONFIGS)
+                      if other["figure"] == row["figure"] and not other.get("stretch")] if row.get("stretch") else [row["name"]]
+            if not any(f"lna_diff:spec:{name}" in pending for name in shared):
                 raise ResultsError(f"row {row['name']}: no value in the run, and not pending")
             text = [NOT_BUILT] * len(CORNERS)
         else:

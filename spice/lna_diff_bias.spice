@@ -55,8 +55,8 @@ xrc cascode low vss sky130_fd_pr__res_high_po w=1.41 l=15.7
 * The stack leg charges the follow capacitors, the decoupling and both input dc blocks at power-up.
 * With 5 pF here, 510 ohm to hold and 10 pF of decoupling, m1 still drifted 0.52 % between 500 and
 * 600 ns at ss_cold (schematic, benches/diff_function.sp), so each capacitor is 2.5 pF. 260 ohm to
-* hold also lifts the common-mode mu_source near 3.2 GHz at ss_cold and bias code 15 to 1.053, where
-* 510 ohm, 5 pF and 10 pF gave 1.046.
+* hold also lifted the common-mode mu_source near 3.2 GHz at ss_cold and bias code 15 to 1.053, where
+* 510 ohm, 5 pF and 10 pF gave 1.046, both with 5 pF on the cascode node.
 xcfollow_p stack_p source_p sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
 xcfollow_n stack_n source_n sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
 xrfollow_p stack_p hold vss sky130_fd_pr__res_high_po w=2.85 l=1.0

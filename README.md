@@ -1,6 +1,6 @@
 # cumin-lna
 
-cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SKY130 for the receiver of a wireless sensor-node chip. An nfet_01v8 common-source device with inductive source degeneration drives a cascode and a parallel tank, whose voltage is AC-coupled to the passive mixer. A current mirror biases the input device from a 100 uA reference. A 4-bit current DAC trims that bias and a 3-bit switched MIM bank tunes the tank, and a tester sets both codes once per part. The coils Lg, Ls and Ld are lumped models outside the macro. The core is sized by an NSGA-II search with ngspice as its evaluator.
+cumin-lna is a 2.4 GHz single-ended cascode low-noise amplifier hard macro on SKY130 for the receiver of a wireless sensor-node chip. An nfet_01v8 common-source device with inductive source degeneration drives a cascode and a parallel tank, whose voltage is AC-coupled to the passive mixer. A current mirror biases the input device from a 100 uA reference. A 4-bit current DAC trims that bias and a 3-bit switched MIM bank tunes the tank, and a tester sets both codes once per part. The coils Lg, Ls and Ld are lumped models outside the macro. The core is sized by an NSGA-II search with ngspice as its evaluator. A differential version of the same core for a double-balanced mixer, `cumin_lna_diff` (configuration `lna_diff`), is built on the schematic and described under [Differential version](#differential-version).
 
 ```
  RF port --> Lg --> rfin  +------------------ lna_top (drawn) ------------------+
@@ -78,7 +78,7 @@ The project needs ngspice 45, OpenVAF (`openvaf`, which compiles `model/lna.va` 
 
 ```
 make signoff    # the main job: the layouts, then signoff run signoff/lna.toml
-make check      # the tests: pytest, then signoff run on every configuration, then signoff/pending
+make check      # the tests: pytest, the two model configurations side by side, every other configuration, then signoff/pending
 ```
 
 One bench at one corner, with the venv on PATH for the command benches, is `make sim BENCH=trim CORNER=ss_cold` (output in `build/sim/trim_ss_cold`). `CONFIG` and `SAMPLES` choose another configuration and a mismatch run.
@@ -91,10 +91,13 @@ Longer runs stay out of CI and record their results in `runs/`:
 |---|---|---|
 | `make optimize` | NSGA-II sizing on the product's netlists, about 30 min on 4 workers | `runs/front.csv`, `runs/front.png` |
 | `make crossings` | `mirror`, `bank` and `function` at the crossings of the ranges, the skewed process corners against the passives among them | `runs/crossings.txt` |
+| `make crossings-diff` | the same benches of the differential version, on the schematic | `runs/crossings_diff.txt` |
 | `make trim-errors` | the trim over the swept part shapes under reading errors of 0.02 to 0.2 dB, about 25 min on 4 workers | `runs/trim_reading_error.txt` |
+| `make trim-errors-diff` | the differential part shapes from their own runs on the schematic, then the trim's differential profile over them under the same reading errors | `tests/cases/trim_shapes_diff.csv`, `runs/trim_reading_error_diff.txt` |
 | `make trim-samples` | the trim over five fixed-seed mismatch samples at tt | `runs/trim_samples.txt` |
 | `make two-tone` | the transistors' compression sweep and two-tone run beside the model's, at tt, ss_hot and ff_cold, about 10 min | `runs/two_tone.txt` |
 | `make plots` | the datasheet's curves from the last `make signoff` | `doc/*.png` |
+| `make results-diff` | the differential results table from the last `signoff run signoff/lna_diff.toml` | `README.md` |
 | `make layout` | the GDS of every drawn cell into `build/gds`, and the LEF abstract of `lna_top` into `build/lef` | |
 
 ## Ports
@@ -208,6 +211,108 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 | `tests/faults/bank_drain_via.patch` | via stacks from the bank switches' drains to their plates left out | LVS (configuration `lna_bank`) |
 
 The model assumes that the tank's capacitance is linear in the bank code. At the steepest point of the loaded tank 58 fF off that line spends half of the model's 1 dB of gain accuracy, so `model_tank_linearity` judges the model's own validity. On the clean design the tank lies within 4.3 fF of its line. In the design review's run with the reversed bit order, `model_gain` read 0.14 dB at tt and 0.25 dB at ff_cold, within its limit, so that row alone does not catch the slip.
+
+## Differential version
+
+`cumin_lna_diff` is the same core made differential, for a receiver whose mixer is double-balanced. Two halves of the core, each at 3.5 mA, share one cascode node and one supply decoupling, and each drives its own tank and output. The RF port stays a 50 ohm single-ended source, and a lumped LC lattice balun on the board turns it into a balanced drive of 100 ohm, so that each half sees 50 ohm. Gain is read as `out_p - out_n` against the port's available voltage, NF and S11 at the single-ended port with the balun in place, and mu on the differential-mode and common-mode two-ports between the `rfin` and `out` pin pairs. Nothing of it is drawn yet, so every figure below comes from the schematic with the wire loads that `spice/cumin_lna_diff.spice` estimates from the single-ended extraction, and the behavioural model is not built.
+
+```
+ RF port --> balun --> Lg_p --> rfin_p +------------ cumin_lna_diff (schematic) -------------+
+ (50 ohm)   (board) \-> Lg_n --> rfin_n |  lna_diff_core: half p | half n --> out_p, out_n --> mixer quad
+                                        |  source_p, source_n --> Ls_p, Ls_n --> board ground  |
+                                        |  tank_p, tank_n --> Ld_p, Ld_n --> board supply      |
+                                        |  lna_diff_bank across tank_p and tank_n <-- cap2..cap0
+                                        |  lna_diff_bias (one Rb a gate), lna_dac <-- bias3..bias0
+                                        +-------------------------------------------------------+
+```
+
+### Ports
+
+The pins are those of the single-ended macro, with `rfin`, `source`, `tank` and `out` each split into a `_p` and an `_n` pin.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, -40 to 85 C, one bond wire each |
+| `rfin_p`, `rfin_n` | input | RF inputs, DC-blocked on chip, to Lg_p and Lg_n and the balun |
+| `source_p`, `source_n` | inout | each half's M1 source, to its own Ls and the board ground |
+| `tank_p`, `tank_n` | inout | each half's tank, to its own Ld and the board supply |
+| `out_p`, `out_n` | output | mixer inputs, AC-coupled, held at vss through Rout |
+| `iref` | input | 100 uA reference current into the pin |
+| `bias3` to `bias0` | input | bias DAC code, held at 8 by pulls when open |
+| `cap2` to `cap0` | input | bank code, held at 3 by pulls when open |
+
+### Application circuit and bench
+
+| Part | Value | Note |
+|---|---|---|
+| balun | lumped LC lattice, L = 4.61 nH at Q 15, C = 0.92 pF at Q 100 | 50 ohm single-ended to 100 ohm balanced at 2.44 GHz, `benches/balun.spice` |
+| Lg_p, Lg_n | 8.6 nH at 2.44 GHz, Q 15, 0.1 ohm at DC | from each balun output to its `rfin` pin |
+| Ls_p, Ls_n | 0.8 nH at 2.44 GHz, Q 15, 0.1 ohm at DC | from each `source` pin to the board ground |
+| Ld_p, Ld_n | 2.2 nH at 2.44 GHz, Q 10, 0.1 ohm at DC | from the board supply to each `tank` pin |
+| package | 1 nH and 0.3 ohm on each of `vdd` and `vss` | as for the single-ended macro |
+| load | double-balanced passive mixer, four nfet_01v8 of 10/0.15 um | one diagonal pair on and the other off, one LO phase |
+
+The balun's own bench (`ngspice -b benches/balun.sp`, run by `tests/test_mixed_mode.py`) prints 0.461 dB of insertion loss at 2.44 GHz (0.465 dB at worst over the band), 175.6 degrees between its outputs, and 0.29 dB of amplitude imbalance at the band edges. The loss adds to the NF. With all four mixer switches on, the two outputs are joined through the IF nodes: a scratch AC run at tt (cap 3, bias 8) read 10.1 dB where the one-phase load reads 24.9 dB.
+
+### Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| `lna_diff_core` | `spice/lna_diff_core.spice` | two halves of `lna_core`, each with M1 and M2 of 105 fingers of 2.64 um (0.7 of the single-ended W1) at 3.5 mA, Cdc 10 pF, Rq 900 ohm, Cc 1.5 pF, Ro 30 ohm and Rout 1 kOhm, one 1.25 pF cascode decoupling, which carries only the common mode, and the single-ended supply decoupling |
+| `lna_diff_bank` | `spice/lna_diff_bank.spice` | 4 x 11.665 um fixed MIMs on each tank, whose bottom plates are joined and reach vss through 36 ohm, and binary branches of 1, 2 and 4 unit pairs (6.91 um unit, series switch of 13.82 um, unit) between `tank_p` and `tank_n`, each plate held at vdd/2 when off and pulled to vss by a 1 um shunt switch when on |
+| `lna_diff_bias` | `spice/lna_diff_bias.spice` | the single-ended bias with MB split into 3 fingers in each M1 row (N = 35), each half's MB gate following its own source through 2.5 pF, the replica of M2 as 5 fingers in each M2 row, Rc 3.9 kOhm, 5 pF on the Rbs' shared node and one Rb of 1.2 kOhm to each gate |
+| `lna_dac` | `spice/lna_dac.spice` | the single-ended DAC |
+| top level | `spice/cumin_lna_diff.spice` | the four blocks and one labelled group of estimated wire loads a block |
+
+The fixed capacitors' shared bottom plate carries no differential current, so its 36 ohm damps the common mode alone. Without it the tanks' capacitance returns at the die's vss while their coils return at the board supply, and the common mode came within 0.02 of instability at 2.1 GHz (`doc/failures.rst`). The series switch sits at the differential virtual ground, so each tank sees one unit a code, as in the single-ended bank, and the shunt switches give it its full gate drive. MB and the replica sit inside the rows of M1 and M2 between grounded-gate dummies, and every finger of M1, M2, MB and the replica carries the sa, sb and sd of its place in its row.
+
+### Results
+
+The table is written by `doc/results.py --differential` (`make results-diff`) from `spec/values.csv` of the last `signoff run signoff/lna_diff.toml`. Every figure is from the schematic with estimated wire loads. Each cell is the worst figure at that corner over its samples and bench parameters. Rows whose bench is not built read "not built" and stand in `signoff/pending`.
+
+<!-- diff_results: written by doc/results.py from signoff run signoff/lna_diff.toml at 75e140c, schematic; edit the script, not the table -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| voltage gain from the single-ended input port, through the balun, to the differential mixer input at 2.44 GHz | 13 dB min | 25.68 | 25.54 | 26.57 | 25.95 | `trim` |
+| noise figure at the single-ended input port, balun included, at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 3.435 | 3.877 | 2.738 | 2.899 | `trim` |
+| noise figure at 2.44 GHz at typical | 3 dB max, stretch | 3.435 |  |  |  | `trim` |
+| worst reflection at the single-ended input port, balun included, from 2.40 to 2.48 GHz | -8 dB max | -20.14 | -21.26 | -19.35 | -18.33 | `trim` |
+| least mu_load of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | `trim` |
+| least mu_source of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.079 | 1.069 | 1.073 | 1.093 | `trim` |
+| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.447 | 2.444 | 2.445 | 2.422 | `trim` |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 68.36 | 67.55 | 67.85 | 68.41 | `bank` |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 44.79 |  |  |  | `bank` |
+| supply power with bias, DAC and reference current | 16 mW max | 13.54 |  |  |  | `trim` |
+| input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | not built | not built | not built | not built | `model` |
+| input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | not built | not built | not built | not built | `model` |
+| difference between the model's and the transistors' voltage gain at 2.44 GHz | 1 dB max | not built | not built | not built | not built | `model` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit at its default codes | 13 dB min | 25.65 |  |  |  | `function` |
+| gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 25.65 | 25.48 | 26.52 | 25.80 | `trim` |
+| tester's verdict on the part, 1 when the trim built for readings that agree within 0.1 dB puts the whole range of the chosen code's peak within 2.40 to 2.48 GHz | 1 min | 1.000 | 1.000 | 1.000 | 1.000 | `trim` |
+| least mu_load of the common-mode two-port between the rfin and out pin pairs from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | `trim` |
+| least mu_source of the common-mode two-port between the rfin and out pin pairs from 0.1 to 10 GHz | 1.05 min | 1.062 | 1.057 | 1.059 | 1.065 | `trim` |
+| least mu_source of the differential-mode two-port from 0.1 to 10 GHz over cap codes 0 and 7 with bias codes 0 and 15 | 1.05 min | 1.079 | 1.069 | 1.073 | 1.092 | `trim` |
+| drift of both halves' M1 current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0020 | 0.0251 | 0.0349 | 0.0001 | `trim` |
+| largest drain-source or drain-gate voltage on either half's M1 and M2 and on the bank's series and shunt switches with a -20 dBm tone at 2.44 GHz through the balun, at the highest supply | 1.98 V max | 1.857 | 1.760 | 1.823 | 1.893 | `stress` |
+| smaller of Sdc21 and Scd21 under Sdd21 at 2.44 GHz, at the default codes, over fixed-seed mismatch samples | 30 dB min | 41.66 |  |  |  | `modes` |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 8.247 | 2.945 | 3.000 | 2.621 | `bank` |
+| each half's M1 current against 35 times the DAC output read in the PMOS diode, worse half and worst of codes 0, 8 and 15, with each Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.226 | 1.394 | 1.677 | 1.739 | `mirror` |
+| least rise of both halves' M1 current together from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.894 |  |  |  | `mirror` |
+| spread of both halves' M1 current together at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0319 |  |  |  | `mirror` |
+<!-- end of diff_results -->
+
+RESULTS_TEXT
+
+| Bench | Kind | What it prints |
+|---|---|---|
+| `function` | deck `benches/diff_function.sp` | power-up transient at the default codes, differential gain, power, settling |
+| `bank` | deck `benches/diff_bank.sp` | the differential gain's peak at each cap code, steps, span and reach |
+| `trim` | command `benches/trim.py --differential` | the trim on the differential reading, then AC, noise, a four-port run at the chosen codes and the four extreme code pairs (differential- and common-mode mu, mode conversion), and a power-up transient |
+| `mirror` | deck `benches/diff_mirror.sp` | each half's M1 current against 35 times the DAC output at every bias code, at Ls DC resistances of 0.05 and 1 ohm |
+| `stress` | deck `benches/diff_stress.sp` | largest drain-source and drain-gate voltages of both halves' M1 and M2 and of the bank's series and shunt switches with a -20 dBm tone |
+| `modes` | command `benches/modes.py` | a four-port run at the default codes, mode conversion against Sdd21 and common-mode mu, over mismatch samples |
+
+The planted fault `tests/faults/diff_bank_shunt.patch` takes branch 0's shunt switches' gates from `cap1`, and `bank_step` must fail at every corner. `signoff/lna_diff_reach.toml` holds `bank_reach` and `bank_step` at the three crossings where the tank sits lowest and highest, and `make crossings-diff` runs the shortest differential benches at every crossing of the ranges (`runs/crossings_diff.txt`).
 
 ## Documents
 
