@@ -304,14 +304,12 @@ def assert_within_allowance(what, offsets, least):
     assert -trim.FIT_ALLOWANCE[1] < min(offsets) and max(offsets) < trim.FIT_ALLOWANCE[0]
 
 
-@pytest.mark.parametrize("name", ["design"])
-def test_fit_allowance_holds_the_joint_offset_on_the_extracted_curves(name):
+def joint_offsets(name, profile=None):
+    """Offsets of the joint fits of each code near the band with a neighbour or two, as the search reads them."""
     found = {}
     for condition, code, curve, peak_hz in curves(name):
         found.setdefault(condition, {})[code] = (10 ** (curve(POINTS) / 20), peak_hz)
-    starts = {}
-    # the neighbour toward 2.44 GHz, and both, as the search reads them
-    offsets = []
+    starts, offsets = {}, []
     for condition, codes in found.items():
         for code, (_, peak_hz) in codes.items():
             if not 2.37e9 <= peak_hz <= 2.51e9:
@@ -320,26 +318,31 @@ def test_fit_allowance_holds_the_joint_offset_on_the_extracted_curves(name):
             for others in ([toward], [code - 1, code + 1]):
                 if not all(other in codes for other in others):
                     continue
-                gains = [codes[cap][0] for cap in [code] + others]
-                for cap, gain in zip([code] + others, gains):
+                caps = [code] + others
+                for cap in caps:
                     if (condition, cap) not in starts:
-                        starts[condition, cap] = own_starts([gain])[0]
-                estimate, _, _, _, reason = trim.fit_joint(
-                    POINTS, gains, [starts[condition, cap] for cap in [code] + others])[0]
-                assert not reason, f"{condition} caps {[code] + others}: {reason}"
+                        starts[condition, cap] = trim._fit_one(POINTS / 1e9, 20 * np.log10(codes[cap][0]), profile)
+                estimate, _, _, _, reason = trim.fit_joint(POINTS, [codes[cap][0] for cap in caps],
+                                                           [starts[condition, cap] for cap in caps], profile=profile)[0]
+                assert not reason, f"{condition} caps {caps}: {reason}"
                 offsets.append(estimate - peak_hz)
-    assert_within_allowance(f"{name}: joint fits with a neighbour or two", offsets, 80)
+    return offsets
 
 
 @pytest.mark.parametrize("name", ["design"])
+def test_fit_allowance_holds_the_joint_offset_on_the_extracted_curves(name):
+    assert_within_allowance(f"{name}: joint fits with a neighbour or two", joint_offsets(name), 80)
+
+
+@pytest.mark.parametrize("name, profile", [("design", None), ("diff", trim.DIFFERENTIAL)])
 @pytest.mark.parametrize("condition", ["tt", "ss_room", "ff_room"])
-def test_trim_of_an_extracted_response_passes_at_the_nearest_code(name, condition):
+def test_trim_of_a_simulated_response_passes_at_the_nearest_code(name, profile, condition):
     found = {code: (curve, peak_hz) for where, code, curve, peak_hz in curves(name) if where == condition}
 
     def measure(cap, bias, freqs):
         return 10 ** (found[cap][0](np.asarray(freqs)) / 20)
 
-    result = trim.trim(measure, 0.0, 40.0)
+    result = trim.trim(measure, 0.0, 40.0, profile=profile)
     nearest = min(found, key=lambda code: abs(found[code][1] - CENTRE))
     assert result.ok, result.reason
     assert result.cap == nearest
@@ -608,39 +611,4 @@ def assert_within_diff_allowance(what, offsets, least):
 
 
 def test_differential_fit_allowance_holds_the_joint_offset_on_the_differential_curves():
-    found = {}
-    for condition, code, curve, peak_hz in curves("diff"):
-        found.setdefault(condition, {})[code] = (10 ** (curve(POINTS) / 20), peak_hz)
-    starts = {}
-    offsets = []
-    for condition, codes in found.items():
-        for code, (_, peak_hz) in codes.items():
-            if not 2.37e9 <= peak_hz <= 2.51e9:
-                continue
-            toward = code + 1 if peak_hz > CENTRE else code - 1
-            for others in ([toward], [code - 1, code + 1]):
-                if not all(other in codes for other in others):
-                    continue
-                caps = [code] + others
-                for cap in caps:
-                    if (condition, cap) not in starts:
-                        starts[condition, cap] = trim._fit_one(POINTS / 1e9, 20 * np.log10(codes[cap][0]), DIFF)
-                estimate, _, _, _, reason = trim.fit_joint(POINTS, [codes[cap][0] for cap in caps],
-                                                           [starts[condition, cap] for cap in caps], profile=DIFF)[0]
-                assert not reason, f"{condition} caps {caps}: {reason}"
-                offsets.append(estimate - peak_hz)
-    assert_within_diff_allowance("diff: joint fits with a neighbour or two", offsets, 70)
-
-
-@pytest.mark.parametrize("condition", ["tt", "ss_room", "ff_room"])
-def test_trim_of_a_differential_response_passes_at_the_nearest_code(condition):
-    found = {code: (curve, peak_hz) for where, code, curve, peak_hz in curves("diff") if where == condition}
-
-    def measure(cap, bias, freqs):
-        return 10 ** (found[cap][0](np.asarray(freqs)) / 20)
-
-    result = trim.trim(measure, 0.0, 40.0, profile=DIFF)
-    nearest = min(found, key=lambda code: abs(found[code][1] - CENTRE))
-    assert result.ok, result.reason
-    assert result.cap == nearest
-    assert result.peak_range[0] <= found[nearest][1] <= result.peak_range[1]
+    assert_within_diff_allowance("diff: joint fits with a neighbour or two", joint_offsets("diff", DIFF), 70)
