@@ -270,18 +270,18 @@ The fixed capacitors' shared bottom plate carries no differential current, so it
 
 The table is written by `doc/results.py --differential` (`make results-diff`) from `spec/values.csv` of the last `signoff run signoff/lna_diff.toml`. Every figure is from the schematic with estimated wire loads. Each cell is the worst figure at that corner over its samples and bench parameters. Rows whose bench is not built read "not built" and stand in `signoff/pending`.
 
-<!-- diff_results: written by doc/results.py from signoff run signoff/lna_diff.toml at 75e140c, schematic; edit the script, not the table -->
+<!-- diff_results: written by doc/results.py from signoff run signoff/lna_diff.toml at e6a0d8f, schematic; edit the script, not the table -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | voltage gain from the single-ended input port, through the balun, to the differential mixer input at 2.44 GHz | 13 dB min | 25.68 | 25.54 | 26.57 | 25.95 | `trim` |
-| noise figure at the single-ended input port, balun included, at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 3.435 | 3.877 | 2.738 | 2.899 | `trim` |
+| noise figure at the single-ended input port, balun included, at 2.44 GHz from .noise with a 50 ohm source at 290 K | 4.5 dB max | 3.435 | 3.877 | 2.737 | 2.899 | `trim` |
 | noise figure at 2.44 GHz at typical | 3 dB max, stretch | 3.435 |  |  |  | `trim` |
 | worst reflection at the single-ended input port, balun included, from 2.40 to 2.48 GHz | -8 dB max | -20.14 | -21.26 | -19.35 | -18.33 | `trim` |
 | least mu_load of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | `trim` |
 | least mu_source of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.079 | 1.069 | 1.073 | 1.093 | `trim` |
 | frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.447 | 2.444 | 2.445 | 2.422 | `trim` |
-| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 68.36 | 67.55 | 67.85 | 68.41 | `bank` |
-| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 44.79 |  |  |  | `bank` |
+| widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 68.34 | 67.55 | 67.85 | 68.37 | `bank` |
+| narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 44.81 |  |  |  | `bank` |
 | supply power with bias, DAC and reference current | 16 mW max | 13.54 |  |  |  | `trim` |
 | input third-order intercept for tones at 2.440 and 2.445 GHz, from the model | -14 dBm min | not built | not built | not built | not built | `model` |
 | input third-order intercept, stretch limit, from the model | -10 dBm min, stretch | not built | not built | not built | not built | `model` |
@@ -290,18 +290,21 @@ The table is written by `doc/results.py --differential` (`make results-diff`) fr
 | gain of a 2.44 GHz tone in a power-up transient of the whole circuit | 13 dB min | 25.65 | 25.48 | 26.52 | 25.80 | `trim` |
 | tester's verdict on the part, 1 when the trim built for readings that agree within 0.1 dB puts the whole range of the chosen code's peak within 2.40 to 2.48 GHz | 1 min | 1.000 | 1.000 | 1.000 | 1.000 | `trim` |
 | least mu_load of the common-mode two-port between the rfin and out pin pairs from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | `trim` |
-| least mu_source of the common-mode two-port between the rfin and out pin pairs from 0.1 to 10 GHz | 1.05 min | 1.062 | 1.057 | 1.059 | 1.065 | `trim` |
+| least mu_source of the common-mode two-port between the rfin and out pin pairs from 0.1 to 10 GHz | 1.05 min | 1.061 | 1.057 | 1.059 | 1.065 | `trim` |
 | least mu_source of the differential-mode two-port from 0.1 to 10 GHz over cap codes 0 and 7 with bias codes 0 and 15 | 1.05 min | 1.079 | 1.069 | 1.073 | 1.092 | `trim` |
-| drift of both halves' M1 current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0020 | 0.0251 | 0.0349 | 0.0001 | `trim` |
+| least mu_source of the common-mode two-port from 0.1 to 10 GHz over cap codes 0 and 7 with bias codes 0 and 15 | 1.05 min | 1.061 | 1.057 | 1.058 | 1.057 | `trim` |
+| drift of both halves' M1 current between the two halves of the transient's window, 500 to 600 ns | 0.1 % max | 0.0025 | 0.0296 | 0.0396 | 0.0001 | `trim` |
 | largest drain-source or drain-gate voltage on either half's M1 and M2 and on the bank's series and shunt switches with a -20 dBm tone at 2.44 GHz through the balun, at the highest supply | 1.98 V max | 1.857 | 1.760 | 1.823 | 1.893 | `stress` |
-| smaller of Sdc21 and Scd21 under Sdd21 at 2.44 GHz, at the default codes, over fixed-seed mismatch samples | 30 dB min | 41.66 |  |  |  | `modes` |
-| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 8.247 | 2.945 | 3.000 | 2.621 | `bank` |
+| smaller of Sdc21 and Scd21 under Sdd21 at 2.44 GHz, at the default codes, over fixed-seed mismatch samples | 30 dB min | 41.13 |  |  |  | `modes` |
+| least reach of the end codes' peaks beyond 2.44 GHz, code 0 above and code 7 below, which covers a tolerance of +-3 % on Ld | 1.5 % min | 8.251 | 2.944 | 2.999 | 2.623 | `bank` |
 | each half's M1 current against 35 times the DAC output read in the PMOS diode, worse half and worst of codes 0, 8 and 15, with each Ls's dc resistance at either end of 0.05 to 1 ohm | 3 % max | 0.226 | 1.394 | 1.677 | 1.739 | `mirror` |
-| least rise of both halves' M1 current together from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 2.894 |  |  |  | `mirror` |
-| spread of both halves' M1 current together at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0319 |  |  |  | `mirror` |
+| least rise of both halves' M1 current together from one bias code to the next, over fixed-seed mismatch samples | 0 % min | 3.017 |  |  |  | `mirror` |
+| spread of both halves' M1 current together at bias code 8 over fixed-seed mismatch samples of the DAC, the mirror and M1 | 0.05 max | 0.0369 |  |  |  | `mirror` |
 <!-- end of diff_results -->
 
-RESULTS_TEXT
+The trim reads `out_p - out_n` through the balun with its differential shape profile (tilt -0.12, input Q up to 8, fit allowance 1.0 MHz under and 1.6 MHz over), fitted to differential runs of the schematic at the four corners and 14 crossings. Bias code 8 is kept while the room reading lies from 14.3 to 28.7 dB. In the run above it chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 6 at ff_cold, bias code 8 at every corner, with 6 to 18 readings and its fitted peak 0.58 MHz low to 0.12 MHz high of the true one, and the tester's verdict passed the part at every corner. TRIM_COUNTS Codes 13 to 15 pass 16 mW at tt, and the trim steps the bias there only for a part that reads far under the floor, which it then refuses.
+
+The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.4 to 6.8 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at 268b8ae, before the cascode node's decoupling went from 5 to 1.25 pF) meets every row at every crossing.
 
 | Bench | Kind | What it prints |
 |---|---|---|
