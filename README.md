@@ -304,18 +304,22 @@ The table is written by `doc/results.py --differential` (`make results-diff`) fr
 
 The trim reads `out_p - out_n` through the balun with its differential shape profile (tilt -0.12, input Q up to 8, fit allowance 1.0 MHz under and 1.6 MHz over), fitted to differential runs of the schematic at the four corners and 14 crossings. Bias code 8 is kept while the room reading lies from 14.3 to 28.7 dB. In the run above it chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 6 at ff_cold, bias code 8 at every corner, with 6 to 18 readings and its fitted peak 0.58 MHz low to 0.12 MHz high of the true one, and the tester's verdict passed the part at every corner. TRIM_COUNTS Codes 13 to 15 pass 16 mW at tt, and the trim steps the bias there only for a part that reads far under the floor, which it then refuses.
 
-The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.4 to 6.8 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at 268b8ae, before the cascode node's decoupling went from 5 to 1.25 pF) meets every row at every crossing.
+The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.4 to 6.8 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at ead2d11) meets every row at every crossing.
+
+### Benches
+
+One bench at one corner is `make sim CONFIG=signoff/lna_diff.toml BENCH=trim CORNER=tt`.
 
 | Bench | Kind | What it prints |
 |---|---|---|
 | `function` | deck `benches/diff_function.sp` | power-up transient at the default codes, differential gain, power, settling |
 | `bank` | deck `benches/diff_bank.sp` | the differential gain's peak at each cap code, steps, span and reach |
-| `trim` | command `benches/trim.py --differential` | the trim on the differential reading, then AC, noise, a four-port run at the chosen codes and the four extreme code pairs (differential- and common-mode mu, mode conversion), and a power-up transient |
+| `trim` | command `benches/trim.py --differential` | the trim on the differential reading, then AC, noise, a four-port run at the chosen codes and the four extreme code pairs (differential- and common-mode mu), and a power-up transient |
 | `mirror` | deck `benches/diff_mirror.sp` | each half's M1 current against 35 times the DAC output at every bias code, at Ls DC resistances of 0.05 and 1 ohm |
 | `stress` | deck `benches/diff_stress.sp` | largest drain-source and drain-gate voltages of both halves' M1 and M2 and of the bank's series and shunt switches with a -20 dBm tone |
 | `modes` | command `benches/modes.py` | a four-port run at the default codes, mode conversion against Sdd21 and common-mode mu, over mismatch samples |
 
-The planted fault `tests/faults/diff_bank_shunt.patch` takes branch 0's shunt switches' gates from `cap1`, and `bank_step` must fail at every corner. `signoff/lna_diff_reach.toml` holds `bank_reach` and `bank_step` at the three crossings where the tank sits lowest and highest, and `make crossings-diff` runs the shortest differential benches at every crossing of the ranges (`runs/crossings_diff.txt`).
+The planted fault `tests/faults/diff_bank_shunt.patch` takes branch 0's shunt switches' gates from `cap1`, and `bank_step` fails at every corner in the fault run of the sign-off run at e6a0d8f (97.6 to 150.6 MHz against 80 MHz). `signoff/lna_diff_reach.toml` holds `bank_reach` and `bank_step` at the three crossings where the tank sits lowest and highest, and `make crossings-diff` runs the shortest differential benches at every crossing of the ranges (`runs/crossings_diff.txt`).
 
 ## Documents
 
