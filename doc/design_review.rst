@@ -380,9 +380,9 @@ Review of the plan for the differential version
 
 The plan for the differential version was reviewed before its circuits were
 written, with the reviewer's own decks on the kit's models. The fixes below are
-built into the schematic of ``cumin_lna_diff``, and each is covered by the
-rows of ``signoff/lna_diff.toml``. The figures are from the schematic with
-estimated wire loads.
+built into the schematic of ``cumin_lna_diff``, and the last column names
+what covers each. The figures are from the schematic with estimated wire
+loads.
 
 .. list-table::
    :header-rows: 1
@@ -407,9 +407,13 @@ estimated wire loads.
      - scope
      - No rejection row and no tail device. Mode conversion is held over
        mismatch, and the common mode is held stable. The four-port runs of
-       the trim bench read Scc21 6.4 to 6.8 dB under Sdd21 at 2.44 GHz.
+       the trim bench read Scc21 6.8 to 7.0 dB under Sdd21 at 2.44 GHz in
+       the sign-off run at e6a0d8f. The common mode, which sees the bond
+       wires, is damped by the bank's shared fixed plate and a cascode
+       decoupling of 1.25 pF (``doc/failures.rst``).
      - ``mode_conversion`` (at least 30 dB under Sdd21 over 30 samples at
-       tt), ``mu_cm_load`` and ``mu_cm_source`` at every corner.
+       tt), ``mu_cm_load``, ``mu_cm_source`` and
+       ``mu_cm_source_extreme_codes`` at every corner.
    * - The series-pair bank with pairs of twice the unit doubles the step,
        and with its plates at vdd/2 the on switch has almost no gate drive
        at ss_cold.
@@ -418,8 +422,8 @@ estimated wire loads.
        single-ended step, and a 1 um shunt switch on each plate that pulls
        it to vss on the same code. The unit is 6.91 um, because the open
        series switch loads its plates less than the single-ended switch.
-       Branch Q is 24.1 at tt and 21.4 at ss_cold in the bank designer's
-       run.
+       Branch Q is 24.1 at tt and 21.4 at ss_cold in scratch runs of the
+       bank on the schematic.
      - ``bank_step``, ``bank_monotonic`` over 30 samples, ``bank_reach``,
        ``device_voltage`` on the series and shunt switches, and the planted
        fault ``tests/faults/diff_bank_shunt.patch``.

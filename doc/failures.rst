@@ -402,6 +402,15 @@ a common-mode mu_load of 1.099 and mu_source of 1.064. A resistor of up to
 1 kohm in series with the cascode node's decoupling, tried first, left the
 common-mode mu_load at 0.43.
 
+With the bank and the bias sized, the trim bench's four-port runs read a
+common-mode mu_source of 1.045 near 2.7 GHz at ff_cold with cap 0 and bias 15,
+an extreme code pair. The cascode node carries only the common mode, and its
+5 pF of decoupling set that dip. Scratch four-port runs read 1.050 with 2.5 pF
+and 1.057 with 1.25 pF, while a series resistor in that decoupling or a larger
+one made it worse and a lower damping resistor on the bank's plate moved it to
+1.035. The node now has 1.25 pF, and a row holds the common mode at the
+extreme codes.
+
 The single-ended trim on the differential reading
 -------------------------------------------------
 

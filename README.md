@@ -304,7 +304,7 @@ The table is written by `doc/results.py --differential` (`make results-diff`) fr
 
 The trim reads `out_p - out_n` through the balun with its differential shape profile (tilt -0.12, input Q up to 8, fit allowance 1.0 MHz under and 1.6 MHz over), fitted to differential runs of the schematic at the four corners and 14 crossings. Bias code 8 is kept while the room reading lies from 14.3 to 28.7 dB. In the run above it chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 6 at ff_cold, bias code 8 at every corner, with 6 to 18 readings and its fitted peak 0.58 MHz low to 0.12 MHz high of the true one, and the tester's verdict passed the part at every corner. Over the differential part shapes of the landed bank (`make trim-errors-diff` at 75e140c, 702 shapes from runs of the schematic at 18 corners and crossings, 54756 cases at each tolerance) the trim passed no part out of band at 0.02, 0.05 and 0.1 dB and refused one good part of 51324 at 0.1 dB. At 0.2 dB, twice what it is built for, it passed 109 cases out of band and refused 22.5 % of the good parts (`runs/trim_reading_error_diff.txt`). Codes 13 to 15 pass 16 mW at tt, and the trim steps the bias there only for a part that reads far under the floor, which it then refuses.
 
-The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.4 to 6.8 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at ead2d11) meets every row at every crossing.
+The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.8 to 7.0 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench in the run above). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at ead2d11) meets every row at every crossing.
 
 ### Benches
 
