@@ -69,11 +69,12 @@ def single_ended():
 
 # differential reading, out_p less out_n through the bench balun
 # Fitted to differential runs of the whole macro on its schematic at 718c26f, at the four corners and
-# 14 crossings, eight codes each (tests/cases/trim_shapes_diff.csv). A tilt of -0.12 leaves the least
-# rms residual over the 144 curves, 0.0026 dB from 1.9 to 3.0 GHz. On those curves a code's own fit
-# reads from 0.26 to 0.03 MHz low and the joint fit from 1.12 MHz low to 0.33 MHz high. The tank
-# fits there with a Q near 5 and the input with a Q near 1.3, and the six readings fit 27 of the 144
-# codes the other way round, so the Q limits admit both.
+# 14 crossings, eight codes each. A tilt of -0.12 leaves the least rms residual over the 144 curves,
+# 0.0026 dB from 1.9 to 3.0 GHz. On those curves a code's own fit reads from 0.26 to 0.03 MHz low
+# and the joint fit from 1.12 MHz low to 0.33 MHz high. The tank fits there with a Q near 5 and the
+# input with a Q near 1.3, and the six readings fit 27 of the 144 codes the other way round, so the
+# Q limits admit both. tests/cases/trim_shapes_diff.csv was written again from the landed bank at
+# 75e140c, and tests/test_trim.py still finds every fit there within the allowance.
 DIFFERENTIAL = Profile("differential", tilt=-0.12, fit_allowance=(1.0e6, 1.6e6), tank_q_limits=(1.0, 12.0),
                        input_q_limits=(0.8, 8.0))
 
