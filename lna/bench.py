@@ -83,9 +83,8 @@ class Bench:
     TOP = "cumin_lna"
     GATES = ("gate",)
     RB_NOISE = RB_NOISE
-    # the gain is read on this vector, which each analysis's plot needs again
-    OUTPUT = "let output = v(out)"
-    NOISE_OUTPUT = "v(out)"
+    # the gain is read across these nodes, one or a pair
+    OUTPUTS = ("out",)
     DRAINS = ("vdrain",)
 
     def __init__(self, folder, header):
@@ -98,6 +97,15 @@ class Bench:
         self.points = 0
         self.runs = 0
 
+    @property
+    def output_let(self):
+        """The gain's vector, which each analysis's plot needs again."""
+        return "let output = " + " - ".join(f"v({node})" for node in self.OUTPUTS)
+
+    @property
+    def noise_output(self):
+        return "v(" + ",".join(self.OUTPUTS) + ")"
+
     def simulate(self, header, body, control, name):
         self.runs += 1
         return run(deck(header, body, control, files=self.FILES), self.folder, f"{self.runs:02d}_{name}")
@@ -108,7 +116,7 @@ class Bench:
         for index, freq in enumerate(freqs):
             lines += [
                 f"ac lin 1 {freq:.6e} {freq:.6e}",
-                self.OUTPUT,
+                self.output_let,
                 "let reading = mag(output)",
                 f'echo "reading_{index} = $&reading"',
             ]
@@ -124,7 +132,7 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "ac lin 1101 1.9g 3.0g",
-            self.OUTPUT,
+            self.output_let,
             "wrdata room_out.txt output",
         ])
         self.simulate(self.trim_header, self.body, control, f"room_c{cap}_b{bias}")
@@ -135,14 +143,14 @@ class Bench:
         control = "\n".join([
             code_alters(cap, bias),
             "ac lin 901 2.0g 2.9g",
-            self.OUTPUT,
+            self.output_let,
             "wrdata ac_out.txt output v(port)",
-            f"noise {self.NOISE_OUTPUT} vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
+            f"noise {self.noise_output} vsource lin 1 {CENTRE:.6e} {CENTRE:.6e} 1",
             "setplot noise1",
             "let vn = inoise_spectrum",
             'echo "vn_input = $&vn"',
             "print all > noise_parts.txt",
-            f"noise {self.NOISE_OUTPUT} vsource lin 31 2.3g 2.6g",
+            f"noise {self.noise_output} vsource lin 31 2.3g 2.6g",
             "setplot previous",
             "wrdata noise_band.txt inoise_spectrum",
         ])
@@ -164,15 +172,14 @@ class Bench:
         return rf.read_touchstone(path)
 
     def transient(self, cap, bias):
-        outputs = self.NOISE_OUTPUT.replace("v(", "").rstrip(")").split(",")
-        probes = " ".join([*(f"v({name.strip()})" for name in outputs), "v(port)", "i(vsupply)",
+        probes = " ".join([*(f"v({node})" for node in self.OUTPUTS), "v(port)", "i(vsupply)",
                            *(f"i({name})" for name in self.DRAINS)])
         control = "\n".join([
             code_alters(cap, bias),
             f"save {probes}",
             "tran 5p 600n 500n 25p",
             f"linearize {probes}",
-            self.OUTPUT,
+            self.output_let,
             "let drain = " + " + ".join(f"i({name})" for name in self.DRAINS),
             "let phase = 2*pi*2.44e9*time",
             "let out_re = 2*mean(output*cos(phase))",
@@ -222,8 +229,7 @@ class DiffBench(Bench):
     TOP = "cumin_lna_diff"
     GATES = ("gate_p", "gate_n")
     RB_NOISE = r"onoise_r\.xdut\.xbias\.xrb_[pn]\.r(body|head)"
-    OUTPUT = "let output = v(out_p) - v(out_n)"
-    NOISE_OUTPUT = "v(out_p,out_n)"
+    OUTPUTS = ("out_p", "out_n")
     DRAINS = ("vdrain_p", "vdrain_n")
 
     def sp(self, cap, bias, name):
