@@ -423,3 +423,28 @@ limit of 5. The trim now takes a shape profile, and the differential one
 (tilt -0.12, input Q up to 8, a smaller fit allowance) is fitted to
 differential runs of the schematic at the four corners and 14 crossings. The
 single-ended profile is unchanged.
+
+First cut of the differential bias
+----------------------------------
+
+With the replica of M2 at 14 fingers (7 in each M2 row), MB's drain sat above
+M1's at the ss corners, and M1's end fingers carry 1.0 to 1.5 % less than the
+inner ones where MB sits, so the mirror bench read M1 3.08 % short at ss_cold
+against 3 %. A replica of 10 fingers puts MB's drain 1 to 27 mV under M1's and
+centres the error (1.74 % worst). With Rc at 4.7 kohm the cascode leg's PMOS
+kept 9 mV over its saturation voltage at code 15 at ss_hot, and 3.9 kohm gives
+96 mV. The stack leg charged two 5 pF follow capacitors and 10 pF of
+decoupling, and M1 still drifted 0.52 % between 500 and 600 ns at ss_cold
+against 0.1 %. The follow capacitors are now 2.5 pF each, the decoupling 5 pF
+and each follow resistor 260 ohm, and the drift is 0.035 %. All are schematic
+runs of the mirror and function benches.
+
+First cut of the differential bank
+----------------------------------
+
+With the single-ended unit of 7.05 um each tank moved 93.2 fF a code against
+the single-ended bank's 89.5 fF at tt, because the open series switch loads
+its plates less than the single-ended switch does. The unit is 6.91 um
+(89.4 fF). Every series switch had its drain on the `tank_p` side, so at code 0
+`tank_n` sat 14 fF above `tank_p`. Every other switch is now turned round, and
+branch 0's switch is two single fingers, so the two tanks match.

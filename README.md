@@ -252,7 +252,7 @@ The pins are those of the single-ended macro, with `rfin`, `source`, `tank` and 
 | package | 1 nH and 0.3 ohm on each of `vdd` and `vss` | as for the single-ended macro |
 | load | double-balanced passive mixer, four nfet_01v8 of 10/0.15 um | one diagonal pair on and the other off, one LO phase |
 
-The balun's own bench (`ngspice -b benches/balun.sp`, run by `tests/test_mixed_mode.py`) prints 0.461 dB of insertion loss at 2.44 GHz (0.465 dB at worst over the band), 175.6 degrees between its outputs, and 0.29 dB of amplitude imbalance at the band edges. The loss adds to the NF. With all four mixer switches on, the two outputs are joined through the IF nodes: a scratch AC run at tt (cap 3, bias 8) read 10.1 dB where the one-phase load reads 24.9 dB.
+The balun's own bench (`ngspice -b benches/balun.sp`, run by `tests/test_mixed_mode.py`, ideal capacitors with their loss resistors and the coil model) prints 0.461 dB of insertion loss at 2.44 GHz (0.465 dB at worst over the band), 175.6 degrees between its outputs, and 0.29 dB of amplitude imbalance at the band edges. The loss adds to the NF. With all four mixer switches on, the two outputs are joined through the IF nodes: a scratch AC run of the first circuit's schematic at tt (cap 3, bias 8) read 10.1 dB where the one-phase load reads 24.9 dB.
 
 ### Blocks
 
@@ -264,7 +264,7 @@ The balun's own bench (`ngspice -b benches/balun.sp`, run by `tests/test_mixed_m
 | `lna_dac` | `spice/lna_dac.spice` | the single-ended DAC |
 | top level | `spice/cumin_lna_diff.spice` | the four blocks and one labelled group of estimated wire loads a block |
 
-The fixed capacitors' shared bottom plate carries no differential current, so its 36 ohm damps the common mode alone. Without it the tanks' capacitance returns at the die's vss while their coils return at the board supply, and the common mode came within 0.02 of instability at 2.1 GHz (`doc/failures.rst`). The series switch sits at the differential virtual ground, so each tank sees one unit a code, as in the single-ended bank, and the shunt switches give it its full gate drive. MB and the replica sit inside the rows of M1 and M2 between grounded-gate dummies, and every finger of M1, M2, MB and the replica carries the sa, sb and sd of its place in its row.
+The fixed capacitors' shared bottom plate carries no differential current, so its 36 ohm damps the common mode alone. Without it the tanks' capacitance returns at the die's vss while their coils return at the board supply, and a scratch four-port run of the first circuit's schematic at ss_cold read a common-mode mu_load of 0.016 at 2.08 GHz (`doc/failures.rst`). The series switch sits at the differential virtual ground, so each tank sees one unit a code, as in the single-ended bank, and the shunt switches give it its full gate drive. MB and the replica sit inside the rows of M1 and M2 between grounded-gate dummies, and every finger of M1, M2, MB and the replica carries the sa, sb and sd of its place in its row.
 
 ### Results
 
@@ -304,7 +304,7 @@ The table is written by `doc/results.py --differential` (`make results-diff`) fr
 
 The trim reads `out_p - out_n` through the balun with its differential shape profile (tilt -0.12, input Q up to 8, fit allowance 1.0 MHz under and 1.6 MHz over), fitted to differential runs of the schematic at the four corners and 14 crossings. Bias code 8 is kept while the room reading lies from 14.3 to 28.7 dB. In the run above it chose cap 3 at tt, cap 1 at ss_hot and ss_cold and cap 6 at ff_cold, bias code 8 at every corner, with 6 to 18 readings and its fitted peak 0.58 MHz low to 0.12 MHz high of the true one, and the tester's verdict passed the part at every corner. Over the differential part shapes of the landed bank (`make trim-errors-diff` at 75e140c, 702 shapes from runs of the schematic at 18 corners and crossings, 54756 cases at each tolerance) the trim passed no part out of band at 0.02, 0.05 and 0.1 dB and refused one good part of 51324 at 0.1 dB. At 0.2 dB, twice what it is built for, it passed 109 cases out of band and refused 22.5 % of the good parts (`runs/trim_reading_error_diff.txt`). Codes 13 to 15 pass 16 mW at tt, and the trim steps the bias there only for a part that reads far under the floor, which it then refuses.
 
-The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.8 to 7.0 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench in the run above). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at ead2d11) meets every row at every crossing.
+The common-mode two-port keeps mu of 1.057 or more at the trimmed codes and at the four extreme code pairs at every corner, and the core's common-mode gain lies 6.8 to 7.0 dB under its differential gain at 2.44 GHz (four-port runs of the trim bench in the run above). Over 30 mismatch samples at tt the smaller of Sdc21 and Scd21 lies 41.7 dB or more under Sdd21 (`mode_conversion`). In the same run Rb's share of the output noise is 26.8 to 35.8 % against M1's 18.0 to 23.8 % at the four corners, so the single-ended row that holds Rb's share under M1's is not carried over, and the stretch NF of 3.0 dB at tt is missed (3.435 dB). `runs/crossings_diff.txt` (`make crossings-diff` at ead2d11, schematic) meets every row at every crossing.
 
 ### Benches
 
