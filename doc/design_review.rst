@@ -446,5 +446,5 @@ loads.
        limited to the trimmed codes and the four extreme code pairs, and the
        mismatch samples of mode conversion to one four-port run each.
      - the clean-clone CI time in the README, with each configuration's
-       own time (1332 s in all at 14f49bc, ``lna`` 1158 s and ``lna_diff``
-       911 s side by side).
+       own time (1250 s in all at c29f3a3, ``lna`` 1082 s and ``lna_diff``
+       837 s side by side).
