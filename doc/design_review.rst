@@ -374,6 +374,12 @@ crossings that the project did not run.
        now 78 pH and 0.55 ohm.
      - the application circuit, and the ``mu_source`` and ``nf`` rows with
        the route.
+   * - Ld's return, the peak's quantity and the loads at ``rfin`` and the
+       mixer's far side went unsaid; Ld returned at the board supply is not
+       stable.
+     - stability
+     - Stated in the application circuits, pin rows and result labels.
+     - README and datasheet.
 
 Review of the plan for the differential version
 -----------------------------------------------

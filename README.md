@@ -33,7 +33,7 @@ The table is written by `doc/results.py` (`make results`) from `spec/values.csv`
 | worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.84 | -11.71 | -11.91 | -11.56 |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 |
 | least mu_source from 0.1 to 10 GHz | 1.05 min | 1.071 | 1.064 | 1.066 | 1.078 |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.444 | 2.453 | 2.454 | 2.455 |
+| frequency of the peak of the gain against the available source voltage, as the tester reads it | 2.4 to 2.48 GHz | 2.444 | 2.453 | 2.454 | 2.455 |
 | widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 61.63 | 63.76 | 63.17 | 57.74 |
 | narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 38.62 |  |  |  |
 | supply power with bias, DAC and reference current | 16 mW max | 9.903 |  |  |  |
@@ -106,9 +106,9 @@ Longer runs stay out of CI and record their results in `runs/`:
 |---|---|---|---|---|
 | `vdd` | supply | bottom and top | met5 | 1.62 to 1.98 V, -40 to 85 C |
 | `vss` | supply | bottom, and left between `source` and `cascode` | met5 | ground |
-| `rfin` | input | left | met3 | RF input, DC-blocked on chip, to Lg and the RF port |
+| `rfin` | input | left | met3 | RF input, DC-blocked on chip, to Lg and the RF port; the figures assume no pad or ESD capacitance here, and such capacitance must be tuned out with Lg |
 | `source` | inout | left | met5 | M1 source, to Ls and the board ground |
-| `tank` | inout | top | met5 | cascode drain and tank node, to Ld and vdd |
+| `tank` | inout | top | met5 | cascode drain and tank node, to Ld, whose supply end lands on the macro's `vdd` on the die, never on the board supply (see the application circuit) |
 | `out` | output | right | met4 | mixer input, AC-coupled, held at vss through Rout |
 | `iref` | input | right and bottom | met2 | 100 uA reference current into the pin |
 | `bias3` to `bias0` | input | bottom | met2 | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
@@ -125,11 +125,11 @@ The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M
 |---|---|---|
 | Lg | 5.6 nH at 2.44 GHz, Q 15 there, 0.1 ohm at DC | from the RF port to `rfin` |
 | Ls | 0.8 nH at 2.44 GHz, Q 15, 0.1 ohm at DC | from `source` to the board ground |
-| Ld | 2.2 nH at 2.44 GHz, Q 10, 0.1 ohm at DC, +-3 % | from `vdd` to `tank` |
+| Ld | 2.2 nH at 2.44 GHz, Q 10, 0.1 ohm at DC, +-3 % | from the macro's `vdd` on the die to `tank`: an on-die coil, or a coil with its own connection to the `vdd` pad, counted in Ld; never from the board supply through the `vdd` bond wire |
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
-| load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um | gates at vdd |
+| load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um | gates at vdd, each switch's far side held by 20 kOhm with 50 fF to vss |
 
-Every bench reaches the macro through this package model (`benches/drivers.spice`). The coils are given by their inductance at 2.44 GHz, which a part's self-resonance raises above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH at 2.44 GHz), so they are chosen from their measured data at 2.44 GHz. The coil model (`spice/coil.spice`) reads its inductance at 2.44 GHz alone, and up to 2 r/w more below the band. It has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
+Every bench reaches the macro through this package model (`benches/drivers.spice`), and every single-ended bench lands Ld's supply end on the macro's `vdd` on the die side of the `vdd` bond wire. Returned to the board supply through that bond wire, Ld puts both bond wires in the tank's loop, because the tank's capacitance returns at the die's `vss`, and the amplifier misses S11, mu and the gain peak and is not stable. The differential version is benched with its coils at the board supply, under [Differential version](#differential-version). The coils are given by their inductance at 2.44 GHz, which a part's self-resonance raises above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH at 2.44 GHz), so they are chosen from their measured data at 2.44 GHz. The coil model (`spice/coil.spice`) reads its inductance at 2.44 GHz alone, and up to 2 r/w more below the band. It has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
 
 ## Blocks
 
@@ -250,7 +250,7 @@ The pins are those of the single-ended macro, with `rfin`, `source`, `tank` and 
 | Ls_p, Ls_n | 0.8 nH at 2.44 GHz, Q 15, 0.1 ohm at DC | from each `source` pin to the board ground |
 | Ld_p, Ld_n | 2.2 nH at 2.44 GHz, Q 10, 0.1 ohm at DC | from the board supply to each `tank` pin |
 | package | 1 nH and 0.3 ohm on each of `vdd` and `vss` | as for the single-ended macro |
-| load | double-balanced passive mixer, four nfet_01v8 of 10/0.15 um | one diagonal pair on and the other off, one LO phase |
+| load | double-balanced passive mixer, four nfet_01v8 of 10/0.15 um | one diagonal pair on and the other off, one LO phase, each IF node held by 20 kOhm with 50 fF to vss |
 
 The balun's own bench (`ngspice -b benches/balun.sp`, run by `tests/test_mixed_mode.py`, ideal capacitors with their loss resistors and the coil model) prints 0.461 dB of insertion loss at 2.44 GHz (0.465 dB at worst over the band), 175.6 degrees between its outputs, and 0.29 dB of amplitude imbalance at the band edges. The loss adds to the NF. With all four mixer switches on, the two outputs are joined through the IF nodes: a scratch AC run of the first circuit's schematic at tt (cap 3, bias 8) read 10.1 dB where the one-phase load reads 24.9 dB.
 
@@ -279,7 +279,7 @@ The table is written by `doc/results.py --differential` (`make results-diff`) fr
 | worst reflection at the single-ended input port, balun included, from 2.40 to 2.48 GHz | -8 dB max | -20.14 | -21.26 | -19.35 | -18.33 | `trim` |
 | least mu_load of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | `trim` |
 | least mu_source of the differential-mode two-port from 0.1 to 10 GHz | 1.05 min | 1.079 | 1.069 | 1.073 | 1.093 | `trim` |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.447 | 2.444 | 2.445 | 2.422 | `trim` |
+| frequency of the peak of the gain against the available source voltage, as the tester reads it | 2.4 to 2.48 GHz | 2.447 | 2.444 | 2.445 | 2.422 | `trim` |
 | widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 68.34 | 67.55 | 67.85 | 68.37 | `bank` |
 | narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 44.81 |  |  |  | `bank` |
 | supply power with bias, DAC and reference current | 16 mW max | 13.54 |  |  |  | `trim` |

@@ -27,9 +27,9 @@ Every pin of `lna_top` lies on the cell's edge. The RF pins leave on the left, w
 | Pin | Direction | Edge | Layer | Description |
 |---|---|---|---|---|
 | `vdd`, `vss` | supply | bottom (`vdd` also top, `vss` also left) | met5 | 1.62 to 1.98 V |
-| `rfin` | input | left | met3 | RF input, DC-blocked on chip by 10 pF, to Lg |
+| `rfin` | input | left | met3 | RF input, DC-blocked on chip by 10 pF, to Lg; the figures assume no pad or ESD capacitance here, and such capacitance must be tuned out with Lg |
 | `source` | inout | left | met5 | M1's source, to Ls and the board ground |
-| `tank` | inout | top | met5 | cascode drain and tank node, to Ld and vdd |
+| `tank` | inout | top | met5 | cascode drain and tank node, to Ld, whose supply end lands on the macro's `vdd` on the die, never on the board supply (see the application circuit) |
 | `out` | output | right | met4 | mixer input, AC-coupled, held at vss through 1 kOhm |
 | `iref` | input | right and bottom | met2 | 100 uA reference current into the pin |
 | `bias3` to `bias0` | input | bottom | met2 | bias DAC code, static CMOS levels, held at 8 by pulls of about 150 kOhm when open |
@@ -46,7 +46,7 @@ A driver of 1 kOhm overrides a pull at either level within 14.5 mV of its rail a
 | reference current | 100 uA, drawn from vdd |
 | largest in-band input | -20 dBm available |
 | start-up | M1's current moves 0.045 % at most between the two halves of 500 to 600 ns after power-up (ss_cold, `trim` bench of the sign-off run, extracted `lna_top` with `lna_bias` on its schematic) |
-| load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um with gates at vdd |
+| load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um with gates at vdd, each switch's far side held by 20 kOhm with 50 fF to vss; more capacitance there lowers the gain |
 
 At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees more than 1.829 V against its source or gate (ff_cold, `stress` bench of the sign-off run, extracted).
 
@@ -56,12 +56,12 @@ At the largest in-band input and 1.98 V no drain of M1, M2 or a bank switch sees
 |---|---|---|
 | Lg | 5.6 nH at 2.44 GHz, Q 15 there, 0.1 ohm at DC | from the RF port to `rfin` |
 | Ls | 0.8 nH at 2.44 GHz, Q 15 there, 0.05 to 1 ohm at DC | from `source` to the board ground |
-| Ld | 2.2 nH at 2.44 GHz, Q 10 there, 0.1 ohm at DC, +-3 % | from `vdd` to `tank` |
+| Ld | 2.2 nH at 2.44 GHz, Q 10 there, 0.1 ohm at DC, +-3 % | from the macro's `vdd` on the die to `tank`: an on-die coil, or a coil with its own connection to the `vdd` pad, counted in Ld; never from the board supply through the `vdd` bond wire |
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
 
 Each coil is given by its inductance at 2.44 GHz, where a part's self-resonance reads above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH there), so coils are chosen from their data at 2.44 GHz. The benches model each coil with its inductance and Q at 2.44 GHz, 0.1 ohm at DC and a skin-effect branch between the two, and the model reads more inductance below the band. M1's bias holds its mirror error under 3 % for any DC resistance of Ls from 0.05 to 1 ohm. The bank's end codes leave a reach of 2.7 % or more beyond 2.44 GHz at every corner and 1.7 % or more at the crossings where the tank sits lowest and highest, which covers +-3 % on Ld.
 
-The tank current returns to the board through the `vss` bond wire, so at 2.44 GHz the macro's vss moves by about half of M1's gate voltage. Every figure below includes that package.
+The tank current returns to the board through the `vss` bond wire, so at 2.44 GHz the macro's vss moves by about half of M1's gate voltage. Ld's supply end connects to the macro's `vdd` on the die (an on-die coil, or a coil with its own connection to the `vdd` pad, counted in Ld), as in every bench, and never to the board supply through the `vdd` bond wire. Returned there, Ld puts both bond wires in the tank's loop, because the tank's capacitance returns at the die's `vss`, and the amplifier misses S11, mu and the gain peak and is not stable. Every figure below includes that package.
 
 ## Performance
 
@@ -76,7 +76,7 @@ The table is written by `doc/results.py` (`make results`) from the last `make si
 | worst input reflection from 2.40 to 2.48 GHz | -8 dB max | -11.84 | -11.71 | -11.91 | -11.56 | extracted lna_top, lna_bias on its schematic, `trim` |
 | least mu_load from 0.1 to 10 GHz | 1.05 min | 1.108 | 1.095 | 1.099 | 1.128 | extracted lna_top, lna_bias on its schematic, `trim` |
 | least mu_source from 0.1 to 10 GHz | 1.05 min | 1.071 | 1.064 | 1.066 | 1.078 | extracted lna_top, lna_bias on its schematic, `trim` |
-| frequency of the voltage-gain peak | 2.4 to 2.48 GHz | 2.444 | 2.453 | 2.454 | 2.455 | extracted lna_top, lna_bias on its schematic, `trim` |
+| frequency of the peak of the gain against the available source voltage, as the tester reads it | 2.4 to 2.48 GHz | 2.444 | 2.453 | 2.454 | 2.455 | extracted lna_top, lna_bias on its schematic, `trim` |
 | widest move of the gain peak between adjacent capacitor codes | 80 MHz max | 61.63 | 63.76 | 63.17 | 57.74 | extracted lna_top, lna_bias on its schematic, `bank` |
 | narrowest move of the gain peak between adjacent capacitor codes, each code lowering the peak, over fixed-seed mismatch samples | 0 MHz min | 38.62 |  |  |  | extracted lna_top, lna_bias on its schematic, `bank` |
 | supply power with bias, DAC and reference current | 16 mW max | 9.903 |  |  |  | extracted lna_top, lna_bias on its schematic, `trim` |
@@ -99,7 +99,7 @@ The table is written by `doc/results.py` (`make results`) from the last `make si
 | largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.782 | 1.713 | 1.777 | 1.829 | extracted lna_top, lna_bias on its schematic, `stress` |
 <!-- end of performance -->
 
-Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
+Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. The gain peak (the peak row, the bank tables and the trim's readings) is that of v(out) against half the source's open-circuit voltage, and the peak of v(out) over v(port) lies lower, under 2.40 GHz at ff and 1.62 V. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
 
 ### Curves
 
