@@ -83,7 +83,7 @@ make check      # the tests: pytest, the two model configurations side by side, 
 
 One bench at one corner, with the venv on PATH for the command benches, is `make sim BENCH=trim CORNER=ss_cold` (output in `build/sim/trim_ss_cold`). `CONFIG` and `SAMPLES` choose another configuration and a mismatch run.
 
-`bash .ci/run` installs the system packages and runs `make check`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. On a clean clone of commit c29f3a3 with an empty HOME, `bash .ci/run` took 1250 s on this machine. The two model configurations ran side by side: `lna` took 1082 s (spec 878 s, faults 202 s) and `lna_diff` 837 s (spec 818 s, faults 18 s), each from its own signoff log in `build/check/`. `lna_reach`'s spec check took 21 s and `lna_diff_reach`'s 15 s, and pytest ran 339 cases and 4 listed misses.
+`bash .ci/run` installs the system packages and runs `make check`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. On a clean clone of commit 3cbd8fa with an empty HOME, `bash .ci/run` took 1342 s on this machine. The two model configurations ran side by side: `lna` took 1185 s (spec 964 s, faults 221 s) and `lna_diff` 920 s (spec 899 s, faults 21 s), each from its own signoff log in `build/check/`. `lna_reach`'s spec check took 24 s and `lna_diff_reach`'s 16 s, and pytest ran 339 cases and 4 listed misses.
 
 Longer runs stay out of CI and record their results in `runs/`:
 
