@@ -129,7 +129,7 @@ The largest in-band input is -20 dBm. At that level and 1.98 V no drain of M1, M
 | package | 1 nH and 0.3 ohm in series with each of `vdd` and `vss` | one bond wire each |
 | load | passive-mixer switch pair, two nfet_01v8 of 10/0.15 um | gates at vdd, each switch's far side held by 20 kOhm with 50 fF to vss |
 
-Every bench reaches the macro through this package model (`benches/drivers.spice`), and every single-ended bench lands Ld's supply end on the macro's `vdd` on the die side of the `vdd` bond wire. Returned to the board supply through that bond wire, Ld puts both bond wires in the tank's loop, because the tank's capacitance returns at the die's `vss`, and the amplifier misses S11, mu and the gain peak and is not stable. The differential version is benched with its coils at the board supply, under [Differential version](#differential-version). The coils are given by their inductance at 2.44 GHz, which a part's self-resonance raises above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH at 2.44 GHz), so they are chosen from their measured data at 2.44 GHz. The coil model (`spice/coil.spice`) reads its inductance at 2.44 GHz alone, and up to 2 r/w more below the band. It has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
+Every bench of `signoff/lna.toml` reaches the macro through this package model (`benches/drivers.spice`) and lands Ld's supply end on the macro's `vdd`, on the die side of the `vdd` bond wire; the drawn cells' own benches (`benches/*_cell.sp`) have an ideal supply and no package, and those of the core and the top cell land Ld on the cell's `vdd`. Returned to the board supply through that bond wire, Ld puts both bond wires in the tank's loop, because the tank's capacitance returns at the die's `vss`, and the amplifier misses S11, mu and the gain peak and is not stable. The differential version is benched with its coils at the board supply, under [Differential version](#differential-version). The coils are given by their inductance at 2.44 GHz, which a part's self-resonance raises above its nominal value (a 5.6 nH 0402 part that self-resonates near 5 GHz reads about 7.35 nH at 2.44 GHz), so they are chosen from their measured data at 2.44 GHz. The coil model (`spice/coil.spice`) reads its inductance at 2.44 GHz alone, and up to 2 r/w more below the band. It has the stated Q at 2.44 GHz, but only its DC resistance carries the DC current. The rest of its loss sits across a skin-effect branch with its corner at 1.22 GHz, so the loss falls towards the DC resistance below the band. An 0402 coil of a few nH reads about 0.1 ohm and a gold bond wire of about a millimetre some 0.05 ohm, and the bias holds its mirror error for any Ls DC resistance from 0.05 to 1 ohm.
 
 ## Blocks
 

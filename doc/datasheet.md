@@ -99,7 +99,7 @@ The table is written by `doc/results.py` (`make results`) from the last `make si
 | largest drain-source or drain-gate voltage on M1, M2 and the bank switches with a -20 dBm tone at 2.44 GHz, at the highest supply | 1.98 V max | 1.782 | 1.713 | 1.777 | 1.829 | extracted lna_top, lna_bias on its schematic, `stress` |
 <!-- end of performance -->
 
-Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. The gain peak (the peak row, the bank tables and the trim's readings) is that of v(out) against half the source's open-circuit voltage, and the peak of v(out) over v(port) lies lower, under 2.40 GHz at ff and 1.62 V. NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
+Gain is v(out) over v(port), with `port` at the output of the 50 ohm source. The gain peak (the peak row, the bank tables and the trim) is that of v(out) against half the source's open-circuit voltage, and the peak of v(out) over v(port) lies lower, under 2.40 GHz at ff and 1.62 V: at cap 5 and bias 8 with the passives low, 2.397 GHz at both -40 and 85 C, where the gain peak reads 2.448 and 2.444 GHz (scratch `bank` runs at those two points, extracted `lna_top` with `lna_bias` on its schematic, v(out) over v(port) from the 10 MHz sweep). NF is taken from `.noise` with the source resistor noiseless and T0 = 290 K. mu follows Edwards and Sinsky with ports at `rfin` and `out`. IIP3 is in available dBm per tone from the worse third-order product. Power is vdd times the mean supply current of a power-up transient, the reference current included.
 
 ### Curves
 
